@@ -1,0 +1,25 @@
+Surestair glitch impulse of the row carries against one-LSB steps
+.include $ROOT/spice/surestair.spice
+.include $ROOT/benches/decoder_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/glitch_codes.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(clk)
++ v(xbench.xdut.xcell61.gp) v(xbench.xdut.xcell61.gn) v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn)
++ v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn) v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn)
++ v(xbench.xdut.xcell125.gp) v(xbench.xdut.xcell125.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
++ v(xbench.xdut.xcell127.gp) v(xbench.xdut.xcell127.gn) v(xbench.xdut.xcell128.gp) v(xbench.xdut.xcell128.gn)
++ v(xbench.xdut.xcell129.gp) v(xbench.xdut.xcell129.gn) v(xbench.xdut.xcell200.gp) v(xbench.xdut.xcell200.gn)
+tran 0.2n 1560n
+wrdata glitch.txt v(outp) v(outn) v(clk)
++ v(xbench.xdut.xcell61.gp) v(xbench.xdut.xcell61.gn) v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn)
++ v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn) v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn)
++ v(xbench.xdut.xcell125.gp) v(xbench.xdut.xcell125.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
++ v(xbench.xdut.xcell127.gp) v(xbench.xdut.xcell127.gn) v(xbench.xdut.xcell128.gp) v(xbench.xdut.xcell128.gn)
++ v(xbench.xdut.xcell129.gp) v(xbench.xdut.xcell129.gn) v(xbench.xdut.xcell200.gp) v(xbench.xdut.xcell200.gn)
+.endc
+.end

@@ -1,0 +1,16 @@
+Surestair full-scale sine of 50 samples at fs/50
+.include $ROOT/spice/surestair.spice
+.include $ROOT/benches/decoder_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sine_codes.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(clk) v(avdd) v(dvdd) v(iref) vavdd#branch vdvdd#branch
+tran 0.2n 5260n
+let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch + v(iref)*22u
+wrdata sine.txt v(outp) v(outn) v(clk) power
+.endc
+.end

@@ -1,0 +1,22 @@
+Surestair full-scale step, codes 0 to 255 and back
+.include $ROOT/spice/surestair.spice
+.include $ROOT/benches/decoder_cosim.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/step_codes.spice
+
+* REPLICA LOAD
+* The ideal full-scale current, 255 x 22 uA / 8, into a second copy of the load gives the
+* voltage against which each output's full-scale swing is judged.
+xreplica replicap replican 0 load
+ireplicap 0 replicap dc 701.25u
+ireplican 0 replican dc 701.25u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)
+tran 0.2n 760n
+wrdata step.txt v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)
+.endc
+.end

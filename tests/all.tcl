@@ -1,0 +1,12 @@
+package require tcltest
+tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::passed $numTests(Passed)
+    incr ::failed $numTests(Failed)
+}
+tcltest::runAllTests
+puts "measurements: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

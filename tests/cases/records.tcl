@@ -1,0 +1,169 @@
+# Synthetic records in the layout of the macro decks' wrdata files, with known answers.
+source [file join [file dirname [file normalize [info script]]] .. .. benches schedule.tcl]
+
+namespace eval records {
+    variable step 0.1e-9
+    variable lsb 3.92e-3
+}
+
+proc records::write {path names rows} {
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    foreach row $rows {
+        puts $channel " [join [lmap value $row {format %.9e $value}] {  }]"
+    }
+    close $channel
+    return $path
+}
+
+# Clock of the decks: rises at every period, falls half a period later, 200 ps edges.
+proc records::clock {t {high 1.2}} {
+    set phase [expr {fmod($t, $schedule::period)}]
+    set edge $schedule::edge
+    set half [expr {$schedule::period / 2.0}]
+    if {$phase < $edge} {
+        return [expr {$high * $phase / $edge}]
+    } elseif {$phase < $half} {
+        return $high
+    } elseif {$phase < $half + $edge} {
+        return [expr {$high * (1.0 - ($phase - $half) / $edge)}]
+    }
+    return 0.0
+}
+
+# Falling edge of cycle k at half swing.
+proc records::fall {k} {
+    return [expr {$k * $schedule::period + $schedule::period / 2.0 + $schedule::edge / 2.0}]
+}
+
+# Single-pole response to a sum of steps: each step is {time size tau}.
+proc records::response {t steps} {
+    set v 0.0
+    foreach step $steps {
+        lassign $step start size tau
+        if {$t > $start} {
+            set v [expr {$v + $size * (1.0 - exp(-($t - $start) / $tau))}]
+        }
+    }
+    return $v
+}
+
+# Triangles of {start width area}.
+proc records::triangles {t pulses} {
+    set v 0.0
+    foreach pulse $pulses {
+        lassign $pulse start width area
+        set height [expr {2.0 * $area / $width}]
+        set x [expr {($t - $start) / $width}]
+        if {$x > 0 && $x < 1} {
+            set v [expr {$v + $height * (1.0 - abs(2.0 * $x - 1.0))}]
+        }
+    }
+    return $v
+}
+
+proc records::times {stop} {
+    variable step
+    set result {}
+    for {set i 0} {$i * $step <= $stop + 1e-15} {incr i} {
+        lappend result [expr {$i * $step}]
+    }
+    return $result
+}
+
+# Full-scale step record: outp gains gain_p, outn gains gain_n, edges delayed by the given delays.
+proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9}} {
+    set unit [expr {2.75e-6 * 713.0}]
+    set codes [schedule::codes step]
+    set steps_p {}
+    set steps_n {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set change [expr {[lindex $codes $k] - [lindex $codes $k-1]}]
+        if {$change == 0} {
+            continue
+        }
+        set delay [expr {$change > 0 ? $delay_rise : $delay_fall}]
+        set start [expr {[fall $k] + $delay}]
+        lappend steps_p [list $start [expr {$change * $unit * $gain_p}] $tau]
+        lappend steps_n [list $start [expr {-$change * $unit * $gain_n}] $tau]
+    }
+    set rows {}
+    foreach t [times [schedule::stop_time step]] {
+        lappend rows [list $t [response $t $steps_p] [expr {255 * $unit * $gain_n + [response $t $steps_n]}] \
+            [clock $t] [expr {701.25e-6 * 713.0}] [expr {701.25e-6 * 713.0}] 2.0]
+    }
+    return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)} $rows]
+}
+
+# Glitch record: one-LSB steps with triangles of the given areas after the crossing, carries with their own areas,
+# a bump of `excursion` LSB at the launch edge of each carry, and a fixed crossing delay.
+proc records::glitch_record {path single_areas carry_areas excursion {delay 3e-9} {tau 1.6e-9}} {
+    variable lsb
+    set codes [schedule::codes glitch]
+    set steps {}
+    set pulses {}
+    set crossings [dict create]
+    set singles $single_areas
+    set carries $carry_areas
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set old [lindex $codes $k-1]
+        set new [lindex $codes $k]
+        if {$new == $old} {
+            continue
+        }
+        set start [expr {[fall $k] + $delay}]
+        lappend steps [list $start [expr {($new - $old) * $lsb}] $tau]
+        if {$new == $old + 1} {
+            dict set crossings $old $start
+            if {$new % 16} {
+                set singles [lassign $singles area]
+            } else {
+                set carries [lassign $carries area]
+                set launch [expr {$k * $schedule::period + $schedule::edge / 2.0}]
+                lappend pulses [list [expr {$launch + 0.5e-9}] 2e-9 [expr {$excursion * $lsb * 1e-9}]]
+            }
+            lappend pulses [list $start 2e-9 $area]
+        }
+    }
+    set names {time v(outp) v(outn) v(clk)}
+    set cells [lsort -integer [dict keys $crossings]]
+    foreach cell $cells {
+        lappend names v(xbench.xdut.xcell$cell.gp) v(xbench.xdut.xcell$cell.gn)
+    }
+    set base [expr {[lindex $codes 0] * $lsb}]
+    set rows {}
+    foreach t [times [schedule::stop_time glitch]] {
+        set difference [expr {$base + [response $t $steps] + [triangles $t $pulses]}]
+        set row [list $t [expr {0.3 + $difference / 2.0}] [expr {0.3 - $difference / 2.0}] [clock $t]]
+        foreach cell $cells {
+            # gates cross at the crossing time, both ramps 1 ns long
+            set x [expr {min(1.0, max(0.0, ($t - [dict get $crossings $cell]) / 1e-9 + 0.5))}]
+            lappend row [expr {3.3 * (1.0 - $x)}] [expr {3.3 * $x}]
+        }
+        lappend rows $row
+    }
+    return [write $path $names $rows]
+}
+
+# Sine record: settled codes with the given errors in LSB on given samples, power with a known mean.
+proc records::sine_record {path errors power_mean} {
+    variable lsb
+    set codes [schedule::codes sine]
+    set steps {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set n [expr {$k - $schedule::leadin}]
+        set old [expr {[lindex $codes $k-1] + ($n > 0 && [dict exists $errors [expr {$n - 1}]] ? [dict get $errors [expr {$n - 1}]] : 0)}]
+        set new [expr {[lindex $codes $k] + ($n >= 0 && [dict exists $errors $n] ? [dict get $errors $n] : 0)}]
+        if {$new != $old} {
+            lappend steps [list [expr {[fall $k] + 3e-9}] [expr {($new - $old) * $lsb}] 1.6e-9]
+        }
+    }
+    set base [expr {[lindex $codes 0] * $lsb}]
+    set rows {}
+    foreach t [times [schedule::stop_time sine]] {
+        set difference [expr {$base + [response $t $steps]}]
+        set power [expr {$power_mean + 0.4e-3 * sin(2 * acos(-1) * ($t - [fall $schedule::leadin]) / 5e-6)}]
+        lappend rows [list $t [expr {0.3 + $difference / 2.0}] [expr {0.3 - $difference / 2.0}] [clock $t] $power]
+    }
+    return [write $path {time v(outp) v(outn) v(clk) power} $rows]
+}

@@ -1,0 +1,184 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools post.tcl]
+source [file join $root tests cases records.tcl]
+set cases [file join $root tests cases]
+set scratch [makeDirectory records]
+
+customMatch near {apply {{expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}}}
+
+# RECORDS
+
+test record-missing {a missing record fails} -body {
+    measure::read_record [file join $cases no_such_record.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test record-garbled {a value that is no number fails} -body {
+    measure::read_record [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test record-ragged {a short line fails} -body {
+    measure::read_record [file join $cases ragged.txt]
+} -returnCodes error -match glob -result {*values for 3 names*}
+
+test record-headless {a record without names fails} -body {
+    measure::read_record [file join $cases headless.txt]
+} -returnCodes error -match glob -result {*no header*}
+
+test record-vector-missing {asking for a vector the record lacks fails} -body {
+    set record [measure::read_record [records::step_record [file join $scratch nothing.txt] 1 1 3e-9 3e-9]]
+    measure::column $record v(absent)
+} -returnCodes error -match glob -result {*no vector*}
+
+# WORST PICKS
+
+test worst-order-1 {the larger magnitude wins, negative second} -body {
+    measure::worst {3.0 -5.0}
+} -result -5.0
+
+test worst-order-2 {the larger magnitude wins, negative first} -body {
+    measure::worst {-5.0 3.0}
+} -result -5.0
+
+test full-scale-sign {a side that carries too little current reads negative} -body {
+    measure::full_scale_error {0.97} {1.0}
+} -match near -result {-3.0 1e-9}
+
+test full-scale-worst-both-orders {both orders give the worse side} -body {
+    list [measure::full_scale_error {1.02 0.97} {1.0 1.0}] [measure::full_scale_error {0.97 1.02} {1.0 1.0}]
+} -match glob -result {-3.0000000000000027 -3.0000000000000027}
+
+# SETTLING
+
+test settle-known {an RC step settles to 0.5 LSB of 255 after its delay plus tau ln 510} -body {
+    set time [records::times 100e-9]
+    set values [lmap t $time {expr {$t > 10e-9 ? 255.0 * (1 - exp(-($t - 10e-9) / 1.6e-9)) : 0.0}}]
+    measure::settle_time $time $values 7e-9 99e-9 255.0 0.5
+} -match near -result [list [expr {3e-9 + 1.6e-9 * log(510)}] 0.02e-9]
+
+test settle-falling {a falling step settles in the same time} -body {
+    set time [records::times 100e-9]
+    set values [lmap t $time {expr {$t > 10e-9 ? 255.0 * exp(-($t - 10e-9) / 1.6e-9) : 255.0}}]
+    measure::settle_time $time $values 7e-9 99e-9 0.0 0.5
+} -match near -result [list [expr {3e-9 + 1.6e-9 * log(510)}] 0.02e-9]
+
+test settle-unsettled {a signal still outside the band at the end fails} -body {
+    set time [records::times 20e-9]
+    set values [lmap t $time {expr {$t > 10e-9 ? 255.0 * (1 - exp(-($t - 10e-9) / 1.6e-9)) : 0.0}}]
+    measure::settle_time $time $values 7e-9 12e-9 255.0 0.5
+} -returnCodes error -match glob -result {*still outside*}
+
+test step-bench-known {step figures: each side's gain, and the slower edge} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1.02 0.97 3e-9 4e-9]]
+    set result [post::run step $record]
+    list [format %.3f [dict get $result fs_error_pct_outp]] [format %.3f [dict get $result fs_error_pct_outn]] \
+        [format %.3f [dict get $result fs_error_pct]] [format %.2f [dict get $result settle_rise_ns]] \
+        [format %.2f [dict get $result settle_fall_ns]] [format %.2f [dict get $result settle_ns]]
+} -result [list 2.000 -3.000 -3.000 [format %.2f [expr {3 + 1.6 * log(510)}]] [format %.2f [expr {4 + 1.6 * log(510)}]] \
+    [format %.2f [expr {4 + 1.6 * log(510)}]]]
+
+test step-bench-slow-rise {the slower edge wins when it is the rising one} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 0.99 1.01 5e-9 3e-9]]
+    set result [post::run step $record]
+    list [format %.3f [dict get $result fs_error_pct]] [format %.2f [dict get $result settle_ns]]
+} -result [list -1.000 [format %.2f [expr {5 + 1.6 * log(510)}]]]
+
+# GLITCH
+
+test tau-known {the tail of an RC step gives its time constant} -body {
+    set time [records::times 80e-9]
+    set values [lmap t $time {expr {$t > 10e-9 ? 0.2 * (1 - exp(-($t - 10e-9) / 1.6e-9)) : 0.0}}]
+    measure::fit_tau $time $values 10e-9 70e-9 0.0 0.2
+} -match near -result {1.6e-9 0.02e-9}
+
+test impulse-known {a triangle after the crossing is the whole impulse} -body {
+    set time [records::times 80e-9]
+    set values [lmap t $time {expr {($t > 13e-9 ? 3.92e-3 * (1 - exp(-($t - 13e-9) / 1.6e-9)) : 0.0)
+        + [records::triangles $t {{13e-9 2e-9 2e-12}}]}}]
+    measure::glitch_impulse $time $values 5e-9 45e-9 13e-9 1.6e-9 0.0 3.92e-3
+} -match near -result {2e-12 0.02e-12}
+
+test impulse-sign {a negative triangle counts the same} -body {
+    set time [records::times 80e-9]
+    set values [lmap t $time {expr {($t > 13e-9 ? 3.92e-3 * (1 - exp(-($t - 13e-9) / 1.6e-9)) : 0.0)
+        - [records::triangles $t {{13e-9 2e-9 2e-12}}]}}]
+    measure::glitch_impulse $time $values 5e-9 45e-9 13e-9 1.6e-9 0.0 3.92e-3
+} -match near -result {2e-12 0.02e-12}
+
+test impulse-latency {a step 3 ns late against a reference at the edge adds LSB x 3 ns} -body {
+    set time [records::times 80e-9]
+    set values [lmap t $time {expr {$t > 13e-9 ? 3.92e-3 * (1 - exp(-($t - 13e-9) / 1.6e-9)) : 0.0}}]
+    measure::glitch_impulse $time $values 5e-9 45e-9 10e-9 1.6e-9 0.0 3.92e-3
+} -match near -result {11.76e-12 0.1e-12}
+
+test glitch-bench-known {carry ratios against the median one-LSB impulse, and the launch-edge excursion} -body {
+    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12 1.1e-12 0.9e-12 1.3e-12 0.7e-12}
+    set record [measure::read_record [records::glitch_record [file join $scratch glitch.txt] $singles {3.0e-12 1.5e-12} 0.2]]
+    set result [post::run glitch $record]
+    lmap name {ratio_63_64 ratio_127_128 median_impulse_pvs delay_median_ns tau_ns excursion_lsb} {
+        format %.2f [dict get $result $name]
+    }
+} -result {3.00 1.50 1.00 3.00 1.60 0.20}
+
+test glitch-bench-swapped {the carries keep their own ratios when the larger is the second} -body {
+    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12 1.1e-12 0.9e-12 1.3e-12 0.7e-12}
+    set record [measure::read_record [records::glitch_record [file join $scratch glitch.txt] $singles {1.5e-12 3.0e-12} 0.0]]
+    set result [post::run glitch $record]
+    lmap name {ratio_63_64 ratio_127_128 excursion_lsb} {format %.2f [dict get $result $name]}
+} -result {1.50 3.00 0.00}
+
+# STATIC TRANSFER
+
+test endpoint-known {a bow of 0.3 LSB that is zero at both ends} -body {
+    set codes {}
+    set values {}
+    for {set c 0} {$c < 256} {incr c} {
+        lappend codes $c
+        lappend values [expr {0.1 + 3.92e-3 * ($c + 0.3 * sin(acos(-1) * $c / 255.0))}]
+    }
+    measure::endpoint_error $codes $values
+} -match near -result {0.3 1e-4}
+
+test endpoint-sign {a negative gain gives the same error} -body {
+    set codes {}
+    set values {}
+    for {set c 0} {$c < 256} {incr c} {
+        lappend codes $c
+        lappend values [expr {0.1 - 3.92e-3 * ($c + 0.3 * sin(acos(-1) * $c / 255.0))}]
+    }
+    measure::endpoint_error $codes $values
+} -match near -result {0.3 1e-4}
+
+test fit-known {a quadratic residual orthogonal to gain and offset} -body {
+    set codes {0 1 2 3 4}
+    set values [lmap c $codes {expr {0.01 + 3.92e-3 * ($c + 0.1 * (($c - 2) ** 2 - 2))}}]
+    measure::fit_error $codes $values
+} -match near -result {0.2 1e-9}
+
+test fit-too-few {two codes are no fit} -body {
+    measure::fit_error {0 1} {0.0 1.0}
+} -returnCodes error -match glob -result {*three or more*}
+
+test sine-bench-known {sine error and power from a record with known errors} -body {
+    set record [measure::read_record [records::sine_record [file join $scratch sine.txt] {11 0.3 13 -0.3} 2.9e-3]]
+    set result [post::run sine $record]
+    list [format %.3f [dict get $result error_lsb]] [format %.3f [dict get $result power_mw]]
+} -result {0.300 2.900}
+
+# MISMATCH
+
+test sigma-known {sample sigma of 1 to 5 over their mean} -body {
+    measure::sigma_pct {1 2 3 4 5}
+} -match near -result [list [expr {100 * sqrt(2.5) / 3}] 1e-9]
+
+test sigma-too-few {one current has no sigma} -body {
+    measure::sigma_pct {2.75e-6}
+} -returnCodes error -match glob -result {*two or more*}
+
+cleanupTests

@@ -1,0 +1,229 @@
+#!/usr/bin/env tclsh
+# Figures of the macro decks from the records they write: tclsh tools/post.tcl BENCH [FOLDER]
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+source [file join $here .. benches schedule.tcl]
+
+namespace eval post {
+    variable settle_from 80e-9   ;# settled window after the falling edge
+    variable settle_to 98e-9
+}
+
+proc post::figure {name value} {
+    variable results
+    dict set results $name $value
+}
+
+# Figures of one bench from its record, as a dict.
+proc post::run {bench record} {
+    variable results [dict create]
+    $bench $record
+    return $results
+}
+
+# Falling clock edges at half the clock swing, one for each cycle of the schedule.
+proc post::falling_edges {record bench} {
+    set time [measure::column $record time]
+    set clock [measure::column $record v(clk)]
+    set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
+    set falls [measure::edges $time $clock $level fall]
+    set cycles [llength [schedule::codes $bench]]
+    if {[llength $falls] < $cycles} {
+        error "record has [llength $falls] falling clock edges for $cycles cycles"
+    }
+    return [lrange $falls 0 $cycles-1]
+}
+
+proc post::rising_edges {record} {
+    set time [measure::column $record time]
+    set clock [measure::column $record v(clk)]
+    set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
+    return [measure::edges $time $clock $level rise]
+}
+
+proc post::difference {record} {
+    set result {}
+    foreach p [measure::column $record v(outp)] n [measure::column $record v(outn)] {
+        lappend result [expr {$p - $n}]
+    }
+    return $result
+}
+
+# Settled value of a vector in each cycle.
+proc post::settled {record values falls} {
+    variable settle_from
+    variable settle_to
+    set time [measure::column $record time]
+    set result {}
+    foreach fall $falls {
+        lappend result [measure::average $time $values [expr {$fall + $settle_from}] [expr {$fall + $settle_to}]]
+    }
+    return $result
+}
+
+# STEP
+
+proc post::step {record} {
+    set time [measure::column $record time]
+    set falls [falling_edges $record step]
+    set codes [schedule::codes step]
+    set low [lsearch -exact -integer -start $schedule::leadin $codes 0]
+    set rise [lsearch -exact -integer $codes 255]
+    set high [expr {$rise + 1}]
+    set fall [lsearch -exact -integer -start $high $codes 0]
+    set last [expr {[llength $codes] - 1}]
+
+    set outp [settled $record [measure::column $record v(outp)] $falls]
+    set outn [settled $record [measure::column $record v(outn)] $falls]
+    set replicap [settled $record [measure::column $record v(replicap)] $falls]
+    set replican [settled $record [measure::column $record v(replican)] $falls]
+    set swings [list [expr {[lindex $outp $high] - [lindex $outp $low]}] [expr {[lindex $outn $low] - [lindex $outn $high]}]]
+    set replicas [list [lindex $replicap $high] [lindex $replican $high]]
+    figure fs_error_pct_outp [measure::full_scale_error [lrange $swings 0 0] [lrange $replicas 0 0]]
+    figure fs_error_pct_outn [measure::full_scale_error [lrange $swings 1 1] [lrange $replicas 1 1]]
+    figure fs_error_pct [measure::full_scale_error $swings $replicas]
+
+    set difference [difference $record]
+    set levels [settled $record $difference $falls]
+    set lsb [expr {([lindex $levels $high] - [lindex $levels $low]) / 255.0}]
+    set up [measure::settle_time $time $difference [lindex $falls $rise] [expr {[lindex $falls $fall] - 1e-9}] \
+        [lindex $levels $high] [expr {0.5 * $lsb}]]
+    set down [measure::settle_time $time $difference [lindex $falls $fall] [lindex $time end] \
+        [lindex $levels $last] [expr {0.5 * $lsb}]]
+    figure settle_rise_ns [expr {$up * 1e9}]
+    figure settle_fall_ns [expr {$down * 1e9}]
+    figure settle_ns [expr {max($up, $down) * 1e9}]
+
+    set vbp [settled $record [measure::column $record v(xbench.xdut.vbp)] $falls]
+    figure vbp_leadin_mv [expr {1e3 * abs([lindex $vbp $low] - [lindex $vbp $last])}]
+    figure lsb_mv [expr {$lsb * 1e3}]
+}
+
+# GLITCH
+
+# Delay from the falling edge to the crossing of the switch gates of the cell that turns on.
+proc post::crossing_delay {record cell fall} {
+    set time [measure::column $record time]
+    set gap {}
+    foreach p [measure::column $record v(xbench.xdut.xcell$cell.gp)] n [measure::column $record v(xbench.xdut.xcell$cell.gn)] {
+        lappend gap [expr {$p - $n}]
+    }
+    return [expr {[measure::crossing $time $gap 0.0 $fall fall] - $fall}]
+}
+
+proc post::glitch {record} {
+    set time [measure::column $record time]
+    set falls [falling_edges $record glitch]
+    set rises [rising_edges $record]
+    set codes [schedule::codes glitch]
+    set difference [difference $record]
+    set levels [settled $record $difference $falls]
+    set first $schedule::leadin
+    set lsb [expr {([lindex $levels end] - [lindex $levels $first]) / double([lindex $codes end] - [lindex $codes $first])}]
+
+    set delays {}
+    set taus {}
+    set singles {}
+    set carries {}
+    for {set k [expr {$first + 1}]} {$k < [llength $codes]} {incr k} {
+        set old [lindex $codes $k-1]
+        set new [lindex $codes $k]
+        set fall [lindex $falls $k]
+        if {$new == $old + 1 && $new % 16 != 0} {
+            lappend singles $k
+            lappend delays [crossing_delay $record $old $fall]
+        } elseif {$new == $old + 1} {
+            lappend carries $k
+        } else {
+            lappend taus [measure::fit_tau $time $difference $fall [expr {$fall + 60e-9}] [lindex $levels $k-1] [lindex $levels $k]]
+        }
+    }
+    if {[llength $singles] == 0 || [llength $carries] != 2 || [llength $taus] == 0} {
+        error "the glitch schedule lacks one-LSB steps, both carries or a large step"
+    }
+    set delay [measure::median $delays]
+    set tau [measure::median $taus]
+
+    set impulses [dict create]
+    foreach k [list {*}$singles {*}$carries] {
+        set fall [lindex $falls $k]
+        dict set impulses $k [measure::glitch_impulse $time $difference [expr {$fall - 5e-9}] [expr {$fall + 35e-9}] \
+            [expr {$fall + $delay}] $tau [lindex $levels $k-1] [lindex $levels $k]]
+    }
+    set median [measure::median [lmap k $singles {dict get $impulses $k}]]
+    foreach k $carries {
+        set name [lindex $codes $k-1]_[lindex $codes $k]
+        figure impulse_${name}_pvs [expr {[dict get $impulses $k] * 1e12}]
+        figure ratio_$name [expr {[dict get $impulses $k] / $median}]
+    }
+    figure median_impulse_pvs [expr {$median * 1e12}]
+    figure delay_median_ns [expr {$delay * 1e9}]
+    figure tau_ns [expr {$tau * 1e9}]
+
+    # Before the capture pulse the latches hold, so the hazard at the launch edge must not reach the output.
+    set largest 0.0
+    foreach k $carries {
+        set fall [lindex $falls $k]
+        set launch [lindex [lmap rise $rises {expr {$rise < $fall ? $rise : [continue]}}] end]
+        set excursion [measure::excursion $time $difference $launch [expr {$fall - 0.1e-9}] [lindex $levels $k-1]]
+        set largest [expr {max($largest, $excursion / abs($lsb))}]
+    }
+    figure excursion_lsb $largest
+}
+
+# SINE
+
+proc post::sine {record} {
+    set time [measure::column $record time]
+    set falls [falling_edges $record sine]
+    set codes [schedule::codes sine]
+    set first $schedule::leadin
+    set levels [lrange [settled $record [difference $record] $falls] $first end]
+    figure error_lsb [measure::fit_error [lrange $codes $first end] $levels]
+    set start [lindex $falls $first]
+    set stop [expr {$start + ([llength $codes] - $first) * $schedule::period}]
+    figure power_mw [expr {1e3 * [measure::average $time [measure::column $record power] $start $stop]}]
+}
+
+# MISMATCH
+
+proc post::mismatch {record} {
+    set currents {}
+    dict for {name values} $record {
+        if {[string match -nocase *i(vd*)* $name] || [string match -nocase vd*#branch $name]} {
+            lappend currents [expr {abs([lindex $values end])}]
+        }
+    }
+    if {[llength $currents] != 255} {
+        error "record holds [llength $currents] drain currents, not 255"
+    }
+    figure sigma_pct [measure::sigma_pct $currents]
+    figure unit_ua [expr {1e6 * [measure::mean $currents]}]
+}
+
+# MAIN
+
+proc post::main {arguments} {
+    lassign $arguments bench folder
+    if {$folder eq {}} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "usage: tclsh tools/post.tcl BENCH \[FOLDER\] (or set SIGNOFF_DIR)"
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {$bench ni {step glitch sine mismatch}} {
+        error "no figures defined for bench '$bench'"
+    }
+    set name [expr {$bench eq "mismatch" ? "drain_currents" : $bench}]
+    dict for {name value} [run $bench [measure::read_record [file join $folder $name.txt]]] {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {post::main $argv} message]} {
+        puts stderr "post: $message"
+        exit 1
+    }
+}
