@@ -4,8 +4,8 @@ set passed 0
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    incr ::passed $numTests(Passed)
-    incr ::failed $numTests(Failed)
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
 }
 tcltest::runAllTests
 puts "measurements: $passed passed, $failed failed"
