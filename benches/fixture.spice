@@ -12,8 +12,8 @@ vpd pd_source 0 0
 rpd pd_source pd 50
 
 * REFERENCE
-iin 0 iref dc 22u
-rshunt iref 0 100meg
+iin avdd iref dc 22u
+rshunt avdd iref 100meg
 
 * MACRO WITH ITS DECODER
 xbench clk en pd code0 code1 code2 code3 code4 code5 code6 code7 hazard iref outp outn avdd dvdd 0 harness

@@ -49,6 +49,8 @@ let unit_ua = mean(drain_a) * 1e6
 print unit_ua
 
 * One line per unit: the unit index, then its drain current in amperes.
+set wr_singlescale
+set wr_vecnames
 setplot new
 let unit = vector(255)
 setscale unit

@@ -8,9 +8,9 @@ Surestair full-scale sine of 50 samples at fs/50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk) v(avdd) v(dvdd) v(iref) vavdd#branch vdvdd#branch
+save v(outp) v(outn) v(clk) v(avdd) v(dvdd) vavdd#branch vdvdd#branch
 tran 0.2n 5260n
-let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch + v(iref)*22u
+let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch
 wrdata sine.txt v(outp) v(outn) v(clk) power
 .endc
 .end

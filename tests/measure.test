@@ -181,4 +181,18 @@ test sigma-too-few {one current has no sigma} -body {
     measure::sigma_pct {2.75e-6}
 } -returnCodes error -match glob -result {*two or more*}
 
+test mismatch-record {sigma of the drain currents in a record, whatever their sign} -body {
+    set rows {}
+    for {set k 0} {$k < 255} {incr k} {
+        lappend rows [list $k [expr {-2.75e-6 * (1.0 + ($k % 2 ? 0.01 : -0.01))}]]
+    }
+    set record [measure::read_record [records::write [file join $scratch drain_currents.txt] {unit drain_a} $rows]]
+    dict get [post::run mismatch $record] sigma_pct
+} -match near -result {1.0 0.01}
+
+test mismatch-short {a record with fewer than 255 currents fails} -body {
+    set record [measure::read_record [records::write [file join $scratch drain_currents.txt] {unit drain_a} {{0 1e-6} {1 2e-6}}]]
+    post::run mismatch $record
+} -returnCodes error -match glob -result {*not 255*}
+
 cleanupTests

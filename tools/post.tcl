@@ -189,17 +189,11 @@ proc post::sine {record} {
 # MISMATCH
 
 proc post::mismatch {record} {
-    set currents {}
-    dict for {name values} $record {
-        if {[string match -nocase *i(vd*)* $name] || [string match -nocase vd*#branch $name]} {
-            lappend currents [expr {abs([lindex $values end])}]
-        }
-    }
+    set currents [lmap current [measure::column $record drain_a] {expr {abs($current)}}]
     if {[llength $currents] != 255} {
         error "record holds [llength $currents] drain currents, not 255"
     }
     figure sigma_pct [measure::sigma_pct $currents]
-    figure unit_ua [expr {1e6 * [measure::mean $currents]}]
 }
 
 # MAIN

@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan against the specification's ranges added case C1. Every finding below was accepted and changed the plan. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sine record released ``pd`` and sampled at once. The gate lines take 2 to 3 µs to charge, so the first 20 samples sat on a ramp, the error read tens of LSB and the power read low.
+     - high
+     - Every deck starts with ``pd`` low and two lead-in cycles before any figure. Wake-up has its own deck.
+     - ``sine`` bench (power, function_typical), ``wake`` bench (own row, 5 µs)
+   * - R2
+     - A latch that is transparent while ``ck`` is high sees the decoder launch, and at 63 to 64 a 0.2 ns skew drops 15 cells. A latch transparent while ``ck`` is low races the launch edge at ss_cold.
+     - high
+     - The cells capture only during a 3 to 5 ns pulse after the falling clock edge, so they are opaque at the launch edge with about 45 ns of margin each side.
+     - ``glitch`` bench with the decoder hazard and its ``excursion_lsb`` row
+   * - R3
+     - The unit stack did not fit at ss_hot, and the on switch, not the stack, sets the common node at its own \|Vgs\| of 1.1 to 1.2 V.
+     - high
+     - Source overdrive at most 0.6 V and cascode overdrive at most 0.35 V at tt, with the common node budgeted as the switch's \|Vgs\| at both ss corners.
+     - ``step`` and ``linearity`` at ss_cold and ss_hot (full_scale, function_corners), operating-point table in the README
+   * - R4
+     - A switch in triode puts every drain wire on the output, 3.8 pF in all, and settling at ss_hot becomes about 32 ns.
+     - high
+     - The on switch stays saturated up to 0.75 V out, and the cells sit along the array's bottom edge.
+     - ``step`` at ss_hot (settling)
+   * - R5
+     - The co-simulated decoder moves every output at once, so the glitch rows pass whatever the latch does, and a 1 ns model delay hides a real flop's hold margin.
+     - medium
+     - A bench-side ``hazard`` input of the co-simulation wrapper shows the code of the old row and the new column for 1 ns after each carry's launch edge, and the outputs move 0.3 ns after the edge.
+     - ``glitch`` bench (glitch_63_64, glitch_127_128, ``excursion_lsb``)
+   * - R6
+     - With the reference step at the clock edge, a 3 ns latency adds about 10 pV·s to every step, so a carry would need three times the whole one-LSB impulse to fail.
+     - medium
+     - The reference starts at the median gate-crossing delay of the run's one-LSB steps and follows the output pole fitted to its large steps.
+     - known-answer tests of the glitch measurement (``impulse-latency``, ``glitch-bench-known``), ``glitch`` bench
+   * - R7
+     - An operating point with ``ck`` at its hold level finds the symmetric latch state, every stack starts in triode and ``vbp`` recovers too slowly for the step bench.
+     - medium
+     - The generated top level writes a ``.nodeset`` for every latch at code 0, and figures start after the lead-in.
+     - ``step`` bench (full_scale) and its ``vbp_leadin_mv`` figure
+   * - R8
+     - The CPU plan implied about 24.5 s a cycle, which puts the staircase and the sine past the simulator's 30-minute limit.
+     - high
+     - A go figure of 18 s a cycle at ss_hot, ``minutes = 45`` on the long benches, and remedies that cut work per cycle.
+     - cycle cost and run times in the README
+   * - R9
+     - ``en`` and ``pd`` cleared the code register asynchronously, so ``en`` released 30 ps before the clock edge could resolve 0xC8 as 0x08.
+     - medium
+     - ``en`` clears synchronously, ``pd`` clears asynchronously and is released through two flops.
+     - ``decoder`` bench (logic_bench, logic_reset); the flow's slack rows once the flow is built
+   * - C1
+     - The supplies vary independently, so avdd can be 3.63 V while dvdd is 1.08 V. At ss and -40 C the latch's NMOS write devices keep 1.08 V of gate drive while the PMOS that oppose them gain 0.66 V, so a latch sized at ss_cold alone can fail to flip and the code is wrong while every row passes.
+     - high
+     - The latch and the capture pulse are sized at ss, -40 C, avdd 3.63 V and dvdd 1.08 V, and the step bench runs there in both code directions.
+     - own rows ``full_scale_crossing`` and ``settling_crossing`` (``step`` at ss_cold with vdd 3.63), ``cell`` bench at the same point
+
+A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.
