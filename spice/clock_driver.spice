@@ -1,0 +1,62 @@
+.subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 dvdd vss
+
+* DELAY LINE
+xdelay_p clk_b clk dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1   ; strong, so the resistor and not this device sets the ramp
+xdelay_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; resets the ramp within the high half period
+xdelay_r clk_b ramp vss rppd w=0.5u l=19u b=0   ; rppd, because rsil changes by a factor of 1.57 from -40 to 105 C and the window is 3 to 5 ns
+xdelay_c ramp vss cap_cmim w=14u l=14u   ; with the resistor, sets the pulse width
+xsense_p late ramp dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2   ; trips near dvdd - |Vtp|, earlier at the slow corners where the RC is long
+xsense_n late ramp vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1   ; weak against xsense_p
+xlate_p late_b late dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; minimum, drives one gate pair
+xlate_n late_b late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum
+
+* PULSE GATE
+xgate_pd_p stack_pd pd dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
+xgate_late_p stack_late late_b stack_pd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
+xgate_clk_p pulse clk stack_late dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; next to the output, so the falling clk edge starts the pulse at once
+xgate_clk_n pulse clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
+xgate_late_n pulse late_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
+xgate_pd_n pulse pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
+
+* BUFFER CHAIN
+xbuffer1_p pulse_inv pulse dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1   ; fan-out of about four per stage
+xbuffer1_n pulse_inv pulse vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; half the pmos
+xbuffer2_p pulse_buf pulse_inv dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1   ; fan-out of about four
+xbuffer2_n pulse_buf pulse_inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; half the pmos
+xbuffer3_p pulse_b pulse_buf dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4   ; drives the 16 row drivers
+xbuffer3_n pulse_b pulse_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; half the pmos
+
+* ROW DRIVERS
+xrow0_p ck0 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow0_n ck0 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow1_p ck1 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow1_n ck1 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow2_p ck2 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow2_n ck2 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow3_p ck3 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow3_n ck3 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow4_p ck4 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow4_n ck4 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow5_p ck5 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow5_n ck5 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow6_p ck6 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow6_n ck6 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow7_p ck7 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow7_n ck7 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow8_p ck8 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow8_n ck8 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow9_p ck9 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow9_n ck9 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow10_p ck10 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow10_n ck10 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow11_p ck11 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow11_n ck11 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow12_p ck12 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow12_n ck12 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow13_p ck13 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow13_n ck13 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow14_p ck14 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow14_n ck14 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+xrow15_p ck15 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow15_n ck15 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
+.ends clock_driver
