@@ -1,18 +1,34 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/decoder_cosim.so
 COSIM_PORTS := therm_a therm_b therm_c therm_d therm_e therm_f therm_g therm_h
+GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_array.spice benches/harness.spice \
+	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
+	benches/drain_sources.spice benches/decoder_cosim.spice
 
-.PHONY: cosim decoder
+.PHONY: all netlists cosim decoder measurements signoff test sine step clean
+
+all: netlists cosim
+
+# NETLISTS
+# Every generated netlist is written again from its script, and CI fails if the
+# committed copy differs.
+netlists:
+	tclsh spice/unit_array.tcl
+	tclsh spice/surestair.tcl
+	tclsh benches/stimulus.tcl
+	tclsh benches/drain_sources.tcl
+	tclsh benches/decoder_cosim.tcl
+	git diff --exit-code -- $(GENERATED)
 
 # LOGIC
 decoder:
 	tclsh benches/decoder.tcl
 
 # CO-SIMULATION LIBRARY
-cosim: $(COSIM_LIB) benches/decoder_cosim.spice
-
-benches/decoder_cosim.spice: benches/decoder_cosim.tcl
-	tclsh benches/decoder_cosim.tcl
+cosim: $(COSIM_LIB)
 
 # vlnggen names its library after the first .v source, so the wrapper is
 # linked in under that extension. The port check guards the order of the
@@ -26,3 +42,26 @@ $(COSIM_LIB): benches/decoder_cosim.sv rtl/decoder.sv
 	test "$$(grep -o 'VL_DATA([^)]*)' $(COSIM_DIR)/decoder_cosim_obj_dir/inputs.h)" = "VL_DATA(16,inputs,11,0)"
 	test "$$(grep -o 'therm_[a-h]' $(COSIM_DIR)/decoder_cosim_obj_dir/outputs.h | xargs)" = "$(COSIM_PORTS)"
 	test -f $@
+
+# TESTS
+measurements:
+	tclsh tests/all.tcl
+
+# The whole sign-off run; only its last line, SIGNOFF PASS, signs off.
+signoff: all
+	mkdir -p build
+	signoff run signoff/surestair.toml 2>&1 | tee build/signoff.log
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: all measurements signoff
+
+# WHOLE MACRO AT TYPICAL
+sine: all
+	signoff sim signoff/surestair.toml sine --corner tt
+
+step: all
+	signoff sim signoff/surestair.toml step --corner tt
+
+clean:
+	rm -rf build

@@ -186,6 +186,16 @@ proc post::sine {record} {
     figure power_mw [expr {1e3 * [measure::average $time [measure::column $record power] $start $stop]}]
 }
 
+# STAIRCASE
+
+proc post::staircase {record} {
+    set falls [falling_edges $record staircase]
+    set codes [schedule::codes staircase]
+    set first $schedule::leadin
+    set levels [lrange [settled $record [difference $record] $falls] $first end]
+    figure error_lsb [measure::endpoint_error [lrange $codes $first end] $levels]
+}
+
 # MISMATCH
 
 proc post::mismatch {record} {
@@ -206,7 +216,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {step glitch sine mismatch}} {
+    if {$bench ni {step glitch sine staircase mismatch}} {
         error "no figures defined for bench '$bench'"
     }
     set name [expr {$bench eq "mismatch" ? "drain_currents" : $bench}]

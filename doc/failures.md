@@ -1,0 +1,26 @@
+# Design failures
+
+Each failure met while building the first transistor-level cut, with its cause and its fix. Figures come from the schematic, and each names the run that showed it.
+
+## Bias and array
+
+- **Source margin too thin at ss_hot.** With the upper cascode-gate diode made of 32 unit sources (an eighth of the unit's current density), the unit source kept only 0.204 V above its overdrive at ss_hot (`unit_op` at ss_hot), because its Vth falls with heat while its overdrive rises. The diode now has 20 units, a fifth of the density, which gives 0.274 V, and the reference cascode keeps at least 0.13 V above its Vdsat.
+- **Drains held on the wrong side.** The mismatch deck first held the drains at avdd minus 1.15 V. The on switch has its gate at vss, so the common node sits at the switch's |Vgs| above vss, and that hold left the stack only 1.15 V. The decks now hold the drains 1.15 V above vss.
+- **`wrdata` after `.op` wrote one line.** The operating point's scale is one point long. The currents are copied into a new plot whose scale is a 255-point index vector.
+- **Unbraced vector name in a control loop.** `i(vd$&k)` quietly evaluated to k, so the currents read 0, 1, 2 and so on. The loop uses `i(vd{$&k})`.
+
+## Cell and clock driver
+
+- **The first capture pulse spread too widely.** It ran from 3.83 ns at ff_hot to 7.03 ns at ss_cold (`cell` bench), because the rppd and MIM corners move with the MOS corners and a weak ramp driver with a mid-threshold sense inverter added to the spread. A strong ramp driver, a sense inverter dominated by its PMOS (which trips earlier at the slow corners) and a shorter resistor give 3.52 to 4.46 ns.
+- **rsil could not set the pulse.** Its 3100 ppm/K coefficient alone moves it by a factor of 1.57 from -40 to 105 C. The delay resistor is rppd.
+- **The ck load was underestimated.** 4 fF per cell was assumed and 8 fF was measured from the charge of one ck edge at tt. The high-voltage write gate turns on only near the top of the ck edge, so the delay at ss_cold grew by 0.17 ns. Wider row drivers brought it back to 1.85 ns.
+- **The common node is higher than budgeted.** With 2.75 µA, the on switch's |Vgs| with body effect puts the common node at 1.36 V at ss_cold and 1.29 V at ss_hot for a 4/0.4 µm switch, against 1.2 and 1.1 V in the budget. The unit stack still keeps 0.46 V above the cascode's overdrive at ss_cold (`unit_op`), and the switch stays saturated up to 1 V out.
+
+## Decoder and co-simulation
+
+- **vlnggen cannot build a 255-bit port.** Its shim passes a wide port to a four-argument macro as five arguments, and it tests bits with an `int` shift. The thermometer leaves the wrapper in eight words of at most 32 bits, and the Makefile checks their order in the generated headers.
+- **vlnggen named the library `.so`.** It takes the name from the first source ending in `.v`. The wrapper is linked into `build/cosim` as `decoder_cosim.v`.
+- **The first reset test missed a broken design.** With en and code known from time 0, a register with no pd clear still reported no unknowns. The test holds en and code at x while pd is high, so that design now reports 153000 unknown bits.
+- **Icarus 12 rejects an array literal assignment** that Icarus 13 accepts. The carry codes are assigned one by one.
+- **ngspice 45 crashed at ss_cold only.** A use-after-free when `save` runs inside a control `while` loop made the crash depend on memory layout. The saved nodes are listed on a `.save` line.
+- **The first hazard check watched the wrong unit.** At code 64 unit 63 is the one that turns on, so a check of t64 could not fail. The check watches t63 and t127, and a run with the hazard moved late showed that it fails.
