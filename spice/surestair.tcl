@@ -43,7 +43,7 @@ lappend out ""
 lappend out "* LATCH STATES"
 lappend out "* Every latch starts at code 0. A .nodeset would be dropped when the operating point\n* falls back to gmin stepping, which leaves the latches at their symmetric point."
 for {set k 0} {$k < $units} {incr k} {
-    lappend out ".nodeset v(xcell$k.gp)={vdd} v(xcell$k.gn)=0"
+    lappend out ".ic v(xcell$k.gp)={vdd} v(xcell$k.gn)=0"
 }
 lappend out ".ends surestair"
 
