@@ -11,9 +11,12 @@ xkeep_gp gp gn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; holds the low node b
 xkeep_gn gn gp vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; matches xkeep_gp
 
 * WRITE STACK
-xwrite_gp gp t tail vss sg13_hv_nmos w=3u l=0.45u ng=1   ; flips in 1 ns at ss, -40 C, avdd 3.63 V
-xwrite_gn gn tb tail vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xwrite_gp
-xwrite_ck tail ck vss vss sg13_hv_nmos w=4u l=0.45u ng=1   ; shared by both sides, wider because it carries either
+* The clocked devices sit next to the latch nodes, so edges of t and tb at the launch
+* edge reach only the stack's middle nodes while ck is low.
+xclock_gp gp ck write_gp vss sg13_hv_nmos w=3u l=0.45u ng=1   ; 2.0 ns clock to crossing at ss, -40 C, avdd 3.63 V (cell bench)
+xclock_gn gn ck write_gn vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xclock_gp
+xdata_gp write_gp t vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; full gate drive from t, source at vss
+xdata_gn write_gn tb vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xdata_gp
 
 * SWITCH PAIR
 xswitch_p outp gp d avdd sg13_hv_pmos w=4u l=0.4u ng=1   ; wide for a low common node and headroom above it
