@@ -9,7 +9,7 @@ Surestair full-scale sine of 50 samples at fs/50
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(avdd) v(dvdd) vavdd#branch vdvdd#branch
-tran 0.2n 5260n
+tran 2n 5260n
 let power = -v(avdd)*vavdd#branch - v(dvdd)*vdvdd#branch
 wrdata sine.txt v(outp) v(outn) v(clk) power
 .endc

@@ -9,7 +9,7 @@ Surestair 64-code full-scale staircase
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk)
-tran 0.2n 6660n
+tran 2n 6660n
 wrdata staircase.txt v(outp) v(outn) v(clk)
 .endc
 .end

@@ -16,7 +16,7 @@ ireplican 0 replican dc 701.25u
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)
-tran 0.2n 760n
+tran 2n 760n
 wrdata step.txt v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)
 .endc
 .end

@@ -64,6 +64,11 @@ proc post::settled {record values falls} {
 
 # STEP
 
+proc post::settle_after {time values edge lsb} {
+    set final [measure::average $time $values [expr {$edge + 40e-9}] [expr {$edge + 48e-9}]]
+    return [measure::settle_time $time $values $edge [expr {$edge + 48e-9}] $final [expr {0.5 * abs($lsb)}]]
+}
+
 proc post::step {record} {
     set time [measure::column $record time]
     set falls [falling_edges $record step]
@@ -84,13 +89,13 @@ proc post::step {record} {
     figure fs_error_pct_outn [measure::full_scale_error [lrange $swings 1 1] [lrange $replicas 1 1]]
     figure fs_error_pct [measure::full_scale_error $swings $replicas]
 
+    # Settling is judged up to the next clock edge, half a period after the update, against
+    # the level just before it. Feedthrough of later edges counts as glitch, not settling.
     set difference [difference $record]
     set levels [settled $record $difference $falls]
     set lsb [expr {([lindex $levels $high] - [lindex $levels $low]) / 255.0}]
-    set up [measure::settle_time $time $difference [lindex $falls $rise] [expr {[lindex $falls $fall] - 1e-9}] \
-        [lindex $levels $high] [expr {0.5 * $lsb}]]
-    set down [measure::settle_time $time $difference [lindex $falls $fall] [lindex $time end] \
-        [lindex $levels $last] [expr {0.5 * $lsb}]]
+    set up [settle_after $time $difference [lindex $falls $rise] $lsb]
+    set down [settle_after $time $difference [lindex $falls $fall] $lsb]
     figure settle_rise_ns [expr {$up * 1e9}]
     figure settle_fall_ns [expr {$down * 1e9}]
     figure settle_ns [expr {max($up, $down) * 1e9}]
