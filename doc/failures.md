@@ -24,3 +24,11 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **Icarus 12 rejects an array literal assignment** that Icarus 13 accepts. The carry codes are assigned one by one.
 - **ngspice 45 crashed at ss_cold only.** A use-after-free when `save` runs inside a control `while` loop made the crash depend on memory layout. The saved nodes are listed on a `.save` line.
 - **The first hazard check watched the wrong unit.** At code 64 unit 63 is the one that turns on, so a check of t64 could not fail. The check watches t63 and t127, and a run with the hazard moved late showed that it fails.
+
+## Whole macro
+
+- **Latches started metastable.** The operating point of the whole macro does not converge directly, so ngspice falls back to gmin stepping, which drops every `.nodeset`. At ss_hot every latch started with both gates at 0.83 V and all of them fell the same way, so the first run of the `step` bench read full scale before any capture. The generated top level sets the latch nodes with `.ic`, which holds through the transient's operating point.
+- **Every lv device of the macro was dead under signoff's decks.** With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 left each sg13_lv device below a subcircuit of about 90 ports or more without current (the cells' input inverters and the clock driver read exactly 0 V out). Hand runs placed the threshold between 88 and 108 ports, and one extra `.param` ahead of the `.lib` lines cleared it. The top level has 264 ports, so the macro decks (`step`, `glitch`, `sine`, and the staircase of `linearity`) run as command benches whose own deck has no such line. The decks stay plain ngspice decks in benches/, and tools/run_deck.tcl writes them out with the corner's header.
+- **Launch edges reached the outputs.** The first cell put the data devices next to the latch nodes, so every t edge at the launch edge coupled into the weakly held gates. The `step` bench at tt showed 13 to 50 mV of output disturbance at the rising edge after the update, and the settling figure read 154 and 207 ns. The clocked write devices now sit next to the latch nodes, with the data devices below them, at 12 devices a cell.
+- **Settling read feedthrough of later edges.** The first settling measurement searched the whole cycle, so disturbances at the next clock edges counted as settling. It now searches from the update edge to the next clock edge, half a period later, against the level just before that edge; feedthrough is judged by the glitch bench and its excursion row.
+- **One clock cycle cost 57 s at ss_hot.** The first `step` run took 7 min 12 s for 7.6 cycles with `reltol=1e-4` and a 0.2 ns print step, which also caps the time step. A 2 ns print step with `reltol=1e-3` and KLU halved the cost at tt with the same figures to four digits.
