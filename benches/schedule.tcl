@@ -24,7 +24,7 @@ proc schedule::staircase_codes {} {
     return $codes
 }
 
-# Figure codes of a bench, without the lead-in.
+# Figure codes of a bench, without lead-in cycles.
 proc schedule::figure_codes {bench} {
     switch -- $bench {
         step      { return {0 255 255 0 0} }
@@ -35,7 +35,7 @@ proc schedule::figure_codes {bench} {
     }
 }
 
-# Every cycle's code, the lead-in repeating the first figure code.
+# Every cycle's code, with lead-in cycles that repeat the first figure code.
 proc schedule::codes {bench} {
     variable leadin
     set figures [figure_codes $bench]

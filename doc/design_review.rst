@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - An operating point with ``ck`` at its hold level finds the symmetric latch state, every stack starts in triode and ``vbp`` recovers too slowly for the step bench.
      - medium
-     - The generated top level writes a ``.nodeset`` for every latch at code 0, and figures start after the lead-in.
+     - The generated top level sets every latch to code 0 with ``.ic``, because a ``.nodeset`` is dropped when the operating point falls back to gmin stepping. Figures start after two lead-in cycles.
      - ``step`` bench (full_scale) and its ``vbp_leadin_mv`` figure
    * - R8
      - The CPU plan implied about 24.5 s a cycle, which puts the staircase and the sine past the simulator's 30-minute limit.

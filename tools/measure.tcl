@@ -138,14 +138,17 @@ proc measure::window {time values from to} {
     return [list $times $points]
 }
 
-# Time integral of v, trapezoids, over [from, to].
-proc measure::integral {time values from to} {
-    lassign [window $time $values $from $to] times points
+proc measure::trapezoids {times points} {
     set sum 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $points 0 end-1] v1 [lrange $points 1 end] {
         set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
     }
     return $sum
+}
+
+# Time integral of v over [from, to].
+proc measure::integral {time values from to} {
+    return [trapezoids {*}[window $time $values $from $to]]
 }
 
 proc measure::average {time values from to} {
@@ -299,11 +302,7 @@ proc measure::glitch_impulse {time values from to start tau old new} {
         }
         lappend errors [expr {abs($v - $reference)}]
     }
-    set sum 0.0
-    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] e0 [lrange $errors 0 end-1] e1 [lrange $errors 1 end] {
-        set sum [expr {$sum + 0.5 * ($e0 + $e1) * ($t1 - $t0)}]
-    }
-    return $sum
+    return [trapezoids $times $errors]
 }
 
 # Largest |v - reference| over [from, to].
