@@ -14,7 +14,28 @@ This is the first transistor-level cut. Every block is a hand-written SPICE sche
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| unit_mismatch, σ(ΔI/I), worst of 3 samples | ≤ 1.0 % | 0.563 | 0.627 | 0.483 | 0.502 | met |
+| full_scale | ±4 % | 0.077 | 0.025 | 0.040 | 0.124 | met |
+| settling | ≤ 20 ns | 11.0 | 10.6 | 15.2 | 12.1 | met |
+| glitch_63_64 | ≤ 2 | 1.85 | 1.90 | 1.84 | 1.82 | met |
+| glitch_127_128 | ≤ 2 | 0.27 | 0.29 | 0.23 | 0.24 | met |
+| power | ≤ 5.5 mW | 2.58 | | | | met |
+| function_typical (sine) | ≤ 0.5 LSB | 3.1e-5 | | | | met |
+| function_corners (staircase) | ≤ 0.5 LSB | 7.9e-6 | 7.5e-6 | 1.2e-5 | 3.8e-5 | met |
+| inl, dnl, sfdr, model_agreement | | | | | | open, model not built |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open, flow not built |
+| wake (own row) | ≤ 5 µs | 1.45 | 1.35 | 1.72 | 1.59 | met |
+| launch_excursion (own row) | ≤ 0.5 LSB | 0.0056 | 0.0045 | 0.0033 | 0.018 | met |
+| retiming_rise, retiming_fall (own rows) | ≤ 3 ns | 1.36 | 1.89 | 2.41 | 1.19 | met |
+| capture_pulse (own row) | 3 to 5 ns | 3.50 | 3.88 | 4.46 | 3.61 | met |
+| latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | met |
+
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, where the latch's write devices have the least drive against its PMOS loads, the own rows give a full-scale error of 0.089 %, settling of 9.94 ns in both code directions, a retiming delay of 2.01 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+
+The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model, which is not built yet.
 
 The table comes from the CI run of this landing (`signoff run signoff/surestair.toml`, every bench at every corner of its row), and every figure is from the schematic. The verdict of that run was SIGNOFF OPEN: every miss stands in `signoff/pending`. Only SIGNOFF PASS is signed off.
 
@@ -70,7 +91,18 @@ Settling is taken from the falling clock edge that updates the output to the nex
 
 One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the lead-in is the two cycles of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
 
-RUN_TIMES
+Run times in the CI run of this landing, with eight runs sharing the 8 cores, one thread each:
+
+| Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `step` | 7.6 | 313 s | 318 s (255 s at avdd 3.63 V) | 272 s | 225 s |
+| `glitch` | 15.6 | 502 s | 520 s | 473 s | 407 s |
+| `sine` | 52.6 | 1406 s | | | |
+| `linearity` (staircase) | 66.6 | 1761 s | 1708 s | 1583 s | 1564 s |
+| `cell` | 5.6 | 5 s | 5 s | 5 s | 5 s |
+| `wake`, `mismatch` | | under 30 s a run | | | |
+
+The whole CI run took 38 min 28 s on 8 cores, 8.5 min over the 30-minute aim. The staircase at tt is the longest single run, so the wall time follows its 29 minutes plus the planted faults that run after it. Fewer one-LSB steps in the glitch bench would not shorten that path; a shorter cycle cost or a staircase split over two runs would.
 
 ## Setup and use
 
