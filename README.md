@@ -69,7 +69,7 @@ The ports are those of the architecture. The decoder is co-simulated in ngspice 
 
 ## Benches
 
-Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as the lead-in. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
+Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
 
 | Bench | Kind | What it prints |
 |---|---|---|
@@ -89,7 +89,7 @@ Settling is taken from the falling clock edge that updates the output to the nex
 
 ## Simulation cost
 
-One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the lead-in is the two cycles of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
+One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the two lead-in cycles are those of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
 
 Run times in the CI run of this landing, with eight runs sharing the 8 cores, one thread each:
 
