@@ -91,7 +91,7 @@ Settling is taken from the falling clock edge that updates the output to the nex
 
 One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the two lead-in cycles are those of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
 
-Run times in the CI run of this landing, with eight runs sharing the 8 cores, one thread each:
+Run times in the first of two CI runs of this landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
 
 | Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Run times in the CI run of this landing, with eight runs sharing the 8 cores, on
 | `cell` | 5.6 | 5 s | 5 s | 5 s | 5 s |
 | `wake`, `mismatch` | | under 30 s a run | | | |
 
-The whole CI run took 38 min 28 s on 8 cores, 8.5 min over the 30-minute aim. The staircase at tt is the longest single run, so the wall time follows its 29 minutes plus the planted faults that run after it. Fewer one-LSB steps in the glitch bench would not shorten that path; a shorter cycle cost or a staircase split over two runs would.
+The whole CI run took 38 min 28 s and 35 min 22 s on 8 cores in the two runs, 5 to 8.5 min over the 30-minute aim. The staircase at tt is the longest single run, so the wall time follows its 29 minutes plus the planted faults that run after it. Fewer one-LSB steps in the glitch bench would not shorten that path; a shorter cycle cost or a staircase split over two runs would.
 
 ## Setup and use
 
