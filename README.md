@@ -51,7 +51,7 @@ From `signoff sim signoff/surestair.toml unit_op --corner C` (schematic), with t
 | Overdrives + 0.4 V against avdd − drain (V) | 1.086 / 2.15 | 1.031 / 1.82 | 1.190 / 1.82 |
 | Least output impedance, drain 0.9 to 1.4 V (MΩ) | 49994 | 45389 | 30266 |
 
-In the cell the common node sits at the on switch's |Vgs| with body effect, 1.36 V at ss_cold and 1.29 V at ss_hot (hand DC sweep of one cell with 2.75 µA), a little above the 1.15 V of this table. The cascode keeps about 0.46 V above its overdrive there.
+In the cell the common node sits at the on switch's |Vgs| with body effect, 1.36 V at ss_cold and 1.29 V at ss_hot (schematic, a hand DC sweep of one cell with 2.75 µA, run outside signoff and not kept as a bench), a little above the 1.15 V of this table. The cascode keeps about 0.46 V above its overdrive there.
 
 ## Blocks
 

@@ -14,7 +14,7 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **The first capture pulse spread too widely.** It ran from 3.83 ns at ff_hot to 7.03 ns at ss_cold (`cell` bench), because the rppd and MIM corners move with the MOS corners and a weak ramp driver with a mid-threshold sense inverter added to the spread. A strong ramp driver, a sense inverter dominated by its PMOS (which trips earlier at the slow corners) and a shorter resistor give 3.52 to 4.46 ns.
 - **rsil could not set the pulse.** Its 3100 ppm/K coefficient alone moves it by a factor of 1.57 from -40 to 105 C. The delay resistor is rppd.
 - **The ck load was underestimated.** 4 fF per cell was assumed and 8 fF was measured from the charge of one ck edge at tt. The high-voltage write gate turns on only near the top of the ck edge, so the delay at ss_cold grew by 0.17 ns. Wider row drivers brought it back to 1.85 ns.
-- **The common node is higher than budgeted.** With 2.75 µA, the on switch's |Vgs| with body effect puts the common node at 1.36 V at ss_cold and 1.29 V at ss_hot for a 4/0.4 µm switch, against 1.2 and 1.1 V in the budget. The unit stack still keeps 0.46 V above the cascode's overdrive at ss_cold (`unit_op`), and the switch stays saturated up to 1 V out.
+- **The common node is higher than budgeted.** With 2.75 µA, the on switch's |Vgs| with body effect puts the common node at 1.36 V at ss_cold and 1.29 V at ss_hot for a 4/0.4 µm switch (hand DC sweep of one cell, not kept as a bench), against 1.2 and 1.1 V in the budget. The unit stack still keeps 0.46 V above the cascode's overdrive at ss_cold (`unit_op`), and the switch stays saturated up to 1 V out.
 
 ## Decoder and co-simulation
 
