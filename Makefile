@@ -47,10 +47,14 @@ $(COSIM_LIB): benches/decoder_cosim.sv rtl/decoder.sv
 measurements:
 	tclsh tests/all.tcl
 
-# The whole sign-off run; only its last line, SIGNOFF PASS, signs off.
+# The whole sign-off run of every configuration; only a last line of SIGNOFF PASS signs off.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
 	mkdir -p build
-	signoff run signoff/surestair.toml 2>&1 | tee build/signoff.log
+	status=0; for config in $(CONFIGS); do \
+		signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
