@@ -8,9 +8,9 @@ GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_arra
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice
 
-.PHONY: all netlists cosim decoder measurements signoff test sine step clean
+.PHONY: all netlists cosim layout picture decoder measurements signoff test sine step clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # NETLISTS
 # Every generated netlist is written again from its script, and CI fails if the
@@ -22,6 +22,23 @@ netlists:
 	tclsh benches/drain_sources.tcl
 	tclsh benches/decoder_cosim.tcl
 	git diff --exit-code -- $(GENERATED)
+
+# LAYOUT
+# The array is drawn again on every call, so that a patched script or a new
+# unit size always reaches the GDS. Magic carries on after a script error, so
+# a missing GDS is what fails the build.
+MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
+LAYOUT := build/layout/unit_array.gds
+
+layout:
+	rm -f $(LAYOUT)
+	mkdir -p build/layout
+	magic -dnull -noconsole -T $(MAGIC_TECH) layout/unit_array.tcl < /dev/null > build/layout/unit_array.log 2>&1
+	test -s $(LAYOUT)
+	tail -n 1 build/layout/unit_array.log
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/unit_array.png
 
 # LOGIC
 decoder:

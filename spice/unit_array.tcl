@@ -5,8 +5,9 @@ set columns 16
 set units [expr {$rows * $columns}]
 set spare [expr {$units - 1}]
 
-set source_size "w=2.5u l=4u"
-set cascode_size "w=5u l=1u"
+source [file join [file dirname [info script]] unit_sizes.tcl]
+set source_size "w=${source_width}u l=${source_length}u"
+set cascode_size "w=${cascode_width}u l=${cascode_length}u"
 set source_reason "W*L = 10 um2 for matching, moderate overdrive"
 set cascode_reason "wide for a low overdrive"
 
@@ -30,15 +31,15 @@ puts $out "+ vbp vcp avdd vss"
 puts $out ""
 puts $out "* UNITS"
 for {set k 0} {$k < $spare} {incr k} {
-    puts $out "xsrc$k m$k vbp avdd avdd sg13_hv_pmos $source_size ng=1 ; $source_reason"
-    puts $out "xcas$k d$k vcp m$k avdd sg13_hv_pmos $cascode_size ng=1 ; $cascode_reason"
+    puts $out "xsrc$k m$k vbp avdd avdd $unit_model $source_size ng=1 ; $source_reason"
+    puts $out "xcas$k d$k vcp m$k avdd $unit_model $cascode_size ng=1 ; $cascode_reason"
 }
 
 # Unit 255 is drawn like the others and kept off, so its drain goes to avdd.
 puts $out ""
 puts $out "* SPARE"
-puts $out "xsrc$spare m$spare avdd avdd avdd sg13_hv_pmos $source_size ng=1 ; same as a unit, gate at avdd"
-puts $out "xcas$spare avdd vcp m$spare avdd sg13_hv_pmos $cascode_size ng=1 ; same as a unit"
+puts $out "xsrc$spare m$spare avdd avdd avdd $unit_model $source_size ng=1 ; same as a unit, gate at avdd"
+puts $out "xcas$spare avdd vcp m$spare avdd $unit_model $cascode_size ng=1 ; same as a unit"
 
 # DUMMY RING
 set ring {}
@@ -52,19 +53,10 @@ puts $out ""
 puts $out "* DUMMY RING"
 set index 0
 foreach place $ring {
-    puts $out "xdummy_src$index avdd avdd avdd avdd sg13_hv_pmos $source_size ng=1 ; same as a unit, all terminals at avdd"
-    puts $out "xdummy_cas$index avdd avdd avdd avdd sg13_hv_pmos $cascode_size ng=1 ; same as a unit, all terminals at avdd"
+    puts $out "xdummy_src$index avdd avdd avdd avdd $unit_model $source_size ng=1 ; same as a unit, all terminals at avdd"
+    puts $out "xdummy_cas$index avdd avdd avdd avdd $unit_model $cascode_size ng=1 ; same as a unit, all terminals at avdd"
     incr index
 }
-
-# WIRE LOADS
-puts $out ""
-puts $out "* WIRE LOADS"
-for {set k 0} {$k < $spare} {incr k} {
-    puts $out "cw_d$k d$k vss 15f ; 170 um of column channel at 0.09 fF/um"
-}
-puts $out "cw_vbp vbp vss 500f ; mesh of 36 lines, 7.1 mm at 0.07 fF/um"
-puts $out "cw_vcp vcp vss 500f ; mesh of 36 lines, 7.1 mm at 0.07 fF/um"
 
 puts $out ".ends unit_array"
 close $out

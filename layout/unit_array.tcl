@@ -1,0 +1,297 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root spice unit_sizes.tcl]
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tcl
+set output [file join $root build layout unit_array.gds]
+
+scalegrid 1 2
+units microns
+drc off
+crashbackups stop
+
+# PLACEMENT
+# Logical row or column to physical one, centre-out and alternating sides, so
+# that a linear gradient in either direction alternates in sign from unit to
+# unit instead of accumulating along the code.
+set placement {8 7 9 6 10 5 11 4 12 3 13 2 14 1 15 0}
+set grid 16
+set spare 255
+
+set logical 0
+foreach physical $placement {
+    set logical_of($physical) $logical
+    incr logical
+}
+
+# DRAWING HELPERS
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+# Via1 and Via2 cuts are 0.19 um. The metal around a cut reaches 0.055 um past
+# it along that metal's direction (the endcap rules) and 0.01 um across it.
+proc via {kind x y lower upper} {
+    switch $kind {
+        via1 {set metals {metal1 metal2}}
+        via2 {set metals {metal2 metal3}}
+    }
+    foreach metal $metals along [list $lower $upper] {
+        if {$along eq "x"} {
+            lassign {0.15 0.105} half_x half_y
+        } else {
+            lassign {0.105 0.15} half_x half_y
+        }
+        rect $metal [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+    rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 between a Via1 and a Via2 must cover 0.144 um2, so a stack gets a pad.
+proc stack {x y along} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    via via1 $x $y $along y
+    via via2 $x $y y x
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    global port_count
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make [incr port_count]
+}
+
+# DEVICES
+# Both devices come from the kit's generator with their own guard ring, which
+# is the unit's n-well tie. The generator draws no vias and no labels, and
+# every terminal is reached from its ring or through a via of our own.
+proc device {width length} {
+    global unit_model
+    set cell [magic::gencell_makecell sg13g2::$unit_model w $width l $length nf 1 \
+        guard 1 doports 0 viasrc 0 viadrn 0 viagate 0]
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+
+    # The well reaches 0.62 um past the ring's diffusion, whose rails are
+    # 0.3 um wide with 0.16 um of Metal1 on their centre lines. Source and
+    # drain contacts are centred 0.19 um off the gate, gate contacts 0.22 um
+    # off the channel.
+    dict set shape cell $cell
+    dict set shape ring_x [expr {($x2 - $x1) / 2.0 - 0.62}]
+    dict set shape ring_y [expr {($y2 - $y1) / 2.0 - 0.62}]
+    dict set shape rail_x [expr {($x2 - $x1) / 2.0 - 0.77}]
+    dict set shape rail_y [expr {($y2 - $y1) / 2.0 - 0.77}]
+    dict set shape strip_x [expr {$length / 2.0 + 0.19}]
+    dict set shape strip_y [expr {max($width / 2.0 - 0.07, 0.08)}]
+    dict set shape bar_y [expr {$width / 2.0 + 0.22}]
+    return $shape
+}
+
+set source [device $source_width $source_length]
+set cascode [device $cascode_width $cascode_length]
+load unit_array_drawn
+
+# Metal1 ties of 0.26 um, narrow enough to stay clear of the wide-metal
+# spacing rule, join a terminal to its own ring.
+proc tie {shape x y terminal} {
+    set strip_x [dict get $shape strip_x]
+    set rail_x [dict get $shape rail_x]
+    set bar_y [dict get $shape bar_y]
+    set rail_y [dict get $shape rail_y]
+    switch $terminal {
+        left   {rect metal1 [expr {$x - $rail_x}] [expr {$y - 0.13}] [expr {$x - $strip_x}] [expr {$y + 0.13}]}
+        right  {rect metal1 [expr {$x + $strip_x}] [expr {$y - 0.13}] [expr {$x + $rail_x}] [expr {$y + 0.13}]}
+        top    {rect metal1 [expr {$x - 0.13}] [expr {$y + $bar_y}] [expr {$x + 0.13}] [expr {$y + $rail_y}]}
+        bottom {rect metal1 [expr {$x - 0.13}] [expr {$y - $rail_y}] [expr {$x + 0.13}] [expr {$y - $bar_y}]}
+    }
+}
+
+# UNIT PITCH
+# Rings sit 0.6 um apart, diffusion to diffusion, and are bridged in Metal1.
+# Each physical column has a channel of 16 Metal2 tracks to its right, at the
+# pitch of 0.2 um lines with 0.22 um spaces, 0.45 um clear of the rings.
+set ring_gap 0.6
+set track_pitch 0.42
+set track_clear 0.45
+set half_device [expr {max([dict get $source ring_x], [dict get $cascode ring_x])}]
+set device_x [expr {$ring_gap / 2.0 + $half_device}]
+set first_track [expr {$device_x + $half_device + $track_clear}]
+set pitch_x [expr {$first_track + ($grid - 1) * $track_pitch + $track_clear - $ring_gap / 2.0}]
+set cascode_y [expr {$ring_gap / 2.0 + [dict get $cascode ring_y]}]
+set source_y [expr {$cascode_y + [dict get $cascode ring_y] + $ring_gap + [dict get $source ring_y]}]
+set pitch_y [expr {$source_y + [dict get $source ring_y] + $ring_gap / 2.0}]
+set width [expr {($grid + 2) * $pitch_x}]
+set height [expr {($grid + 2) * $pitch_y}]
+
+# Drains leave each cascode at its middle, and the source's drain meets the
+# cascode's source through Metal2 across the gap between the rings.
+set drain_y $cascode_y
+set gap_y [expr {$cascode_y + [dict get $cascode ring_y] + $ring_gap / 2.0}]
+set vbp_y [expr {$source_y + [dict get $source bar_y]}]
+set vcp_y [expr {$cascode_y - [dict get $cascode bar_y]}]
+
+# EDGES
+# Gate-line and supply straps (0.3 um Metal2 at a 0.55 um pitch) run up both
+# sides inside the well, whose edge keeps 0.62 um from every hv diffusion.
+# The substrate tie is a ring of p+ diffusion 1 um outside the well.
+set strap_pitch 0.55
+set strap {avdd 1 vcp 2 vbp 3}
+set well_margin [expr {4 * $strap_pitch}]
+set tie_gap 1.0
+set tie_width 0.8
+set pin_y [expr {-$well_margin - $tie_gap - $tie_width - 0.6}]
+
+proc strap_x {name side} {
+    global strap strap_pitch width
+    set offset [expr {[dict get $strap $name] * $strap_pitch}]
+    return [expr {$side eq "left" ? -$offset : $width + $offset}]
+}
+
+# UNITS
+for {set row -1} {$row <= $grid} {incr row} {
+    for {set column -1} {$column <= $grid} {incr column} {
+        set x [expr {($column + 1) * $pitch_x + $device_x}]
+        set y [expr {($row + 1) * $pitch_y}]
+        set source_at [expr {$y + $source_y}]
+        set cascode_at [expr {$y + $cascode_y}]
+
+        foreach shape [list $source $cascode] at [list $source_at $cascode_at] {
+            box values [snap $x]um [snap $at]um [snap $x]um [snap $at]um
+            getcell [dict get $shape cell] child 0 0
+        }
+
+        # Rings bridged to each other and to the unit above
+        rect metal1 [expr {$x - 0.13}] [expr {$cascode_at + [dict get $cascode rail_y]}] \
+            [expr {$x + 0.13}] [expr {$source_at - [dict get $source rail_y]}]
+        if {$row < $grid} {
+            rect metal1 [expr {$x - 0.13}] [expr {$source_at + [dict get $source rail_y]}] \
+                [expr {$x + 0.13}] [expr {$y + $pitch_y + $cascode_y - [dict get $cascode rail_y]}]
+        }
+
+        # Ring to the next column's ring, or to the avdd strap at the edges
+        set link_y $source_at
+        set right [expr {$column < $grid ? $x + $pitch_x - [dict get $source rail_x] : [strap_x avdd right]}]
+        rect metal1 [expr {$x + [dict get $source rail_x]}] [expr {$link_y - 0.13}] $right [expr {$link_y + 0.13}]
+        if {$column == $grid} {
+            via via1 [strap_x avdd right] $link_y x y
+        }
+        if {$column == -1} {
+            rect metal1 [strap_x avdd left] [expr {$link_y - 0.13}] [expr {$x - [dict get $source rail_x]}] [expr {$link_y + 0.13}]
+            via via1 [strap_x avdd left] $link_y x y
+        }
+
+        tie $source $x $source_at left
+        set dummy [expr {$row < 0 || $row >= $grid || $column < 0 || $column >= $grid}]
+        if {$dummy} {
+            # Every terminal at avdd
+            tie $source $x $source_at top
+            tie $source $x $source_at right
+            foreach terminal {left right bottom} {
+                tie $cascode $x $cascode_at $terminal
+            }
+            continue
+        }
+
+        set unit [expr {$grid * $logical_of($row) + $logical_of($column)}]
+
+        # Source drain to cascode source
+        set source_drain [expr {$x + [dict get $source strip_x]}]
+        set cascode_source [expr {$x + [dict get $cascode strip_x]}]
+        set upper [expr {$source_at - [dict get $source strip_y] + 0.15}]
+        set lower [expr {$cascode_at + [dict get $cascode strip_y] - 0.15}]
+        via via1 $source_drain $upper y y
+        via via1 $cascode_source $lower y y
+        rect metal2 [expr {$source_drain - 0.1}] [expr {$gap_y + $y - 0.1}] [expr {$source_drain + 0.1}] $upper
+        rect metal2 [expr {$cascode_source - 0.1}] [expr {$gap_y + $y - 0.1}] [expr {$source_drain + 0.1}] [expr {$gap_y + $y + 0.1}]
+        rect metal2 [expr {$cascode_source - 0.1}] $lower [expr {$cascode_source + 0.1}] [expr {$gap_y + $y + 0.1}]
+
+        # Cascode gate to vcp
+        stack $x [expr {$y + $vcp_y}] x
+
+        if {$unit == $spare} {
+            # Source gate and cascode drain at avdd
+            tie $source $x $source_at top
+            tie $cascode $x $cascode_at left
+            continue
+        }
+
+        # Source gate to vbp
+        stack $x [expr {$y + $vbp_y}] x
+
+        # Cascode drain down its own track
+        set track [expr {($column + 1) * $pitch_x + $first_track + $row * $track_pitch}]
+        set drain_at [expr {$y + $drain_y}]
+        stack [expr {$x - [dict get $cascode strip_x]}] $drain_at y
+        rect metal3 [expr {$x - [dict get $cascode strip_x] - 0.15}] [expr {$drain_at - 0.1}] \
+            [expr {$track + 0.15}] [expr {$drain_at + 0.1}]
+        via via2 $track $drain_at y x
+        rect metal2 [expr {$track - 0.1}] $pin_y [expr {$track + 0.1}] [expr {$drain_at + 0.15}]
+        set track_of($unit) $track
+    }
+}
+
+# GATE LINES AND STRAPS
+# The lines carry no current in steady state, so 0.3 um of Metal3 is enough,
+# and the straps at both sides hold every row at the bias.
+set line_top [expr {$grid * $pitch_y}]
+for {set row 0} {$row < $grid} {incr row} {
+    foreach name {vbp vcp} offset [list $vbp_y $vcp_y] {
+        set line_y [expr {($row + 1) * $pitch_y + $offset}]
+        rect metal3 [expr {[strap_x $name left] - 0.15}] [expr {$line_y - 0.15}] \
+            [expr {[strap_x $name right] + 0.15}] [expr {$line_y + 0.15}]
+        foreach side {left right} {
+            via via2 [strap_x $name $side] $line_y y x
+        }
+        set line_top [expr {max($line_top, $line_y + 0.15)}]
+    }
+}
+foreach name {vbp vcp avdd} {
+    set top [expr {$name eq "avdd" ? $height - $pitch_y + $source_y + 0.15 : $line_top}]
+    foreach side {left right} {
+        set x [strap_x $name $side]
+        rect metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] $top
+    }
+}
+
+# WELL AND SUBSTRATE TIE
+rect nwell -$well_margin -$well_margin [expr {$width + $well_margin}] [expr {$height + $well_margin}]
+set inner [expr {$well_margin + $tie_gap}]
+set outer [expr {$inner + $tie_width}]
+set middle [expr {($inner + $outer) / 2.0}]
+foreach {layer half} {psd 0.4 metal1 0.3 psc 0.25} {
+    set low [expr {-$middle - $half}]
+    set high [expr {-$middle + $half}]
+    set far_x [expr {$width + $middle}]
+    set far_y [expr {$height + $middle}]
+    rect $layer $low $low [expr {$far_x + $half}] $high
+    rect $layer $low [expr {$far_y - $half}] [expr {$far_x + $half}] [expr {$far_y + $half}]
+    rect $layer $low $low $high [expr {$far_y + $half}]
+    rect $layer [expr {$far_x - $half}] $low [expr {$far_x + $half}] [expr {$far_y + $half}]
+}
+
+if {[array size track_of] != $spare} {
+    error "[array size track_of] drains drawn, $spare expected"
+}
+
+# FLAT TOP CELL AND PORTS
+flatten unit_array
+load unit_array
+set port_count 0
+for {set unit 0} {$unit < $spare} {incr unit} {
+    set x $track_of($unit)
+    pin d$unit metal2 [expr {$x - 0.1}] $pin_y [expr {$x + 0.1}] [expr {$pin_y + 0.4}]
+}
+foreach name {vbp vcp avdd} {
+    set x [strap_x $name left]
+    pin $name metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] [expr {$pin_y + 0.4}]
+}
+pin vss metal1 [expr {-$middle - 0.3}] [expr {-$middle - 0.3}] [expr {-$middle + 0.3}] [expr {-$middle + 0.3}]
+
+file mkdir [file dirname $output]
+gds write $output
+puts "unit pitch [snap $pitch_x] x [snap $pitch_y] um, array [snap $width] x [snap $height] um"
+quit -noprompt
