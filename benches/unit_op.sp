@@ -35,18 +35,25 @@ xarray
 + vbp vcp avdd 0 unit_array
 .include $ROOT/benches/drain_sources.spice
 
+* The extracted array's devices are renumbered, so the device probes go to a
+* replica unit on the same gate lines with its drain held like the others.
+.include $ROOT/benches/unit_replica.spice
+xreplica dr vbp vcp avdd unit_replica
+vdr dr 0 {vcom}
+
 .control
 op
 
-* UNIT 0
-let src_vov = @n.xarray.xsrc0.nsg13_hv_pmos[vgs] - @n.xarray.xsrc0.nsg13_hv_pmos[vth]
-let src_vsd = @n.xarray.xsrc0.nsg13_hv_pmos[vds]
-let src_vdsat = @n.xarray.xsrc0.nsg13_hv_pmos[vdss]
-let cas_vov = @n.xarray.xcas0.nsg13_hv_pmos[vgs] - @n.xarray.xcas0.nsg13_hv_pmos[vth]
-let cas_vsd = @n.xarray.xcas0.nsg13_hv_pmos[vds]
-let cas_vdsat = @n.xarray.xcas0.nsg13_hv_pmos[vdss]
+* UNIT
+let src_vov = @n.xreplica.xsrc.nsg13_hv_pmos[vgs] - @n.xreplica.xsrc.nsg13_hv_pmos[vth]
+let src_vsd = @n.xreplica.xsrc.nsg13_hv_pmos[vds]
+let src_vdsat = @n.xreplica.xsrc.nsg13_hv_pmos[vdss]
+let cas_vov = @n.xreplica.xcas.nsg13_hv_pmos[vgs] - @n.xreplica.xcas.nsg13_hv_pmos[vth]
+let cas_vsd = @n.xreplica.xcas.nsg13_hv_pmos[vds]
+let cas_vdsat = @n.xreplica.xcas.nsg13_hv_pmos[vdss]
 let drain_v = v(d0)
 let unit_ua = i(vd0) * 1e6
+let replica_ua = i(vdr) * 1e6
 let headroom_v = src_vov + cas_vov + 0.4
 let stack_v = v(avdd) - v(d0)
 
@@ -57,9 +64,9 @@ let ref_cas_vdsat = @n.xbias.xmp_cas0.nsg13_hv_pmos[vdss]
 let vbp_v = v(vbp)
 let vcp_v = v(vcp)
 let iref_v = v(iref)
-let bias_power_mw = (-i(va) - 255 * unit_ua * 1e-6) * v(avdd) * 1e3
+let bias_power_mw = (-i(va) - 256 * unit_ua * 1e-6) * v(avdd) * 1e3
 
-print src_vov src_vsd src_vdsat cas_vov cas_vsd cas_vdsat drain_v unit_ua
+print src_vov src_vsd src_vdsat cas_vov cas_vsd cas_vdsat drain_v unit_ua replica_ua
 print headroom_v stack_v ref_src_vsd ref_cas_vsd ref_cas_vdsat vbp_v vcp_v iref_v bias_power_mw
 
 * OUTPUT IMPEDANCE
