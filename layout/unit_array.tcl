@@ -112,8 +112,9 @@ proc tie {shape x y terminal} {
 
 # UNIT PITCH
 # Rings sit 0.6 um apart, diffusion to diffusion, and are bridged in Metal1.
-# Each physical column has a channel of 16 Metal2 tracks to its right, at the
-# pitch of 0.2 um lines with 0.22 um spaces, 0.45 um clear of the rings.
+# Each physical column has a channel of 16 Metal2 tracks to its right, 0.2 um
+# lines with 0.22 um spaces, kept 0.45 um clear of the rings and so of the
+# units' own Metal2.
 set ring_gap 0.6
 set track_pitch 0.42
 set track_clear 0.45
@@ -135,9 +136,12 @@ set vbp_y [expr {$source_y + [dict get $source bar_y]}]
 set vcp_y [expr {$cascode_y - [dict get $cascode bar_y]}]
 
 # EDGES
-# Gate-line and supply straps (0.3 um Metal2 at a 0.55 um pitch) run up both
-# sides inside the well, whose edge keeps 0.62 um from every hv diffusion.
-# The substrate tie is a ring of p+ diffusion 1 um outside the well.
+# Gate-line and supply straps run up both sides over the well, 0.3 um of
+# Metal2 with 0.25 um spaces, below the 0.39 um of the wide-line rule. The
+# well reaches past the straps, well over the 0.62 um that it must keep from
+# every hv diffusion. The substrate tie is a ring of p+ diffusion 1 um outside
+# the well, with a contact strip of 0.5 um, which always holds a row of cuts
+# on Magic's contact grid.
 set strap_pitch 0.55
 set strap {avdd 1 vcp 2 vbp 3}
 set well_margin [expr {4 * $strap_pitch}]

@@ -34,3 +34,12 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **One clock cycle cost 57 s at ss_hot.** The first `step` run took 7 min 12 s for 7.6 cycles with `reltol=1e-4` and a 0.2 ns print step, which also caps the time step. A 2 ns print step with `reltol=1e-3` and KLU halved the cost at tt with the same figures to four digits.
 - **Capture feedthrough is still open.** Every capture pulse kicks each cell's on-side output through the clocked write devices, even when no bit changes. At code 0 the `glitch` bench at tt shows peaks of +2.3 and -3.4 LSB within 4 ns of the falling edge and none near mid-scale, where the kicks of the two sides cancel. The kick is part of every one-LSB impulse (13.5 pV·s median at tt), so the carry ratios read 1.82 to 1.85 at 63 to 64 and 0.23 to 0.27 at 127 to 128 (CI run of this landing). Smaller clocked devices or stronger keepers on the low latch node would reduce it, at some cost in the write margin at the supply crossing.
 - **Smaller clocked devices did not write in the macro.** As a first attempt at the feedthrough, clocked write devices of 1.5 µm with 1 µm keepers were tried. The `cell` bench at ss_cold with avdd 3.63 V still flipped, in 2.69 ns, but in the `glitch` bench at tt cell 61 never flipped, so the cell bench's ck edge is kinder than the real row clock. The 3 µm devices stay, and the cell bench's ck drive should be brought closer to the macro's before the next sizing round.
+
+## Layout
+
+Figures in this section come from the extracted layout unless a line says otherwise.
+
+- **Magic's technology file alone has no device generators.** `magic -T ihp-sg13g2.tech` loads the layers but not the kit's generators, which its `.magicrc` sources, so `gencell` stopped with "No import routine for sg13g2 library cell sg13_hv_pmos". The layout script sources the kit's `ihp-sg13g2.tcl` itself.
+- **Via pads closed the drain-track spacing.** The first drawing put the same 0.3 µm Metal2 pad around every Via2, so on a drain track it stuck out across the 0.42 µm track pitch and left 0.17 µm to the next track. The kit's DRC found 239 M2.b errors (`signoff run signoff/unit_array.toml --only drc,lvs,pex`). Each metal around a via now runs along its own wire, 0.21 µm across the track, which leaves 0.215 µm.
+- **unit_op could not probe the extracted array.** The extraction renumbers the devices, so `@n.xarray.xsrc0.nsg13_hv_pmos[vgs]` no longer existed and the run stopped (`signoff sim signoff/surestair.toml unit_op --corner tt`). The bench probes a replica unit, generated from the same size file, on the array's gate lines, and at tt it gives the overdrives, voltages and current that the old deck gave for the schematic's unit 0, to five digits.
+- **The wire loads were estimated low.** The extracted drains carry 5.9 to 67 fF, 37 fF on average, against 15 fF assumed, mostly from the neighbouring tracks of each channel, and `vcp` carries 770 fF against 500 fF.
