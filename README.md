@@ -77,7 +77,7 @@ From `signoff run signoff/unit_array.toml`, verdict SIGNOFF PASS (drc, lvs, pex,
 |---|---|---|---|---|
 | unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | 0.569 | 0.632 | 0.491 | 0.509 |
 
-The area is 52,499 µm², with the straps and the substrate tie, and the wiring capacitance is 8245 fF (`unit_array.wiring_fF`). In the extracted netlist a drain carries 5.9 to 67 fF (37 fF on average), `vbp` 438 fF and `vcp` 770 fF, against the 15 fF and 500 fF that the schematic had assumed. `unit_op` takes its device probes from a replica unit (`benches/unit_replica.spice`, generated from the same size file) on the array's gate lines, because the extraction renumbers the array's devices.
+The area is 52,499 µm², with the straps and the substrate tie, and the wiring capacitance is 8245 fF (`unit_array.wiring_fF`). In the extracted netlist a drain carries 5.9 to 67 fF (37 fF on average), `vbp` 438 fF and `vcp` 770 fF, against the 15 fF and 500 fF that the schematic had assumed. On the extraction, the whole macro's `step` bench at tt gives a full-scale error of 0.077 % and settling of 8.90 ns (`signoff sim signoff/surestair.toml step --corner tt`), against 0.077 % and 11.0 ns on the schematic. That run took 5 min 53 s of one thread at tt and 4 min 27 s more for its row at avdd 3.63 V, with four ngspice runs sharing the machine. `unit_op` takes its device probes from a replica unit (`benches/unit_replica.spice`, generated from the same size file) on the array's gate lines, because the extraction renumbers the array's devices.
 
 ## Blocks
 
