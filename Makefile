@@ -8,7 +8,7 @@ GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_arra
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice
 
-.PHONY: all netlists cosim layout picture decoder measurements signoff test sine step clean
+.PHONY: all netlists cosim layout picture crossings decoder measurements signoff test sine step clean
 
 all: netlists cosim layout
 
@@ -60,6 +60,12 @@ $(COSIM_LIB): benches/decoder_cosim.sv rtl/decoder.sv
 	test "$$(grep -o 'VL_DATA([^)]*)' $(COSIM_DIR)/decoder_cosim_obj_dir/inputs.h)" = "VL_DATA(16,inputs,11,0)"
 	test "$$(grep -o 'therm_[a-h]' $(COSIM_DIR)/decoder_cosim_obj_dir/outputs.h | xargs)" = "$(COSIM_PORTS)"
 	test -f $@
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing of the specification's
+# ranges, outside CI; the record in doc/crossings.md is committed, misses too.
+crossings: all
+	tclsh tools/crossings.tcl
 
 # TESTS
 measurements:

@@ -6,6 +6,9 @@ Surestair full-scale sine of 50 samples at fs/50
 .include $ROOT/benches/sine_codes.spice
 
 .control
+* The decoder's XSPICE devices make ngspice cut trtol from 7 to 1. At 2 the step
+* figures hold to three digits with 12 % fewer iterations.
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk) v(avdd) v(dvdd) vavdd#branch vdvdd#branch
