@@ -12,17 +12,13 @@ set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk)
-+ v(xbench.xdut.xcell61.gp) v(xbench.xdut.xcell61.gn) v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn)
-+ v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn) v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn)
-+ v(xbench.xdut.xcell125.gp) v(xbench.xdut.xcell125.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
++ v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn) v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn)
++ v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
 + v(xbench.xdut.xcell127.gp) v(xbench.xdut.xcell127.gn) v(xbench.xdut.xcell128.gp) v(xbench.xdut.xcell128.gn)
-+ v(xbench.xdut.xcell129.gp) v(xbench.xdut.xcell129.gn) v(xbench.xdut.xcell200.gp) v(xbench.xdut.xcell200.gn)
-tran 2n 1560n
+tran 2n 1060n
 wrdata glitch.txt v(outp) v(outn) v(clk)
-+ v(xbench.xdut.xcell61.gp) v(xbench.xdut.xcell61.gn) v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn)
-+ v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn) v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn)
-+ v(xbench.xdut.xcell125.gp) v(xbench.xdut.xcell125.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
++ v(xbench.xdut.xcell62.gp) v(xbench.xdut.xcell62.gn) v(xbench.xdut.xcell63.gp) v(xbench.xdut.xcell63.gn)
++ v(xbench.xdut.xcell64.gp) v(xbench.xdut.xcell64.gn) v(xbench.xdut.xcell126.gp) v(xbench.xdut.xcell126.gn)
 + v(xbench.xdut.xcell127.gp) v(xbench.xdut.xcell127.gn) v(xbench.xdut.xcell128.gp) v(xbench.xdut.xcell128.gn)
-+ v(xbench.xdut.xcell129.gp) v(xbench.xdut.xcell129.gn) v(xbench.xdut.xcell200.gp) v(xbench.xdut.xcell200.gn)
 .endc
 .end

@@ -28,7 +28,7 @@ proc schedule::staircase_codes {} {
 proc schedule::figure_codes {bench} {
     switch -- $bench {
         step      { return {0 255 255 0 0} }
-        glitch    { return {61 62 63 64 65 125 126 127 128 129 130 200 201} }
+        glitch    { return {62 63 64 65 126 127 128 129} }
         sine      { return [sine_codes] }
         staircase { return [staircase_codes] }
         default   { error "no schedule for bench $bench" }

@@ -118,7 +118,7 @@ test impulse-latency {a step 3 ns late against a reference at the edge adds LSB 
 } -match near -result {11.76e-12 0.1e-12}
 
 test glitch-bench-known {carry ratios against the median one-LSB impulse, and the launch-edge excursion} -body {
-    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12 1.1e-12 0.9e-12 1.3e-12 0.7e-12}
+    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12}
     set record [measure::read_record [records::glitch_record [file join $scratch glitch.txt] $singles {3.0e-12 1.5e-12} 0.2]]
     set result [post::run glitch $record]
     lmap name {ratio_63_64 ratio_127_128 median_impulse_pvs delay_median_ns tau_ns excursion_lsb} {
@@ -127,7 +127,7 @@ test glitch-bench-known {carry ratios against the median one-LSB impulse, and th
 } -result {3.00 1.50 1.00 3.00 1.60 0.20}
 
 test glitch-bench-swapped {the carries keep their own ratios when the larger is the second} -body {
-    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12 1.1e-12 0.9e-12 1.3e-12 0.7e-12}
+    set singles {1.0e-12 1.2e-12 0.8e-12 1.0e-12}
     set record [measure::read_record [records::glitch_record [file join $scratch glitch.txt] $singles {1.5e-12 3.0e-12} 0.0]]
     set result [post::run glitch $record]
     lmap name {ratio_63_64 ratio_127_128 excursion_lsb} {format %.2f [dict get $result $name]}
