@@ -13,6 +13,13 @@ set benches {
     wake     {bias and unit_array}
     mismatch {bias and unit_array}
 }
+set shown {
+    cell     {delay_rise_ns delay_fall_ns pulse_ns write_ns pulse_margin flipped}
+    unit_op  {src_vov cas_vov cas_vsd headroom_v vbp_v vcp_v zout_mohm}
+    wake     {wake_us}
+    mismatch {sigma_pct}
+    step     {fs_error_pct settle_ns kick_lsb}
+}
 set macro_corners {ss_cold_fastpass}
 
 proc corners {path} {
@@ -41,11 +48,13 @@ proc simulate {bench corners samples} {
     set failed [catch {exec {*}$command 2>@1} output]
     set figures [dict create]
     set rows {}
+    set netlist {}
     foreach line [split $output \n] {
         if {[regexp {^(\S+) (\S+)(?: mismatch)?: (.*)$} $line -> name corner values] && $name eq $bench} {
-            dict set figures $corner $values
+            dict set figures $corner [select $bench $values]
         } elseif {[string match "row *" $line]} {
             lappend rows [string trim $line]
+        } elseif {[regexp {^Not a sign-off\. (.*?);} $line -> netlist]} {
         }
     }
     foreach corner $corners {
@@ -53,7 +62,22 @@ proc simulate {bench corners samples} {
             dict set figures $corner "no figures (signoff sim [expr {$failed ? {failed} : {printed none}}])"
         }
     }
-    return [list $figures $rows $failed $output]
+    return [list $figures $rows $failed $output $netlist]
+}
+
+# The figures of a printed line that the record shows, in the order of the list.
+proc select {bench values} {
+    set printed [dict create]
+    foreach pair [split $values ,] {
+        if {[regexp {^\s*(\w+)=(.*)$} $pair -> name value]} {
+            dict set printed $name [string trim $value]
+        }
+    }
+    set result {}
+    foreach name [dict get $::shown $bench] {
+        lappend result "$name=[expr {[dict exists $printed $name] ? [dict get $printed $name] : {absent}}]"
+    }
+    return [join $result {, }]
 }
 
 proc main {} {
@@ -63,12 +87,12 @@ proc main {} {
     set commit [exec git rev-parse --short HEAD]
     set dirty [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
     set lines [list "# Crossings" "" \
-        "Each block's shortest bench, run once at every corner of `$config` by `make crossings` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit $commit$dirty. Figures are from the schematic, as `signoff sim` printed them; mismatch runs use three fixed-seed samples." ""]
+        "Each block's shortest bench, run once at every corner of `$config` by `make crossings` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit $commit$dirty. Each section says which blocks were simulated from their schematic and which from their extracted layout. Mismatch runs use three fixed-seed samples." ""]
     set misses 0
     foreach {bench block} [concat $benches [list step {whole macro}]] {
         set corners [expr {$bench eq "step" ? $macro_corners : $all}]
-        lassign [simulate $bench $corners [expr {$bench eq "mismatch" ? 3 : 0}]] figures rows failed output
-        lappend lines "## $bench ($block)" "" "| Corner | Figures |" "|---|---|"
+        lassign [simulate $bench $corners [expr {$bench eq "mismatch" ? 3 : 0}]] figures rows failed output netlist
+        lappend lines "## $bench ($block)" "" "Netlists, as signoff sim printed them: [expr {$netlist eq {} ? {not printed} : $netlist}]. Blocks of the bench that are not named there were simulated from their extracted layout." "" "| Corner | Figures |" "|---|---|"
         dict for {corner values} $figures {
             lappend lines "| $corner | [string map {| /} $values] |"
         }
