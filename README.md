@@ -82,10 +82,56 @@ Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, l
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
 | `linearity` | command, whole macro, 64-code staircase | `error_lsb` |
 | `decoder` | command, Icarus | `failures`, `reset_unknowns` |
+| `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
 The whole-macro decks run through `tools/run_deck.tcl` as command benches. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its two large steps.
+
+## Layout rules
+
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. Both rows stay pending until the array is drawn, and until then the bench fails on the missing file.
+
+The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
+
+| Layer | GDS | Use |
+|---|---|---|
+| Activ | 1/0 | N+ and P+ areas |
+| GatPoly | 5/0 | taken out of ties |
+| Cont | 6/0 | a tie must hold one |
+| nSD:block | 7/21 | no N+ under it |
+| pSD | 14/0 | Activ under it is P+, the rest N+ |
+| NWell | 31/0 | N+ areas and ties lie outside it |
+| PWell:block | 46/21 | N+ areas and ties lie outside it |
+| Metal1 to Metal5 | 8/0, 10/0, 30/0, 50/0, 67/0 | wide-line spacing |
+| TopMetal2 | 134/0 | wide-line spacing |
+
+### LU.b
+
+LU.b (Layout Rules, section 7.2.2) limits the distance from any part of N+ Activ in PWell to a substrate tie to 20 µm. An N+ area is a merged piece of Activ that lies outside pSD, nSD:block, NWell and PWell:block. A substrate tie is Activ under pSD outside NWell and PWell:block, without GatPoly, and it must hold a contact. The kit's deck takes any P+ Activ in PWell as a tie, so ours is the stricter of the two.
+
+The worst distance is the smallest offset of the ties that covers every N+ area, found by bisection to 1 nm. The offset is a 360-sided polygon inscribed in the circle, so the figure errs high by 2 nm at most. Every part of an area counts, whereas the kit's deck flags only areas that lie wholly beyond 20 µm. The search stops at 100 µm. An area with any part farther than that from every tie, and every area of a layout with no tie at all, is counted in `lub_untied_areas` and makes `lub_worst_um` read 100, which fails the row. A layout with no N+ area reads `lub_areas = 0` and `lub_worst_um = 0`.
+
+| Figure | Meaning |
+|---|---|
+| `lub_areas` | N+ areas checked |
+| `lub_far_areas` | areas with a part more than 20 µm from every tie |
+| `lub_untied_areas` | areas with a part more than 100 µm from every tie |
+| `lub_worst_um` | largest distance from any part of an N+ area to its nearest tie, capped at 100 |
+
+### Wide-line spacing
+
+| Kit rule | Layers | Line wider than | Parallel run over | Least space | Figures |
+|---|---|---|---|---|---|
+| M1.e | Metal1 | 0.30 µm | 1.0 µm | 0.22 µm | `m1_e_*` |
+| Mn.e | Metal2 to Metal5 | 0.39 µm | 1.0 µm | 0.24 µm | `mn_e_*` |
+| M1.f | Metal1 | 10 µm | 10 µm | 0.60 µm | `m1_f_*` |
+| Mn.f | Metal2 to Metal5 | 10 µm | 10 µm | 0.60 µm | `mn_f_*` |
+| TM2.bR | TopMetal2 | 5 µm | 50 µm | 5.00 µm | `tm2_br_*` |
+
+A line is wide where an opening by half the width leaves it, as in the kit's deck. Every space or notch of the merged layer up to four times the rule is found, and a pair counts when one of its edges runs along the outline of a wide part and faces the other edge for longer than the run. Each family prints the pairs that count (`_pairs`), the least space among them (`_space_um`, only when there is a pair) and the spaces under the rule as merged markers (`_violations`). `wide_space_violations` is the sum over the families. TM2.bR is one of the kit's recommended rules, which its deck checks only when they are switched on.
+
+A missing or empty layout file, a cell without shapes, a missing layer map or a layer missing from it, any KLayout error and, under signoff, a netlist that does not define the cell measured all exit with 1 and print no figure. signoff requires a command bench with a cell to read `$SIGNOFF_NETLIST`, so the script checks that the netlist defines the cell. The tests in `tests/rules.test` write small layouts with known distances through `tests/cases/gds.tcl`.
 
 ## Simulation cost
 
@@ -106,7 +152,7 @@ The whole CI run took 38 min 28 s and 35 min 22 s on 8 cores in the two runs, 5 
 
 ## Setup and use
 
-The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog and Tcl. `.ci/run` installs Debian's packages for any of the simulators that is missing.
+The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, KLayout and Tcl. `.ci/run` installs Debian's packages for any of the simulators that is missing.
 
 | Command | What it does |
 |---|---|

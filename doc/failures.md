@@ -34,3 +34,7 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **One clock cycle cost 57 s at ss_hot.** The first `step` run took 7 min 12 s for 7.6 cycles with `reltol=1e-4` and a 0.2 ns print step, which also caps the time step. A 2 ns print step with `reltol=1e-3` and KLU halved the cost at tt with the same figures to four digits.
 - **Capture feedthrough is still open.** Every capture pulse kicks each cell's on-side output through the clocked write devices, even when no bit changes. At code 0 the `glitch` bench at tt shows peaks of +2.3 and -3.4 LSB within 4 ns of the falling edge and none near mid-scale, where the kicks of the two sides cancel. The kick is part of every one-LSB impulse (13.5 pV·s median at tt), so the carry ratios read 1.82 to 1.85 at 63 to 64 and 0.23 to 0.27 at 127 to 128 (CI run of this landing). Smaller clocked devices or stronger keepers on the low latch node would reduce it, at some cost in the write margin at the supply crossing.
 - **Smaller clocked devices did not write in the macro.** As a first attempt at the feedthrough, clocked write devices of 1.5 µm with 1 µm keepers were tried. The `cell` bench at ss_cold with avdd 3.63 V still flipped, in 2.69 ns, but in the `glitch` bench at tt cell 61 never flipped, so the cell bench's ck edge is kinder than the real row clock. The 3 µm devices stay, and the cell bench's ck drive should be brought closer to the macro's before the next sizing round.
+
+## Layout rules
+
+- **Two wide lines too close were missed.** The first cut of the wide-line check took a two-layer separation between Metal1 and its own wide part, as the kit's deck writes M1.e. Two 0.5 µm Metal1 lines 0.21 µm apart gave no pair (test `m1e-both-wide`). The kit's deck, run on two such lines with a narrow line 0.21 µm beyond them, flagged only the space beside the narrow line. The script takes the single-layer space check and keeps the pairs with an edge along a wide part. Figures are from the test layouts, since the array is not drawn yet.
