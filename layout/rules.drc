@@ -38,12 +38,19 @@ ties = (activ & psd - nwell - pwell_block - gatpoly).merged.interacting(contact)
 
 # Offsetting by a polygon inscribed in the circle covers a little less than the
 # true disc, so the distance found is never below the exact one.
-def beyond_reach(ties, nplus, radius)
+def disc(radius)
   points = (0...360).map do |step|
     angle = step * Math::PI / 180.0
     RBA::Point.new((radius * Math.cos(angle)).round, (radius * Math.sin(angle)).round)
   end
-  nplus - ties.minkowski_sum(RBA::Polygon.new(points))
+  RBA::Polygon.new(points)
+end
+
+# Only ties within the radius of the area can cover it. The octagon of sizing
+# is widened by a tenth so that it holds the whole disc.
+def beyond_reach(ties, area, radius)
+  near = ties.interacting(area.sized((1.1 * radius).round + 1))
+  area - near.minkowski_sum(disc(radius))
 end
 
 lub_rule = (20.0 / dbu).round
@@ -51,20 +58,28 @@ lub_reach = (100.0 / dbu).round
 nplus = nplus.data
 ties = ties.data
 lub_areas = nplus.count
-lub_far = nplus.interacting(beyond_reach(ties, nplus, lub_rule)).count
-lub_untied = nplus.interacting(beyond_reach(ties, nplus, lub_reach)).count
+far = beyond_reach(ties, nplus, lub_rule)
+untied = beyond_reach(ties, far, lub_reach)
+lub_far = nplus.interacting(far).count
+lub_untied = nplus.interacting(untied).count
 
-# Bisection to one database unit, capped at the reach
+# Bisection to one database unit, capped at the reach. Once a radius leaves
+# part of an area uncovered, the search goes on in that part alone.
 if lub_areas == 0
   lub_worst = 0
 elsif lub_untied > 0
   lub_worst = lub_reach
 else
-  low = 0
-  high = lub_reach
+  low, high, remaining = far.is_empty? ? [0, lub_rule, nplus] : [lub_rule, lub_reach, far]
   while high - low > 1
     middle = (low + high) / 2
-    beyond_reach(ties, nplus, middle).is_empty? ? high = middle : low = middle
+    uncovered = beyond_reach(ties, remaining, middle)
+    if uncovered.is_empty?
+      high = middle
+    else
+      low = middle
+      remaining = uncovered
+    end
   end
   lub_worst = high
 end
@@ -125,13 +140,16 @@ def wide_run(pair, outline)
 end
 
 # Spaces up to four times the rule are collected, so that the least space is
-# reported even where it passes.
+# reported even where it passes. Only metal within that window of a wide part
+# can form or shield a pair that counts.
 families = {}
 wide_rules.each do |family, layer_name, width, run, space|
   metal = kit_layer(layer_map, "#{layer_name}.drawing").merged
   wide = metal.sized(-width / 2.0).sized(width / 2.0)
   outline = OutlineIndex.new((wide.edges & metal.edges).data.each, (20.0 / dbu).round)
-  candidates = metal.space((4.0 * space).um, euclidian, projection_limits(run, nil)).data
+  window = (4.0 * space).um
+  beside = metal.interacting(wide.sized(window))
+  candidates = beside.space(window, euclidian, projection_limits(run, nil)).data
   pairs = candidates.each.select { |pair| wide_run(pair, outline) > (run / dbu).round }
   violations = RBA::EdgePairs.new
   pairs.each { |pair| violations.insert(pair) if pair.distance < (space / dbu).round }
