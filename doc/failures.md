@@ -43,3 +43,7 @@ Figures in this section come from the extracted layout unless a line says otherw
 - **Via pads closed the drain-track spacing.** The first drawing put the same 0.3 µm Metal2 pad around every Via2, so on a drain track it stuck out across the 0.42 µm track pitch and left 0.17 µm to the next track. The kit's DRC found 239 M2.b errors (`signoff run signoff/unit_array.toml --only drc,lvs,pex`). Each metal around a via now runs along its own wire, 0.21 µm across the track, which leaves 0.215 µm.
 - **unit_op could not probe the extracted array.** The extraction renumbers the devices, so `@n.xarray.xsrc0.nsg13_hv_pmos[vgs]` no longer existed and the run stopped (`signoff sim signoff/surestair.toml unit_op --corner tt`). The bench probes a replica unit, generated from the same size file, on the array's gate lines, and at tt it gives the overdrives, voltages and current that the old deck gave for the schematic's unit 0, to five digits.
 - **The wire loads were estimated low.** The extracted drains carry 5.9 to 67 fF, 37 fF on average, against 15 fF assumed, mostly from the neighbouring tracks of each channel, and `vcp` carries 770 fF against 500 fF.
+
+## Layout rules
+
+- **Two wide lines too close were missed.** The first cut of the wide-line check took a two-layer separation between Metal1 and its own wide part, as the kit's deck writes M1.e. Two 0.5 µm Metal1 lines 0.21 µm apart gave no pair (test `m1e-both-wide`). The kit's deck, run on two such lines with a narrow line 0.21 µm beyond them, flagged only the space beside the narrow line. The script takes the single-layer space check and keeps the pairs with an edge along a wide part. Figures are from the test layouts, since the array is not drawn yet.
