@@ -1,4 +1,4 @@
-Capture latch and clock driver
+Capture latch and clock driver, one row of real cells
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -17,11 +17,13 @@ vt2 t2_source 0 pulse(0 {dvdd} 10.3n 200p 200p 0.8n 100n)   ; decoder hazard aft
 rt0 t0_source t0 2k
 rt1 t1_source t1 2k
 rt2 t2_source t2 2k
+vhigh high dvdd 0
 
-* CLOCK DRIVER AND ROW LOADS
+* CLOCK DRIVER
+* Row 0 carries 16 real cells. The other rows are lumped, because each row driver has its
+* own output.
 .param cell_ck = 8f   ; ck input of one cell, from the charge of one ck edge in a tt schematic run
-xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 dvdd 0 clock_driver
-cload_ck0 ck0 0 {13*cell_ck}
+xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd 0 clock_driver
 cload_ck1 ck1 0 {16*cell_ck}
 cload_ck2 ck2 0 {16*cell_ck}
 cload_ck3 ck3 0 {16*cell_ck}
@@ -36,7 +38,7 @@ cload_ck11 ck11 0 {16*cell_ck}
 cload_ck12 ck12 0 {16*cell_ck}
 cload_ck13 ck13 0 {16*cell_ck}
 cload_ck14 ck14 0 {16*cell_ck}
-cload_ck15 ck15 0 {16*cell_ck}
+cload_ck15 ck15 0 {15*cell_ck}
 cw_ck0 ck0 0 70f   ; row wire, estimate
 cw_ck1 ck1 0 70f   ; row wire, estimate
 cw_ck2 ck2 0 70f   ; row wire, estimate
@@ -54,23 +56,81 @@ cw_ck13 ck13 0 70f   ; row wire, estimate
 cw_ck14 ck14 0 70f   ; row wire, estimate
 cw_ck15 ck15 0 70f   ; row wire, estimate
 
-* CELLS
+* WATCHED CELLS
+* Cell 0 turns on and cell 1 turns off at every capture, and cell 2 holds while its input
+* shows the hazard.
 xcell0 t0 ck0 d0 outp outn avdd dvdd 0 dac_cell
 xcell1 t1 ck0 d1 outp outn avdd dvdd 0 dac_cell
 xcell2 t2 ck0 d2 outp outn avdd dvdd 0 dac_cell
 * Held with .ic rather than .nodeset because the operating point falls back to gmin
 * stepping, which drops nodesets and leaves every latch at its metastable point.
-.ic v(xcell0.gp)={vdd} v(xcell0.gn)=0
-.ic v(xcell1.gp)=0 v(xcell1.gn)={vdd}
-.ic v(xcell2.gp)={vdd} v(xcell2.gn)=0
+.ic v(xcell0.latch_p)={vdd} v(xcell0.latch_n)=0
+.ic v(xcell1.latch_p)=0 v(xcell1.latch_n)={vdd}
+.ic v(xcell2.latch_p)={vdd} v(xcell2.latch_n)=0
+.ic v(xdriver.replica_a)=0 v(xdriver.replica_b)={vdd}
+
+* ROW CELLS
+* The rest of row 0 holds its bits, half of them on.
+xcell3 high ck0 d3 outp outn avdd dvdd 0 dac_cell
+xcell4 0 ck0 d4 outp outn avdd dvdd 0 dac_cell
+xcell5 high ck0 d5 outp outn avdd dvdd 0 dac_cell
+xcell6 0 ck0 d6 outp outn avdd dvdd 0 dac_cell
+xcell7 high ck0 d7 outp outn avdd dvdd 0 dac_cell
+xcell8 0 ck0 d8 outp outn avdd dvdd 0 dac_cell
+xcell9 high ck0 d9 outp outn avdd dvdd 0 dac_cell
+xcell10 0 ck0 d10 outp outn avdd dvdd 0 dac_cell
+xcell11 high ck0 d11 outp outn avdd dvdd 0 dac_cell
+xcell12 0 ck0 d12 outp outn avdd dvdd 0 dac_cell
+xcell13 high ck0 d13 outp outn avdd dvdd 0 dac_cell
+xcell14 0 ck0 d14 outp outn avdd dvdd 0 dac_cell
+xcell15 high ck0 d15 outp outn avdd dvdd 0 dac_cell
+.ic v(xcell3.latch_p)=0 v(xcell3.latch_n)={vdd}
+.ic v(xcell4.latch_p)={vdd} v(xcell4.latch_n)=0
+.ic v(xcell5.latch_p)=0 v(xcell5.latch_n)={vdd}
+.ic v(xcell6.latch_p)={vdd} v(xcell6.latch_n)=0
+.ic v(xcell7.latch_p)=0 v(xcell7.latch_n)={vdd}
+.ic v(xcell8.latch_p)={vdd} v(xcell8.latch_n)=0
+.ic v(xcell9.latch_p)=0 v(xcell9.latch_n)={vdd}
+.ic v(xcell10.latch_p)={vdd} v(xcell10.latch_n)=0
+.ic v(xcell11.latch_p)=0 v(xcell11.latch_n)={vdd}
+.ic v(xcell12.latch_p)={vdd} v(xcell12.latch_n)=0
+.ic v(xcell13.latch_p)=0 v(xcell13.latch_n)={vdd}
+.ic v(xcell14.latch_p)={vdd} v(xcell14.latch_n)=0
+.ic v(xcell15.latch_p)=0 v(xcell15.latch_n)={vdd}
 
 * UNIT SOURCES
-iunit0 source d0 2.75u
-iunit1 source d1 2.75u
-iunit2 source d2 2.75u
+iunit_d0 source d0 2.75u
+iunit_d1 source d1 2.75u
+iunit_d2 source d2 2.75u
+iunit_d3 source d3 2.75u
+iunit_d4 source d4 2.75u
+iunit_d5 source d5 2.75u
+iunit_d6 source d6 2.75u
+iunit_d7 source d7 2.75u
+iunit_d8 source d8 2.75u
+iunit_d9 source d9 2.75u
+iunit_d10 source d10 2.75u
+iunit_d11 source d11 2.75u
+iunit_d12 source d12 2.75u
+iunit_d13 source d13 2.75u
+iunit_d14 source d14 2.75u
+iunit_d15 source d15 2.75u
 cw_d0 d0 0 15f   ; drain wire, estimate
-cw_d1 d1 0 15f
-cw_d2 d2 0 15f
+cw_d1 d1 0 15f   ; drain wire, estimate
+cw_d2 d2 0 15f   ; drain wire, estimate
+cw_d3 d3 0 15f   ; drain wire, estimate
+cw_d4 d4 0 15f   ; drain wire, estimate
+cw_d5 d5 0 15f   ; drain wire, estimate
+cw_d6 d6 0 15f   ; drain wire, estimate
+cw_d7 d7 0 15f   ; drain wire, estimate
+cw_d8 d8 0 15f   ; drain wire, estimate
+cw_d9 d9 0 15f   ; drain wire, estimate
+cw_d10 d10 0 15f   ; drain wire, estimate
+cw_d11 d11 0 15f   ; drain wire, estimate
+cw_d12 d12 0 15f   ; drain wire, estimate
+cw_d13 d13 0 15f   ; drain wire, estimate
+cw_d14 d14 0 15f   ; drain wire, estimate
+cw_d15 d15 0 15f   ; drain wire, estimate
 
 * OUTPUT LOADS
 rload_p outp 0 713
@@ -81,21 +141,32 @@ cnext_n outn 0 1p
 .control
 save v(clk) v(ck0) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 save v(xcell0.gp) v(xcell0.gn) v(xcell1.gp) v(xcell1.gn) v(xcell2.gp) v(xcell2.gn)
+save v(xcell0.latch_p) v(xcell0.latch_n) v(xcell1.latch_p) v(xcell1.latch_n)
 tran 10p 560n 0 100p
 
 let high = v(avdd)[0]
 let middle = v(dvdd)[0]/2
 let cross0 = v(xcell0.gp) - v(xcell0.gn)
 let cross1 = v(xcell1.gp) - v(xcell1.gn)
+let latch0 = v(xcell0.latch_p) - v(xcell0.latch_n)
+let latch1 = v(xcell1.latch_p) - v(xcell1.latch_n)
 
-* DELAYS
+* DELAYS, PULSES AND WRITES
+* The write time runs from the ck edge at half dvdd to the latch's crossing.
 let delay_rise_ns = 0
 let delay_fall_ns = 0
+let write_ns = 0
+let pulse_ns = 1
+let pulse_longest_ns = 0
 let edge = 1
 while edge le 5
   meas tran clock_fall when v(clk)=$&middle fall=$&edge
+  meas tran pulse_start when v(ck0)=$&middle rise=$&edge
+  meas tran pulse_end when v(ck0)=$&middle fall=$&edge
   meas tran switch0 when cross0=0 td=$&clock_fall cross=1
   meas tran switch1 when cross1=0 td=$&clock_fall cross=1
+  meas tran written0 when latch0=0 td=$&clock_fall cross=1
+  meas tran written1 when latch1=0 td=$&clock_fall cross=1
   let delay0 = (switch0 - clock_fall)*1e9
   let delay1 = (switch1 - clock_fall)*1e9
   if edge - 2*floor(edge/2) eq 1
@@ -105,13 +176,16 @@ while edge le 5
     let delay_rise_ns = max(delay_rise_ns, delay1)
     let delay_fall_ns = max(delay_fall_ns, delay0)
   end
+  let write_ns = max(write_ns, max(written0, written1) - pulse_start)
+  let width = pulse_end - pulse_start
+  let pulse_ns = min(pulse_ns, width)
+  let pulse_longest_ns = max(pulse_longest_ns, width)
   let edge = edge + 1
 end
-
-* PULSE
-meas tran pulse_start when v(ck0)=$&middle rise=3
-meas tran pulse_end when v(ck0)=$&middle fall=3
-let pulse_ns = (pulse_end - pulse_start)*1e9
+let write_ns = write_ns*1e9
+let pulse_ns = pulse_ns*1e9
+let pulse_longest_ns = pulse_longest_ns*1e9
+let pulse_margin = pulse_ns/write_ns
 
 * STATES
 let flipped = 1
@@ -139,8 +213,7 @@ end
 meas tran current_avdd avg i(vavdd) from=60n to=560n
 meas tran current_dvdd avg i(vdvdd) from=60n to=560n
 let supply_ua = -(current_avdd + current_dvdd)*1e6
-let power_mw_cells = -(current_avdd*high + current_dvdd*2*middle)*1e3
 
-print delay_rise_ns delay_fall_ns pulse_ns flipped supply_ua power_mw_cells
+print delay_rise_ns delay_fall_ns pulse_ns pulse_longest_ns write_ns pulse_margin flipped supply_ua
 .endc
 .end

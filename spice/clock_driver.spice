@@ -1,4 +1,4 @@
-.subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 dvdd vss
+.subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd vss
 
 * DELAY LINE
 xdelay_p clk_b clk dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1   ; strong, so the resistor and not this device sets the ramp
@@ -11,12 +11,31 @@ xlate_p late_b late dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; minimum, driv
 xlate_n late_b late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum
 
 * PULSE GATE
+* The pulse ends when both the RC delay and the replica cell have finished. The node floats
+* high between the two, so a weak keeper holds it.
 xgate_pd_p stack_pd pd dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
 xgate_late_p stack_late late_b stack_pd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
 xgate_clk_p pulse clk stack_late dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; next to the output, so the falling clk edge starts the pulse at once
-xgate_clk_n pulse clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
-xgate_late_n pulse late_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
-xgate_pd_n pulse pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; one of three in parallel
+xgate_clk_n pulse clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xgate_pd_n pulse pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+xgate_late_n pulse late_b stack_end vss sg13_lv_nmos w=0.8u l=0.13u ng=1   ; in series with the replica's end
+xgate_end_n stack_end replica_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; turns on as the replica's rising node passes its threshold
+xgate_keep_p pulse pulse_inv dvdd dvdd sg13_lv_pmos w=0.15u l=1u ng=1   ; weak, loses to every pull-down
+
+* REPLICA CELL
+* The latch and write stack of a cell, with its data input high. Every pulse writes it,
+* and clk high sets it back, so its write time follows the cells' own. Its clock has a
+* row driver of its own, because a replica gate on a row of real cells made KLU take ten
+* Newton iterations a time point in the cell bench.
+xreplica_pull_a replica_a replica_b avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; as the cell
+xreplica_pull_b replica_b replica_a avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; as the cell
+xreplica_keep_a replica_a replica_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
+xreplica_keep_b replica_b replica_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
+xreplica_data replica_a dvdd replica_write vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell, with t high
+xreplica_clock replica_write ck_replica vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell
+xreplica_reset replica_b clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; 50 ns to set it back, and the drain load of the cell's other stack
+xreplica_pre_p replica_pre replica_b avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1   ; the load of the cell's switch driver
+xreplica_pre_n replica_pre replica_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; the load of the cell's switch driver
 
 * BUFFER CHAIN
 xbuffer1_p pulse_inv pulse dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1   ; fan-out of about four per stage
@@ -27,6 +46,9 @@ xbuffer3_p pulse_b pulse_buf dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4   ; drives
 xbuffer3_n pulse_b pulse_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; half the pmos
 
 * ROW DRIVERS
+xrow_replica_p ck_replica pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; as every row
+xrow_replica_n ck_replica pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; as every row
+xrow_replica_c ck_replica vss cap_cmim w=11u l=11u   ; a row of 16 cells and its wire
 xrow0_p ck0 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow0_n ck0 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
 xrow1_p ck1 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge

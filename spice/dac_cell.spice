@@ -5,18 +5,29 @@ xinv_p tb t dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; twice the nmos for eq
 xinv_n tb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum, one write gate of load
 
 * LATCH
-xpull_gp gp gn avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; weak, so the write stack wins with 1.08 V of gate drive
-xpull_gn gn gp avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; matches xpull_gp
-xkeep_gp gp gn vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; holds the low node between pulses
-xkeep_gn gn gp vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; matches xkeep_gp
+xpull_p latch_p latch_n avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; weak, so the write stack wins with 1.08 V of gate drive
+xpull_n latch_n latch_p avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; matches xpull_p
+xkeep_p latch_p latch_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; holds the low node between pulses
+xkeep_n latch_n latch_p vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; matches xkeep_p
 
 * WRITE STACK
-* The clocked devices sit next to the latch nodes, so edges of t and tb at the launch
-* edge reach only the stack's middle nodes while ck is low.
-xclock_gp gp ck write_gp vss sg13_hv_nmos w=3u l=0.45u ng=1   ; 2.0 ns clock to crossing at ss, -40 C, avdd 3.63 V (cell bench)
-xclock_gn gn ck write_gn vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xclock_gp
-xdata_gp write_gp t vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; full gate drive from t, source at vss
-xdata_gn write_gn tb vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xdata_gp
+xdata_p latch_p t write_p vss sg13_hv_nmos w=3u l=0.45u ng=1   ; write margin at ss, avdd 3.63 V, dvdd 1.08 V
+xdata_n latch_n tb write_n vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xdata_p
+xclock_p write_p ck vss vss sg13_hv_nmos w=3u l=0.45u ng=1
+xclock_n write_n ck vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; matches xclock_p
+
+* SWITCH DRIVERS
+* Two inverters for each gate, so the gate that falls follows the latch node that the
+* write pulls down. One inverter from the other node would wait for the weak pull-up and
+* turn the old switch off before the new one turns on.
+xpre_p_up pre_p latch_p avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1   ; fast rise on a write
+xpre_p_down pre_p latch_p vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xpre_n_up pre_n latch_n avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1   ; matches xpre_p_up
+xpre_n_down pre_n latch_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xdrive_p_up gp pre_p avdd avdd sg13_hv_pmos w=0.3u l=1u ng=1   ; slow rise, so the gates cross low
+xdrive_p_down gp pre_p vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; fast fall
+xdrive_n_up gn pre_n avdd avdd sg13_hv_pmos w=0.3u l=1u ng=1   ; matches xdrive_p_up
+xdrive_n_down gn pre_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; matches xdrive_p_down
 
 * SWITCH PAIR
 xswitch_p outp gp d avdd sg13_hv_pmos w=4u l=0.4u ng=1   ; wide for a low common node and headroom above it

@@ -17,7 +17,7 @@ lappend out "xbias iref pd vbp vcp avdd dvdd vss bias"
 lappend out "xarray[wrapped [list {*}[names d $units] vbp vcp avdd vss]] unit_array"
 lappend out ""
 lappend out "* CLOCK"
-lappend out "xclock[wrapped [list clk pd {*}[names ck $rows] dvdd vss]] clock_driver"
+lappend out "xclock[wrapped [list clk pd {*}[names ck $rows] avdd dvdd vss]] clock_driver"
 lappend out ""
 lappend out "* CELLS"
 for {set k 0} {$k < $units} {incr k} {
@@ -41,10 +41,11 @@ for {set k 0} {$k < $units} {incr k} {
 }
 lappend out ""
 lappend out "* LATCH STATES"
-lappend out "* Every latch starts at code 0. A .nodeset would be dropped when the operating point\n* falls back to gmin stepping, which leaves the latches at their symmetric point."
+lappend out "* Every latch starts at code 0, and the clock driver's replica starts written. A .nodeset\n* would be dropped when the operating point falls back to gmin stepping, which leaves the\n* latches at their symmetric point."
 for {set k 0} {$k < $units} {incr k} {
-    lappend out ".ic v(xcell$k.gp)={vdd} v(xcell$k.gn)=0"
+    lappend out ".ic v(xcell$k.latch_p)={vdd} v(xcell$k.latch_n)=0"
 }
+lappend out ".ic v(xclock.replica_a)=0 v(xclock.replica_b)={vdd}"
 lappend out ".ends surestair"
 
 write [file join $here surestair.spice] $out
