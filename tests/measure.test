@@ -89,6 +89,45 @@ test step-bench-slow-rise {the slower edge wins when it is the rising one} -body
     list [format %.3f [dict get $result fs_error_pct]] [format %.2f [dict get $result settle_ns]]
 } -result [list -1.000 [format %.2f [expr {5 + 1.6 * log(510)}]]]
 
+# CAPTURE KICK
+
+test kick-known {the kick of a quiet capture in LSB, each code on its own} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{2 1e-9 0.3} {4 1e-9 -0.8}}]]
+    set result [post::run step $record]
+    lmap name {kick_low_lsb kick_high_lsb kick_lsb} {format %.3f [dict get $result $name]}
+} -result {0.300 0.800 0.800}
+
+test kick-both-orders {the larger kick wins when it is at code 0} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{6 1e-9 -0.8} {4 1e-9 0.3}}]]
+    set result [post::run step $record]
+    lmap name {kick_low_lsb kick_high_lsb kick_lsb} {format %.3f [dict get $result $name]}
+} -result {0.800 0.300 0.800}
+
+test kick-window {bumps at the launch edge and after the window do not count} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{2 -49e-9 2.0} {2 25e-9 2.0} {4 1e-9 0.3} {6 -49e-9 -2.0}}]]
+    set result [post::run step $record]
+    lmap name {kick_low_lsb kick_high_lsb kick_lsb} {format %.3f [dict get $result $name]}
+} -result {0.000 0.300 0.300}
+
+test kick-quiet-only {captures that change the code are not kicks} -body {
+    set time [records::times 400e-9]
+    set values [lmap t $time {expr {$t > 160e-9 ? 1.0 : 0.0}}]
+    post::quiet_kicks $time $values {50e-9 150e-9 250e-9} {0 255 255} {0.0 1.0 1.0} [expr {1.0 / 255}]
+} -result {255 0.0}
+
+test kick-no-lsb {a kick with no LSB to scale it fails} -body {
+    set time [records::times 100e-9]
+    post::quiet_kicks $time [lmap t $time {expr 0.0}] {10e-9 50e-9} {0 0} {0.0 0.0} 0.0
+} -returnCodes error -match glob -result {*no LSB*}
+
+test kick-short-record {a record that ends inside a kick window fails} -body {
+    set time [records::times 60e-9]
+    post::quiet_kicks $time [lmap t $time {expr 0.0}] {10e-9 50e-9} {0 0} {0.0 0.0} 1e-3
+} -returnCodes error -match glob -result {*outside the record*}
+
 # GLITCH
 
 test tau-known {the tail of an RC step gives its time constant} -body {

@@ -8,6 +8,7 @@ source [file join $here .. benches schedule.tcl]
 namespace eval post {
     variable settle_from 80e-9   ;# settled window after the falling edge
     variable settle_to 98e-9
+    variable kick_span 20e-9     ;# window after a falling edge that holds a capture's kick
 }
 
 proc post::figure {name value} {
@@ -64,6 +65,30 @@ proc post::settled {record values falls} {
 
 # STEP
 
+# Largest |v - settled level| in LSB over the captures whose code equals the one before,
+# from each falling edge over kick_span. Returns one figure for each code that has such a
+# capture, as a dict from code to kick.
+proc post::quiet_kicks {time values falls codes levels lsb} {
+    variable kick_span
+    if {$lsb == 0} {
+        error "no LSB to scale the kick by"
+    }
+    set kicks [dict create]
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        set code [lindex $codes $k]
+        if {$code != [lindex $codes $k-1]} {
+            continue
+        }
+        set fall [lindex $falls $k]
+        set excursion [measure::excursion $time $values $fall [expr {$fall + $kick_span}] [lindex $levels $k]]
+        set kick [expr {$excursion / abs($lsb)}]
+        if {![dict exists $kicks $code] || $kick > [dict get $kicks $code]} {
+            dict set kicks $code $kick
+        }
+    }
+    return $kicks
+}
+
 proc post::settle_after {time values edge lsb} {
     set final [measure::average $time $values [expr {$edge + 40e-9}] [expr {$edge + 48e-9}]]
     return [measure::settle_time $time $values $edge [expr {$edge + 48e-9}] $final [expr {0.5 * abs($lsb)}]]
@@ -99,6 +124,16 @@ proc post::step {record} {
     figure settle_rise_ns [expr {$up * 1e9}]
     figure settle_fall_ns [expr {$down * 1e9}]
     figure settle_ns [expr {max($up, $down) * 1e9}]
+
+    # The kick is a sum over every cell and grows as 2 code - 255, so it is judged at both ends.
+    set kicks [quiet_kicks $time $difference $falls $codes $levels $lsb]
+    foreach {code name} {0 kick_low_lsb 255 kick_high_lsb} {
+        if {![dict exists $kicks $code]} {
+            error "the step schedule has no capture at code $code that changes no bit"
+        }
+        figure $name [dict get $kicks $code]
+    }
+    figure kick_lsb [expr {max([dict get $kicks 0], [dict get $kicks 255])}]
 
     set vbp [settled $record [measure::column $record v(xbench.xdut.vbp)] $falls]
     figure vbp_leadin_mv [expr {1e3 * abs([lindex $vbp $low] - [lindex $vbp $last])}]

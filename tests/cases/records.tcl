@@ -72,7 +72,10 @@ proc records::times {stop} {
 }
 
 # Full-scale step record: outp gains gain_p, outn gains gain_n, edges delayed by the given delays.
-proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9}} {
+# Each bump is {cycle offset size}, a 4 ns triangle on outp that starts `offset` after the
+# cycle's falling edge and peaks at `size` differential LSB.
+proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9} {bumps {}}} {
+    variable lsb
     set unit [expr {2.75e-6 * 713.0}]
     set codes [schedule::codes step]
     set steps_p {}
@@ -87,9 +90,14 @@ proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9}
         lappend steps_p [list $start [expr {$change * $unit * $gain_p}] $tau]
         lappend steps_n [list $start [expr {-$change * $unit * $gain_n}] $tau]
     }
+    set pulses {}
+    foreach bump $bumps {
+        lassign $bump cycle offset size
+        lappend pulses [list [expr {[fall $cycle] + $offset}] 4e-9 [expr {$size * $lsb * 2e-9}]]
+    }
     set rows {}
     foreach t [times [schedule::stop_time step]] {
-        lappend rows [list $t [response $t $steps_p] [expr {255 * $unit * $gain_n + [response $t $steps_n]}] \
+        lappend rows [list $t [expr {[response $t $steps_p] + [triangles $t $pulses]}] [expr {255 * $unit * $gain_n + [response $t $steps_n]}] \
             [clock $t] [expr {701.25e-6 * 713.0}] [expr {701.25e-6 * 713.0}] 2.0]
     }
     return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)} $rows]
