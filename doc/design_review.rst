@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan against the specification's ranges added case C1. Every finding below was accepted and changed the plan. No limit was eased.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan against the specification's ranges added case C1. Every finding below was accepted and changed the plan. Findings R10 to R13 and R15 came from a later review of the first transistor cut. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -62,5 +62,26 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - high
      - The latch and the capture pulse are sized at ss, -40 C, avdd 3.63 V and dvdd 1.08 V, and the step bench runs there in both code directions.
      - own rows ``full_scale_crossing`` and ``settling_crossing`` (``step`` at ss_cold with vdd 3.63), ``cell`` bench at the same point
+
+   * - R10
+     - Every capture pulse moved the differential output by +5 and -7 LSB at code 0 with no bit changing, because the switch gates were the latch nodes. The carry rows measured the kick.
+     - high
+     - Two inverters drive each switch gate from the latch, so the latch's disturbances during a pulse stay off the gates.
+     - own ``kick`` row on the ``step`` bench (``kick_lsb``) at every corner, ``kick_crossing`` at ss_cold_fastpass
+   * - R11, R15
+     - The capture pulse came from rppd and a MIM alone, so it followed the passives while the write followed the transistors.
+     - high
+     - The pulse ends when both the RC delay and a replica latch, written on every pulse, have finished.
+     - ``pulse_margin`` at the four corners and ``pulse_margin_crossing`` at every crossing (``cell`` bench)
+   * - R12
+     - The ``cell`` bench loaded the row clocks with capacitors, and a sizing that passed there failed in the macro.
+     - medium
+     - Row 0 of the ``cell`` bench carries 16 real cells, three of them watched.
+     - ``cell`` bench
+   * - R13
+     - The write margin was never shown under mismatch.
+     - medium
+     - A fixed-seed set of 20 samples of the ``cell`` bench at ss_cold_fastpass and ss_hot_fastpass.
+     - ``pulse_margin_mismatch`` and ``latch_flips_mismatch`` in ``signoff/crossings.toml``
 
 A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.

@@ -32,5 +32,12 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **Launch edges reached the outputs.** The first cell put the data devices next to the latch nodes, so every t edge at the launch edge coupled into the weakly held gates. The `step` bench at tt showed 13 to 50 mV of output disturbance at the rising edge after the update, and the settling figure read 154 and 207 ns. The clocked write devices now sit next to the latch nodes, with the data devices below them, at 12 devices a cell.
 - **Settling read feedthrough of later edges.** The first settling measurement searched the whole cycle, so disturbances at the next clock edges counted as settling. It now searches from the update edge to the next clock edge, half a period later, against the level just before that edge; feedthrough is judged by the glitch bench and its excursion row.
 - **One clock cycle cost 57 s at ss_hot.** The first `step` run took 7 min 12 s for 7.6 cycles with `reltol=1e-4` and a 0.2 ns print step, which also caps the time step. A 2 ns print step with `reltol=1e-3` and KLU halved the cost at tt with the same figures to four digits.
-- **Capture feedthrough is still open.** Every capture pulse kicks each cell's on-side output through the clocked write devices, even when no bit changes. At code 0 the `glitch` bench at tt shows peaks of +2.3 and -3.4 LSB within 4 ns of the falling edge and none near mid-scale, where the kicks of the two sides cancel. The kick is part of every one-LSB impulse (13.5 pV·s median at tt), so the carry ratios read 1.82 to 1.85 at 63 to 64 and 0.23 to 0.27 at 127 to 128 (CI run of this landing). Smaller clocked devices or stronger keepers on the low latch node would reduce it, at some cost in the write margin at the supply crossing.
-- **Smaller clocked devices did not write in the macro.** As a first attempt at the feedthrough, clocked write devices of 1.5 µm with 1 µm keepers were tried. The `cell` bench at ss_cold with avdd 3.63 V still flipped, in 2.69 ns, but in the `glitch` bench at tt cell 61 never flipped, so the cell bench's ck edge is kinder than the real row clock. The 3 µm devices stay, and the cell bench's ck drive should be brought closer to the macro's before the next sizing round.
+- **Capture feedthrough.** Every capture pulse kicked each cell's on-side output through the clocked write devices, even when no bit changed. At code 0 the `glitch` bench at tt showed peaks of +2.3 and -3.4 LSB within 4 ns of the falling edge and none near mid-scale, where the kicks of the two sides cancel. The kick was part of every one-LSB impulse (13.5 pV·s median at tt), so the carry ratios read 1.82 to 1.85 at 63 to 64 and 0.23 to 0.27 at 127 to 128 (CI run of the first landing). Switch drivers now sit between the latch and the switch gates (see below), and the `step` bench at tt reads a kick of 0.0017 LSB at codes 0 and 255 (schematic).
+- **Smaller clocked devices did not write in the macro.** As a first attempt at the feedthrough, clocked write devices of 1.5 µm with 1 µm keepers were tried. The `cell` bench at ss_cold with avdd 3.63 V still flipped, in 2.69 ns, but in the `glitch` bench at tt cell 61 never flipped, so the cell bench's ck edge is kinder than the real row clock. The 3 µm devices stay, and the cell bench's ck drive should be brought closer to the macro's before the next sizing round. The cell bench now loads row 0 with 16 real cells.
+
+## Switch drivers and replica pulse
+
+- **One inverter per switch gate turned the old switch off first.** The first switch drivers were single inverters fed from the opposite latch node. The gate that must fall then waited for the latch's weak pull-up to raise the other node, while the gate that must rise followed the fast write, so both switches were off for 1.7 ns in each transition, and the retiming delay read 2.38 ns at tt and 3.55 ns at ss_hot_fastpass (`cell` bench, schematic). Each gate now has two inverters, so the falling gate follows the node that the write pulls down, and the delay reads 1.19 ns at tt and 2.39 ns at ss_hot_fastpass. The cell has 20 devices.
+- **The falling gate waited on the write stack's middle node.** With the clocked devices next to the latch nodes, the rising node also had to charge the channel of its own clocked device and the middle node below it. The data devices now sit next to the latch nodes, where a launch edge can only move the latch node, which the drivers keep off the switch gates.
+- **A replica on a row of real cells stalled KLU.** With the replica's clocked device on ck15 beside 15 real cells, the cell bench took 10 Newton iterations a time point and 200 s a run, against 2.3 iterations and 31 s with the replica on a lumped row, and 2.3 iterations without KLU (hand runs of the cell bench at tt, schematic). The replica has its own row driver, loaded by a MIM capacitor of about one row (200 fF).
+
