@@ -23,6 +23,7 @@ The table below comes from single runs of `signoff sim` at each corner (schemati
 | fs_error_pct | `step`, tt | 0.077 % (0.106 % at avdd 3.63 V) | ±4 % |
 | settle_ns | `step`, tt | 9.35 ns (9.21 ns at avdd 3.63 V) | ≤ 20 ns |
 | kick_lsb | `step`, tt | 0.0017 LSB (0.0015 LSB at avdd 3.63 V) | ≤ 0.5 LSB |
+| kick_lsb, fs_error_pct, settle_ns | `step`, ss_cold_fastpass (`signoff/crossings.toml`) | 0.00082 LSB, 0.089 %, 6.59 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
 | ratio_63_64, ratio_127_128 | `glitch`, tt | 0.980, 1.005 | ≤ 2 |
 | median one-LSB impulse, median crossing delay, τ | `glitch`, tt | 6.13 pV·s, 1.29 ns, 0.957 ns | |
 | excursion_lsb | `glitch`, tt | 0.0011 LSB | ≤ 0.5 LSB |
@@ -131,7 +132,9 @@ Settling is taken from the falling clock edge that updates the output to the nex
 
 One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the two lead-in cycles are those of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
 
-Run times in the first of two CI runs of this landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
+The second cut costs more. Its cell has 20 devices against 12, and one `step` run took about 12 min at tt and at ss_cold_fastpass and one `glitch` run 17 min at tt, each beside one other macro run on a shared machine, so a cycle now costs about 95 s of wall time. A profile of the `step` deck at tt (`rusage all`, run by hand beside one other macro run) put 227 s in the operating point (441 iterations, about as many as the first cut's 424) and 397 s in the transient (2581 time points, 26 % rejected, 3.4 iterations each, 344 s of it in device evaluation). Each iteration thus cost about 2.4 times the first cut's, against 1.55 times the devices of the whole macro. The switch drivers are the price of the quiet gates, so the next remedies are a cheaper operating point and fewer devices a cell.
+
+Run times in the first of two CI runs of the first landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
 
 | Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
