@@ -41,3 +41,4 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **The falling gate waited on the write stack's middle node.** With the clocked devices next to the latch nodes, the rising node also had to charge the channel of its own clocked device and the middle node below it. The data devices now sit next to the latch nodes, where a launch edge can only move the latch node, which the drivers keep off the switch gates.
 - **A replica on a row of real cells stalled KLU.** With the replica's clocked device on ck15 beside 15 real cells, the cell bench took 10 Newton iterations a time point and 200 s a run, against 2.3 iterations and 31 s with the replica on a lumped row, and 2.3 iterations without KLU (hand runs of the cell bench at tt, schematic). The replica has its own row driver, loaded by a MIM capacitor of about one row (200 fF).
 
+- **The switch drivers raised the cycle cost.** With 20 devices a cell, one `step` run at tt took about 12 min beside one other macro run, against 313 s for the first cut in CI. Its profile (`rusage all`, hand run of the `step` deck at tt) shows 441 operating-point iterations in 227 s and 2581 time points, 26 % rejected, at 3.4 iterations each, so the cost is per iteration, in device evaluation. This is still open.
