@@ -16,13 +16,14 @@ This is the second transistor-level cut. Every block is a hand-written SPICE sch
 
 ### Second cut, switch drivers and replica pulse
 
-The table below comes from single runs of `signoff sim` at each corner (schematic). The whole-macro benches of the second cut ran at tt only, and the four-corner table that follows is still that of the first cut's CI run.
+The table below comes from single runs of `signoff sim` at each corner (schematic). The whole-macro benches of the second cut ran at tt, ss_hot and ss_cold_fastpass only, and the four-corner table that follows is still that of the first cut's CI run.
 
 | Figure | Bench, corner | Value | Limit |
 |---|---|---|---|
 | fs_error_pct | `step`, tt | 0.077 % (0.106 % at avdd 3.63 V) | ±4 % |
 | settle_ns | `step`, tt | 9.35 ns (9.21 ns at avdd 3.63 V) | ≤ 20 ns |
 | kick_lsb | `step`, tt | 0.0017 LSB (0.0015 LSB at avdd 3.63 V) | ≤ 0.5 LSB |
+| kick_lsb, fs_error_pct, settle_ns | `step`, ss_hot (`tools/run_deck.tcl step` on the corner's header, by hand) | 0.0011 LSB, 0.040 %, 14.45 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
 | kick_lsb, fs_error_pct, settle_ns | `step`, ss_cold_fastpass (`signoff/crossings.toml`) | 0.00082 LSB, 0.089 %, 6.59 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
 | ratio_63_64, ratio_127_128 | `glitch`, tt | 0.980, 1.005 | ≤ 2 |
 | median one-LSB impulse, median crossing delay, τ | `glitch`, tt | 6.13 pV·s, 1.29 ns, 0.957 ns | |
