@@ -8,11 +8,53 @@ clk,pd --> clock_driver --ck[15:0] (capture pulse)--^     ^ d[254:0]
 iref,pd --> bias --vbp,vcp--> unit_array (16 x 16, dummy ring) --+
 ```
 
-The decoder registers the code on the rising clock edge and turns it into a row and column thermometer. The clock driver makes a capture pulse of 3 to 5 ns after each falling edge, and each cell takes its bit only during that pulse, in a clocked cross-coupled latch that is also its level shifter. The latch is opaque when the decoder launches, so decoder hazards never reach the switches. Its two nodes drive the PMOS switch gates directly, with a fast falling and a slow rising edge, so the gates cross low and both switches conduct through the transition.
+The decoder registers the code on the rising clock edge and turns it into a row and column thermometer. The clock driver makes a capture pulse of 3 to 5 ns after each falling edge, and each cell takes its bit only during that pulse, in a clocked cross-coupled latch that is also its level shifter. The latch is opaque when the decoder launches, so decoder hazards never reach the switches. Two inverters drive each PMOS switch gate from the latch, so the gate that falls follows the latch node that the write pulls down, and the gate that rises follows the latch's slower pull-up. The gates therefore cross low and both switches conduct through the transition, and a capture that changes no bit leaves the switch gates at the rails. The capture pulse ends when both an RC delay and a replica latch in the clock driver, written on every pulse, have finished, so the pulse follows the cells' write time at slow transistors and the RC sets its floor.
 
-This is the first transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
+This is the second transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
 
 ## Results
+
+### Second cut, switch drivers and replica pulse
+
+The table below comes from single runs of `signoff sim` at each corner (schematic). The whole-macro benches of the second cut ran at tt, ss_hot and ss_cold_fastpass only, and the four-corner table that follows is still that of the first cut's CI run.
+
+| Figure | Bench, corner | Value | Limit |
+|---|---|---|---|
+| fs_error_pct | `step`, tt | 0.077 % (0.106 % at avdd 3.63 V) | ±4 % |
+| settle_ns | `step`, tt | 9.35 ns (9.21 ns at avdd 3.63 V) | ≤ 20 ns |
+| kick_lsb | `step`, tt | 0.0017 LSB (0.0015 LSB at avdd 3.63 V) | ≤ 0.5 LSB |
+| kick_lsb, fs_error_pct, settle_ns | `step`, ss_hot (`tools/run_deck.tcl step` on the corner's header, by hand) | 0.0011 LSB, 0.040 %, 14.45 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
+| kick_lsb, fs_error_pct, settle_ns | `step`, ss_cold_fastpass (`signoff/crossings.toml`) | 0.00082 LSB, 0.089 %, 6.59 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
+| ratio_63_64, ratio_127_128 | `glitch`, tt | 0.980, 1.005 | ≤ 2 |
+| median one-LSB impulse, median crossing delay, τ | `glitch`, tt | 6.13 pV·s, 1.29 ns, 0.957 ns | |
+| excursion_lsb | `glitch`, tt | 0.0011 LSB | ≤ 0.5 LSB |
+
+The `cell` bench at the four corners and at the crossings of `signoff/crossings.toml`:
+
+| Corner | Retiming rise / fall (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
+|---|---|---|---|---|---|
+| tt | 1.19 / 1.19 | 3.58 | 0.82 | 4.39 | 1 |
+| ss_cold | 1.82 / 1.82 | 3.94 | 1.20 | 3.27 | 1 |
+| ss_hot | 2.06 / 2.06 | 4.60 | 1.55 | 2.97 | 1 |
+| ff_hot | 0.94 / 0.94 | 3.67 | 0.72 | 5.08 | 1 |
+| ss_cold_fastpass | 2.09 / 2.09 | 2.94 | 1.38 | 2.14 | 1 |
+| ss_hot_fastpass | 2.37 / 2.39 | 3.43 | 1.74 | 1.97 | 1 |
+| ss_cold_apart | 2.09 / 2.09 | 3.92 | 1.38 | 2.85 | 1 |
+| ff_hot_low | 1.33 / 1.33 | 3.60 | 1.02 | 3.54 | 1 |
+| ff_cold_slowpass | 0.75 / 0.75 | 4.13 | 0.47 | 8.80 | 1 |
+| ff_hot_slowpass | 0.95 / 0.95 | 5.21 | 0.72 | 7.22 | 1 |
+| tt_apart_low | 0.98 / 0.98 | 3.66 | 0.74 | 4.97 | 1 |
+
+With mismatch, 20 fixed-seed samples at each of ss_cold_fastpass and ss_hot_fastpass (`signoff sim signoff/crossings.toml cell --corner ss_cold_fastpass,ss_hot_fastpass --samples 20`), every watched cell flipped on every pulse in all 40 samples:
+
+| Corner | Pulse (ns) | Write (ns) | Pulse margin | Retiming (ns) |
+|---|---|---|---|---|
+| ss_cold_fastpass | 2.90 to 3.03 | 1.33 to 1.43 | 2.06 to 2.22 | 1.95 to 2.13 |
+| ss_hot_fastpass | 3.40 to 3.50 | 1.70 to 1.80 | 1.90 to 2.02 | 2.36 to 2.45 |
+
+At ff_hot_slowpass the RC floor alone gives 5.21 ns, above the 3 to 5 ns window of the four corners. The window has no row at the crossings, and the pulse still ends about 45 ns before the next launch edge.
+
+### First cut, CI run
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -85,8 +127,8 @@ The area is 52,499 µm², with the straps and the substrate tie, and the wiring 
 |---|---|---|
 | `bias` | `spice/bias.spice` | cascoded NMOS input diode and copies, eight-unit PMOS reference with cascodes, cascode-gate branch, pd level shifter, cut switches and pull-ups, MIM decoupling |
 | `unit_array` | `spice/unit_array.spice`, generated by `spice/unit_array.tcl` | 255 source and cascode pairs, the spare unit 255 (off) and 68 dummies; sizes in `spice/unit_sizes.tcl`, drawn by `layout/unit_array.tcl` |
-| `dac_cell` | `spice/dac_cell.spice` | lv input inverter, clocked level-shifting latch, PMOS switch pair with its n-well at avdd, 12 devices |
-| `clock_driver` | `spice/clock_driver.spice` | RC delay line with rppd and MIM, NOR3 pulse gate with pd, buffers and 16 row drivers |
+| `dac_cell` | `spice/dac_cell.spice` | lv input inverter, clocked level-shifting latch with its data devices next to the latch nodes, two inverters for each switch gate, PMOS switch pair with its n-well at avdd, 20 devices |
+| `clock_driver` | `spice/clock_driver.spice` | RC delay line with rppd and MIM, replica latch reset by clk high, pulse gate that ends the pulse when both have finished, with a keeper, buffers, 16 row drivers and the replica's own row driver with a MIM row load |
 | `load` | `spice/load.spice` | two rsil resistors, 2 µm by 204.45 µm |
 | `surestair` | `spice/surestair.spice`, generated by `spice/surestair.tcl` | top level, 255 cells, output bus, row clock and thermometer wire loads, `.ic` for every latch |
 | `decoder` | `rtl/decoder.sv` | code register with synchronous clear by en and asynchronous clear by pd released through two flops, row and column thermometer |
@@ -102,8 +144,8 @@ Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, l
 | `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V | `sigma_pct` of the 255 drain currents |
 | `wake` | deck, bias and array, pd release | `wake_us` |
 | `unit_op` | deck, bias and array | the unit's operating point |
-| `cell` | deck, clock driver and three cells | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns`, `flipped` |
-| `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns` |
+| `cell` | deck, clock driver, row 0 with 16 real cells (three watched), other rows lumped | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns` (shortest), `pulse_longest_ns`, `write_ns` (ck edge at half dvdd to the slowest watched latch's crossing), `pulse_margin` (`pulse_ns` over `write_ns`), `flipped` |
+| `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255) |
 | `glitch` | whole macro, eight one-LSB steps, two large steps and the carries 63 to 64 and 127 to 128 with the hazard | `ratio_63_64`, `ratio_127_128`, `excursion_lsb` |
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
 | `linearity` | command, whole macro, 64-code staircase | `error_lsb` |
@@ -163,7 +205,9 @@ A missing or empty layout file, a cell without shapes, a missing layer map or a 
 
 One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the two lead-in cycles are those of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
 
-Run times in the first of two CI runs of this landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
+The second cut costs more. Its cell has 20 devices against 12, and one `step` run took about 12 min at tt and at ss_cold_fastpass and one `glitch` run 17 min at tt, each beside one other macro run on a shared machine, so a cycle now costs about 95 s of wall time. A profile of the `step` deck at tt (`rusage all`, run by hand beside one other macro run) put 227 s in the operating point (441 iterations, about as many as the first cut's 424) and 397 s in the transient (2581 time points, 26 % rejected, 3.4 iterations each, 344 s of it in device evaluation). Each iteration thus cost about 2.4 times the first cut's, against 1.55 times the devices of the whole macro. The switch drivers are the price of the quiet gates, so the next remedies are a cheaper operating point and fewer devices a cell.
+
+Run times in the first of two CI runs of the first landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
 
 | Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
