@@ -83,5 +83,25 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - A fixed-seed set of 20 samples of the ``cell`` bench at ss_cold_fastpass and ss_hot_fastpass.
      - ``pulse_margin_mismatch`` and ``latch_flips_mismatch`` in ``signoff/crossings.toml``
+   * - R14
+     - One whole-macro cycle cost twice its go figure, and CI would not finish on a 2-core machine. A ``step`` run at tt spent 90 of its 290 s in the operating point.
+     - high
+     - Profile first. Each ``.ic`` line costs operating-point time in proportion to the circuit's size, so the top level sets one node a latch. The macro decks keep trtol at 2 against the 1 that the decoder's XSPICE devices would force. The ``glitch`` schedule has four one-LSB steps instead of eight. The cycle target of 16 s is not met, because the switch drivers of R10 raised the cost of every iteration.
+     - cycle cost and CI run times in the README
+   * - R16
+     - A kick row on one row of cells carries 16/255 of the macro's kick and cannot fail.
+     - high
+     - The kick is taken from the whole macro's ``step`` bench at codes 0 and 255.
+     - ``kick`` and ``kick_crossing`` rows (``step`` bench)
+   * - R17
+     - A planted size fault in the schematic generator alone would not reach the simulated extraction.
+     - medium
+     - The unit's sizes live in ``spice/unit_sizes.tcl``, read by ``spice/unit_array.tcl`` and ``layout/unit_array.tcl``. The planted fault itself comes with the model.
+     - ``make netlists`` and ``make layout`` read the one file; the fault is not built yet (``signoff/pending``)
+   * - R18
+     - A model parameter fitted from a macro transient would add a macro run to every linearity run.
+     - medium
+     - The model takes τ and latency from a short row transient. This comes with the model.
+     - not built yet (``signoff/pending``)
 
 A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.

@@ -41,11 +41,11 @@ for {set k 0} {$k < $units} {incr k} {
 }
 lappend out ""
 lappend out "* LATCH STATES"
-lappend out "* Every latch starts at code 0, and the clock driver's replica starts written. A .nodeset\n* would be dropped when the operating point falls back to gmin stepping, which leaves the\n* latches at their symmetric point."
+lappend out "* Every latch starts at code 0, and the clock driver's replica starts written. A .nodeset\n* would be dropped when the operating point falls back to gmin stepping, which leaves the\n* latches at their symmetric point. One node a latch is enough, and each .ic line costs\n* operating-point time in proportion to the whole circuit's size."
 for {set k 0} {$k < $units} {incr k} {
-    lappend out ".ic v(xcell$k.latch_p)={vdd} v(xcell$k.latch_n)=0"
+    lappend out ".ic v(xcell$k.latch_p)={vdd}"
 }
-lappend out ".ic v(xclock.replica_a)=0 v(xclock.replica_b)={vdd}"
+lappend out ".ic v(xclock.replica_b)={vdd}"
 lappend out ".ends surestair"
 
 write [file join $here surestair.spice] $out
