@@ -41,7 +41,7 @@ proc corners {path} {
 
 # Figures and row verdicts of one signoff sim call, as printed.
 proc simulate {bench corners samples} {
-    set command [list signoff sim $::config $bench --corner [join $corners ,]]
+    set command [list signoff sim $::config $bench -j 2 --corner [join $corners ,]]
     if {$samples > 0} {
         lappend command --samples $samples
     }
