@@ -41,10 +41,8 @@ proc corners {path} {
 
 # Figures and row verdicts of one signoff sim call, as printed.
 proc simulate {bench corners samples} {
-    set command [list signoff sim $::config $bench -j 2 --corner [join $corners ,]]
-    if {$samples > 0} {
-        lappend command --samples $samples
-    }
+    # Rows with samples would otherwise run their mismatch set at every corner given.
+    set command [list signoff sim $::config $bench -j 2 --corner [join $corners ,] --samples $samples]
     set failed [catch {exec {*}$command 2>@1} output]
     set figures [dict create]
     set rows {}
@@ -87,7 +85,7 @@ proc main {} {
     set commit [exec git rev-parse --short HEAD]
     set dirty [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
     set lines [list "# Crossings" "" \
-        "Each block's shortest bench, run once at every corner of `$config` by `make crossings` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit $commit$dirty. Each section says which blocks were simulated from their schematic and which from their extracted layout. Mismatch runs use three fixed-seed samples." ""]
+        "Each block's shortest bench, run once at every corner of `$config` by `make crossings` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] at commit $commit$dirty. Each section says which blocks were simulated from their schematic and which from their extracted layout. The mismatch bench uses three fixed-seed samples, and the other benches run without mismatch; the cell bench's mismatch set is a row of the configuration, run by CI." ""]
     set misses 0
     foreach {bench block} [concat $benches [list step {whole macro}]] {
         set corners [expr {$bench eq "step" ? $macro_corners : $all}]
