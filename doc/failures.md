@@ -53,5 +53,14 @@ Figures in this section come from the extracted layout unless a line says otherw
 - **One inverter per switch gate turned the old switch off first.** The first switch drivers were single inverters fed from the opposite latch node. The gate that must fall then waited for the latch's weak pull-up to raise the other node, while the gate that must rise followed the fast write, so both switches were off for 1.7 ns in each transition, and the retiming delay read 2.38 ns at tt and 3.55 ns at ss_hot_fastpass (`cell` bench, schematic). Each gate now has two inverters, so the falling gate follows the node that the write pulls down, and the delay reads 1.19 ns at tt and 2.39 ns at ss_hot_fastpass. The cell has 20 devices.
 - **The falling gate waited on the write stack's middle node.** With the clocked devices next to the latch nodes, the rising node also had to charge the channel of its own clocked device and the middle node below it. The data devices now sit next to the latch nodes, where a launch edge can only move the latch node, which the drivers keep off the switch gates.
 - **A replica on a row of real cells stalled KLU.** With the replica's clocked device on ck15 beside 15 real cells, the cell bench took 10 Newton iterations a time point and 200 s a run, against 2.3 iterations and 31 s with the replica on a lumped row, and 2.3 iterations without KLU (hand runs of the cell bench at tt, schematic). The replica has its own row driver, loaded by a MIM capacitor of about one row (200 fF).
+- **The switch drivers raised the cycle cost.** With 20 devices a cell, one `step` run at tt took about 12 min beside one other macro run, against 313 s for the first cut in CI. A hand run of the `step` deck at tt on an idle machine (`rusage all`, extracted array, one `.ic` a latch) took 401 s: 7385 transient iterations at 41 ms each, against 27 ms for the first cut, which follows the 1.5 times larger device count. The cycle target of 16 s is not met (40 s a cycle at tt), and it stays listed in `signoff/pending`.
 
-- **The switch drivers raised the cycle cost.** With 20 devices a cell, one `step` run at tt took about 12 min beside one other macro run, against 313 s for the first cut in CI. Its profile (`rusage all`, hand run of the `step` deck at tt) shows 441 operating-point iterations in 227 s and 2581 time points, 26 % rejected, at 3.4 iterations each, so the cost is per iteration, in device evaluation. This is still open.
+## Simulation cost
+
+Each profile below is a hand run of the `step` deck written by `signoff sim signoff/surestair.toml step --corner tt`, with `rusage all` after the `tran`. The first-cut runs used the schematic of every block; the second-cut runs used the 20-device cell and the extracted array.
+
+- **Every `.ic` line made each operating-point iteration dearer.** The operating point took 95 s of a 290 s run in 424 iterations, 0.24 s each against 0.035 s for a transient iteration. Without the 510 `.ic` lines the same operating point cost 0.023 s an iteration, and with one line a latch 0.136 s. ngspice clears the row of each `.ic` node against every node of the circuit in every iteration, so the cost grows with both counts. The top level now sets one node of each latch, which brought the operating point from 95 s to 71 s.
+- **`.nodeset` instead of `.ic` left every latch metastable.** With nodesets, and also with `.option copynodesets`, the operating point took 8 s but every latch sat at 0.856 V on both nodes, as in the first cut. The `.ic` lines stay.
+- **Other operating-point options were slower or failed.** Direct iteration stops on a singular matrix at an internal node of the bias's `xmn_en`, with or without `gshunt`. `noopiter` changed nothing, `gminfactor=100` took 688 iterations, fixed gmin steps failed and fell back to source stepping, source stepping alone took 912 iterations, and `optran` with a 1 ns step stopped with a time step too small.
+- **The decoder's XSPICE devices forced trtol to 1.** ngspice lowers trtol from 7 to 1 for the whole circuit when any A device is present. `set xtrtol` restores it: at 7 the transient took 5430 iterations against 7624, but settling moved from 10.99 to 11.54 ns; at 3, 11.09 ns; at 2, 6730 iterations and 11.04 ns with the full-scale error unchanged to four digits. The macro decks use 2.
+- **A longer maximum step and looser tolerances gained little.** A maximum step of 10 ns instead of the 2 ns print step saved 4 % of the iterations (second cut, 7112 against 7385), and `vntol=1e-5 abstol=1e-10` 3.5 % (first cut). `bypass=1` changed no count. None is kept.
