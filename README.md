@@ -14,72 +14,52 @@ This is the second transistor-level cut. Every block is a hand-written SPICE sch
 
 ## Results
 
-### Second cut, switch drivers and replica pulse
-
-The table below comes from single runs of `signoff sim` at each corner (schematic). The whole-macro benches of the second cut ran at tt, ss_hot and ss_cold_fastpass only, and the four-corner table that follows is still that of the first cut's CI run.
-
-| Figure | Bench, corner | Value | Limit |
-|---|---|---|---|
-| fs_error_pct | `step`, tt | 0.077 % (0.106 % at avdd 3.63 V) | ±4 % |
-| settle_ns | `step`, tt | 9.35 ns (9.21 ns at avdd 3.63 V) | ≤ 20 ns |
-| kick_lsb | `step`, tt | 0.0017 LSB (0.0015 LSB at avdd 3.63 V) | ≤ 0.5 LSB |
-| kick_lsb, fs_error_pct, settle_ns | `step`, ss_hot (`tools/run_deck.tcl step` on the corner's header, by hand) | 0.0011 LSB, 0.040 %, 14.45 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
-| kick_lsb, fs_error_pct, settle_ns | `step`, ss_cold_fastpass (`signoff/crossings.toml`) | 0.00082 LSB, 0.089 %, 6.59 ns | ≤ 0.5 LSB, ±4 %, ≤ 20 ns |
-| ratio_63_64, ratio_127_128 | `glitch`, tt | 0.980, 1.005 | ≤ 2 |
-| median one-LSB impulse, median crossing delay, τ | `glitch`, tt | 6.13 pV·s, 1.29 ns, 0.957 ns | |
-| excursion_lsb | `glitch`, tt | 0.0011 LSB | ≤ 0.5 LSB |
-
-The `cell` bench at the four corners and at the crossings of `signoff/crossings.toml`:
-
-| Corner | Retiming rise / fall (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
-|---|---|---|---|---|---|
-| tt | 1.19 / 1.19 | 3.58 | 0.82 | 4.39 | 1 |
-| ss_cold | 1.82 / 1.82 | 3.94 | 1.20 | 3.27 | 1 |
-| ss_hot | 2.06 / 2.06 | 4.60 | 1.55 | 2.97 | 1 |
-| ff_hot | 0.94 / 0.94 | 3.67 | 0.72 | 5.08 | 1 |
-| ss_cold_fastpass | 2.09 / 2.09 | 2.94 | 1.38 | 2.14 | 1 |
-| ss_hot_fastpass | 2.37 / 2.39 | 3.43 | 1.74 | 1.97 | 1 |
-| ss_cold_apart | 2.09 / 2.09 | 3.92 | 1.38 | 2.85 | 1 |
-| ff_hot_low | 1.33 / 1.33 | 3.60 | 1.02 | 3.54 | 1 |
-| ff_cold_slowpass | 0.75 / 0.75 | 4.13 | 0.47 | 8.80 | 1 |
-| ff_hot_slowpass | 0.95 / 0.95 | 5.21 | 0.72 | 7.22 | 1 |
-| tt_apart_low | 0.98 / 0.98 | 3.66 | 0.74 | 4.97 | 1 |
-
-With mismatch, 20 fixed-seed samples at each of ss_cold_fastpass and ss_hot_fastpass (`signoff sim signoff/crossings.toml cell --corner ss_cold_fastpass,ss_hot_fastpass --samples 20`), every watched cell flipped on every pulse in all 40 samples:
-
-| Corner | Pulse (ns) | Write (ns) | Pulse margin | Retiming (ns) |
-|---|---|---|---|---|
-| ss_cold_fastpass | 2.90 to 3.03 | 1.33 to 1.43 | 2.06 to 2.22 | 1.95 to 2.13 |
-| ss_hot_fastpass | 3.40 to 3.50 | 1.70 to 1.80 | 1.90 to 2.02 | 2.36 to 2.45 |
-
-At ff_hot_slowpass the RC floor alone gives 5.21 ns, above the 3 to 5 ns window of the four corners. The window has no row at the crossings, and the pulse still ends about 45 ns before the next launch edge.
-
-### First cut, CI run
+Every figure below comes from the CI run of this landing (`make test`, which runs `signoff run` on each configuration in `signoff/`) on commit 8a6fb34. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic. The verdicts were SIGNOFF OPEN for `surestair` (every miss stands in `signoff/pending`), and SIGNOFF PASS for `unit_array` and `crossings`. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| unit_mismatch, σ(ΔI/I), worst of 3 samples | ≤ 1.0 % | 0.563 | 0.627 | 0.483 | 0.502 | met |
-| full_scale | ±4 % | 0.077 | 0.025 | 0.040 | 0.124 | met |
-| settling | ≤ 20 ns | 11.0 | 10.6 | 15.2 | 12.1 | met |
-| glitch_63_64 | ≤ 2 | 1.85 | 1.90 | 1.84 | 1.82 | met |
-| glitch_127_128 | ≤ 2 | 0.27 | 0.29 | 0.23 | 0.24 | met |
-| power | ≤ 5.5 mW | 2.58 | | | | met |
-| function_typical (sine) | ≤ 0.5 LSB | 3.1e-5 | | | | met |
-| function_corners (staircase) | ≤ 0.5 LSB | 7.9e-6 | 7.5e-6 | 1.2e-5 | 3.8e-5 | met |
-| inl, dnl, sfdr, model_agreement | | | | | | open, model not built |
+| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.569 | 0.632 | 0.491 | 0.509 | met |
+| full_scale (%) | ±4 | 0.077 | 0.025 | 0.040 | 0.124 | met |
+| settling (ns) | ≤ 20 | 9.34 | 9.31 | 14.2 | 9.63 | met |
+| glitch_63_64 | ≤ 2 | 0.986 | 0.983 | 0.981 | 0.983 | met |
+| glitch_127_128 | ≤ 2 | 0.973 | 0.969 | 0.981 | 0.972 | met |
+| power (mW) | ≤ 5.5 | 2.62 | | | | met |
+| function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | met |
+| function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.00079 | 0.0012 | 0.0011 | met |
+| inl, dnl, model_agreement, sfdr (stretch) | | | | | | open, the model is not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open, flow not built |
-| wake (own row) | ≤ 5 µs | 1.45 | 1.35 | 1.72 | 1.59 | met |
-| launch_excursion (own row) | ≤ 0.5 LSB | 0.0056 | 0.0045 | 0.0033 | 0.018 | met |
-| retiming_rise, retiming_fall (own rows) | ≤ 3 ns | 1.36 | 1.89 | 2.41 | 1.19 | met |
-| capture_pulse (own row) | 3 to 5 ns | 3.50 | 3.88 | 4.46 | 3.61 | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open, the flow is not built |
+| kick (own row, LSB) | ≤ 0.5 | 0.0020 | 0.0012 | 0.0016 | 0.0029 | met |
+| wake (own row, µs) | ≤ 5 | 1.48 | 1.36 | 1.76 | 1.63 | met |
+| launch_excursion (own row, LSB) | ≤ 0.5 | 0.0012 | 0.0011 | 0.0012 | 0.0013 | met |
+| retiming_rise, retiming_fall (own rows, ns) | ≤ 3 | 1.19 | 1.82 | 2.06 | 0.94 | met |
+| capture_pulse, shortest and longest (own rows, ns) | 3 to 5 | 3.58 | 3.94 | 4.60 | 3.67 | met |
+| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 4.39 | 3.27 | 2.97 | 5.08 | met |
 | latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | met |
 
-At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, where the latch's write devices have the least drive against its PMOS loads, the own rows give a full-scale error of 0.089 %, settling of 9.94 ns in both code directions, a retiming delay of 2.01 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+The kick is the largest excursion of the differential output within 20 ns of a capture that changes no bit, at code 0 and at code 255. The first cut kicked +5 and -7 LSB at code 0, and its carry ratios read 1.82 to 1.90 at 63 to 64 because the kick made up most of every one-LSB impulse. With the switch drivers the median one-LSB impulse is 5.3 to 11.7 pV·s and both carries sit within 3 % of it.
+
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.089 %, settling of 9.12 ns, a retiming delay of 2.09 ns, a pulse margin of 2.85 and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
 The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model, which is not built yet.
 
-The table comes from the CI run of this landing (`signoff run signoff/surestair.toml`, every bench at every corner of its row), and every figure is from the schematic. The verdict of that run was SIGNOFF OPEN: every miss stands in `signoff/pending`. Only SIGNOFF PASS is signed off.
+### Crossings
+
+`signoff/crossings.toml` holds the crossings of the specification's ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass.
+
+| Crossing | Process, avdd, dvdd, temperature, passives | Retiming (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
+|---|---|---|---|---|---|---|
+| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.09 | 3.92 | 1.38 | 2.85 | 1 |
+| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.09 | 2.94 | 1.38 | 2.14 | 1 |
+| ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39 | 3.43 | 1.74 | 1.97 | 1 |
+| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.33 | 3.60 | 1.02 | 3.54 | 1 |
+| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.75 | 4.13 | 0.47 | 8.80 | 1 |
+| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.95 | 5.21 | 0.72 | 7.22 | 1 |
+| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.98 | 3.66 | 0.74 | 4.97 | 1 |
+
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass). The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0015 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.21 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
+
+`make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record of this landing names its commit). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
 ### Unit operating point
 
@@ -113,13 +93,13 @@ The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from
 
 The placement table maps logical rows and columns to physical ones centre-out with alternating sides (logical 0 at physical 8, 1 at 7, 2 at 9 and so on), so a linear gradient becomes an error of alternating sign. Logical unit k = 16·row + column is port `dk`. The spare unit 255 sits at the bottom-left corner of the array, with its source gate and drain tied to avdd.
 
-From `signoff run signoff/unit_array.toml`, verdict SIGNOFF PASS (drc, lvs, pex, spec and the planted fault, extracted layout):
+From the CI run of this landing (`signoff run signoff/unit_array.toml`), verdict SIGNOFF PASS with drc, lvs, pex, the rows and the planted fault (extracted layout):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | 0.569 | 0.632 | 0.491 | 0.509 |
 
-The area is 52,499 µm², with the straps and the substrate tie, and the wiring capacitance is 8245 fF (`unit_array.wiring_fF`). In the extracted netlist a drain carries 5.9 to 67 fF (37 fF on average), `vbp` 438 fF and `vcp` 770 fF, against the 15 fF and 500 fF that the schematic had assumed. On the extraction, the whole macro's `step` bench at tt gives a full-scale error of 0.077 % and settling of 8.90 ns (`signoff sim signoff/surestair.toml step --corner tt`), against 0.077 % and 11.0 ns on the schematic. That run took 5 min 53 s of one thread at tt and 4 min 27 s more for its row at avdd 3.63 V, with four ngspice runs sharing the machine. `unit_op` takes its device probes from a replica unit (`benches/unit_replica.spice`, generated from the same size file) on the array's gate lines, because the extraction renumbers the array's devices.
+The area is 52,499 µm², with the straps and the substrate tie, and the wiring capacitance is 8245 fF (`unit_array.wiring_fF`). In the extracted netlist a drain carries 5.9 to 67 fF (37 fF on average), `vbp` 438 fF and `vcp` 770 fF, against the 15 fF and 500 fF that the schematic had assumed. With the first cut's 12-device cell, the whole macro's `step` bench at tt gave a full-scale error of 0.077 % and settling of 8.90 ns on the extraction (`signoff sim signoff/surestair.toml step --corner tt`), against 0.077 % and 11.0 ns with the array's schematic and its estimated wire loads. `unit_op` takes its device probes from a replica unit (`benches/unit_replica.spice`, generated from the same size file) on the array's gate lines, because the extraction renumbers the array's devices.
 
 ## Blocks
 
@@ -146,7 +126,7 @@ Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, l
 | `unit_op` | deck, bias and array | the unit's operating point |
 | `cell` | deck, clock driver, row 0 with 16 real cells (three watched), other rows lumped | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns` (shortest), `pulse_longest_ns`, `write_ns` (ck edge at half dvdd to the slowest watched latch's crossing), `pulse_margin` (`pulse_ns` over `write_ns`), `flipped` |
 | `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255) |
-| `glitch` | whole macro, eight one-LSB steps, two large steps and the carries 63 to 64 and 127 to 128 with the hazard | `ratio_63_64`, `ratio_127_128`, `excursion_lsb` |
+| `glitch` | whole macro, codes 62 to 65 and 126 to 129: four one-LSB steps, one large step and the carries 63 to 64 and 127 to 128 with the hazard | `ratio_63_64`, `ratio_127_128`, `excursion_lsb` |
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
 | `linearity` | command, whole macro, 64-code staircase | `error_lsb` |
 | `decoder` | command, Icarus | `failures`, `reset_unknowns` |
@@ -154,11 +134,11 @@ Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, l
 
 The whole-macro decks run through `tools/run_deck.tcl` as command benches. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
-Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its two large steps.
+Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
 
 ## Layout rules
 
-Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. Both rows stay pending until the array is drawn, and until then the bench fails on the missing file.
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties) and no line wider than 0.3 µm, so on it the script reads `lub_areas = 0`, `lub_worst_um = 0` and no wide-line pair, and both rows are met (CI run of this landing). The tests show the script on layouts that have both.
 
 The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
 
@@ -203,22 +183,26 @@ A missing or empty layout file, a cell without shapes, a missing layer map or a 
 
 ## Simulation cost
 
-One clock cycle of the whole macro costs about 35 s at ss_hot (`signoff sim signoff/surestair.toml step --corner ss_hot`: 7.6 cycles in about 4.4 min of one thread, with `method=gear reltol=1e-3 klu` and a 2 ns print step). That is about twice the go figure of 18 s a cycle. The first cut took 57 s a cycle with `reltol=1e-4` and a 0.2 ns print step; the change left the `step` figures at tt equal to four digits. The cell already has 12 devices, and the two lead-in cycles are those of the pd release, so the next remedies are fewer one-LSB steps in the glitch bench and a shorter staircase record.
+One clock cycle of the whole macro costs about 40 s of transient at tt on an idle machine, against the architecture's target of 16 s at the slowest corner. The target is not met, and it stands in `signoff/pending`. A hand run of the `step` deck at tt (`rusage all` after the `tran`, extracted array, 20-device cell) took 401 s: the operating point took about 86 s in 344 iterations, and the transient 304 s in 2008 time points (23 % rejected) and 7385 iterations of 41 ms each. The first cut's iterations cost 27 ms, and the ratio follows the device count, which the switch drivers raised by half. Device evaluation takes most of every iteration, and ngspice evaluates every device in every iteration.
 
-The second cut costs more. Its cell has 20 devices against 12, and one `step` run took about 12 min at tt and at ss_cold_fastpass and one `glitch` run 17 min at tt, each beside one other macro run on a shared machine, so a cycle now costs about 95 s of wall time. A profile of the `step` deck at tt (`rusage all`, run by hand beside one other macro run) put 227 s in the operating point (441 iterations, about as many as the first cut's 424) and 397 s in the transient (2581 time points, 26 % rejected, 3.4 iterations each, 344 s of it in device evaluation). Each iteration thus cost about 2.4 times the first cut's, against 1.55 times the devices of the whole macro. The switch drivers are the price of the quiet gates, so the next remedies are a cheaper operating point and fewer devices a cell.
+These changes were kept, each checked against the `step` figures at tt to three digits (doc/failures.md gives the runs):
 
-Run times in the first of two CI runs of the first landing, with eight runs sharing the 8 cores, one thread each (the second gave the same figures):
+- One `.ic` node a latch instead of two. ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so the first cut's operating point fell from 95 s to 71 s.
+- `set xtrtol=2` in the macro decks. The decoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and 2 saves 12 % of the transient iterations with settling within 0.05 ns.
+- Four one-LSB steps, the two carries and one large step in the `glitch` schedule, 10.6 cycles against 15.6.
+
+Nodesets, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets leave every latch metastable, and the rest gained 4 % or less.
+
+Run times in the CI run of this landing, with up to eight runs sharing the 8 cores, one thread each:
 
 | Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `step` | 7.6 | 313 s | 318 s (255 s at avdd 3.63 V) | 272 s | 225 s |
-| `glitch` | 15.6 | 502 s | 520 s | 473 s | 407 s |
-| `sine` | 52.6 | 1406 s | | | |
-| `linearity` (staircase) | 66.6 | 1761 s | 1708 s | 1583 s | 1564 s |
-| `cell` | 5.6 | 5 s | 5 s | 5 s | 5 s |
-| `wake`, `mismatch` | | under 30 s a run | | | |
+| `step` | 7.6 | 403 s | 438 s (403 s at avdd 3.63 V) | 355 s | 342 s |
+| `glitch` | 10.6 | 548 s | 590 s | 516 s | 486 s |
+| `sine` | 52.6 | 2180 s | | | |
+| `linearity` (staircase) | 66.6 | 2781 s | 2802 s | 2626 s | 2732 s |
 
-The whole CI run took 38 min 28 s and 35 min 22 s on 8 cores in the two runs, 5 to 8.5 min over the 30-minute aim. The staircase at tt is the longest single run, so the wall time follows its 29 minutes plus the planted faults that run after it. Fewer one-LSB steps in the glitch bench would not shorten that path; a shorter cycle cost or a staircase split over two runs would.
+The whole CI run took 72 min 35 s of wall time and 348 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. Both are missed, and a 2-core machine would need about 175 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
 
 ## Setup and use
 
@@ -229,6 +213,7 @@ The project needs the `signoff` command installed on the machine, with the IHP S
 | `make sine` | builds the co-simulation library and runs the whole macro at typical: the sine bench at tt |
 | `make layout` | draws the unit array into `build/layout/unit_array.gds` |
 | `make picture` | draws the array and renders `doc/unit_array.png` with KLayout |
+| `make crossings` | runs each block's shortest bench once at every crossing of `signoff/crossings.toml` and writes `doc/crossings.md`; outside CI |
 | `make test` | what CI runs: regenerates every generated netlist and checks it equals the committed one, builds the co-simulation library and the array's layout, runs the measurement tests (`tclsh tests/all.tcl`), then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make step` runs the step bench at tt, and `make decoder` runs the decoder benches alone. A run of one bench at one corner is `signoff sim signoff/surestair.toml BENCH --corner CORNER`. While drawing, `signoff extract signoff/unit_array.toml unit_array` matches the layout against the schematic in seconds.
@@ -237,4 +222,5 @@ The project needs the `signoff` command installed on the machine, with the IHP S
 
 - `doc/design_review.rst`: the review findings on the plan, each with its failing case, fix and covering run.
 - `doc/failures.md`: the design failures met so far, with their causes and fixes.
+- `doc/crossings.md`: the record of the last `make crossings`, misses included.
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
