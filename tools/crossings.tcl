@@ -52,7 +52,8 @@ proc simulate {bench corners samples} {
             dict set figures $corner [select $bench $values]
         } elseif {[string match "row *" $line]} {
             lappend rows [string trim $line]
-        } elseif {[regexp {^Not a sign-off\. (.*?);} $line -> netlist]} {
+        } else {
+            regexp {^Not a sign-off\. (.*?);} $line -> netlist
         }
     }
     foreach corner $corners {
