@@ -46,7 +46,7 @@ Figures in this section come from the extracted layout unless a line says otherw
 
 ## Layout rules
 
-- **Two wide lines too close were missed.** The first cut of the wide-line check took a two-layer separation between Metal1 and its own wide part, as the kit's deck writes M1.e. Two 0.5 µm Metal1 lines 0.21 µm apart gave no pair (test `m1e-both-wide`). The kit's deck, run on two such lines with a narrow line 0.21 µm beyond them, flagged only the space beside the narrow line. The script takes the single-layer space check and keeps the pairs with an edge along a wide part. Figures are from the test layouts, since the array is not drawn yet.
+- **Two wide lines too close were missed.** The first cut of the wide-line check took a two-layer separation between Metal1 and its own wide part, as the kit's deck writes M1.e. Two 0.5 µm Metal1 lines 0.21 µm apart gave no pair (test `m1e-both-wide`). The kit's deck, run on two such lines with a narrow line 0.21 µm beyond them, flagged only the space beside the narrow line. The script takes the single-layer space check and keeps the pairs with an edge along a wide part. Figures are from the test layouts.
 
 ## Switch drivers and replica pulse
 
