@@ -1,0 +1,163 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+source [file join $root tools transfer.tcl]
+set cases [file join $root tests cases]
+
+# Expected {values tolerance}: same length, each value within the tolerance
+customMatch within {apply {{expected actual} {
+    lassign $expected values tolerance
+    if {[llength $values] != [llength $actual]} {
+        return 0
+    }
+    foreach want $values got $actual {
+        if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}}}
+
+# Coherent record of sines, each {bin level_dbc phase}, with an optional offset
+proc tones {count components {offset 0.0}} {
+    set pi [expr {acos(-1.0)}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set x $offset
+        foreach component $components {
+            lassign $component bin level phase
+            if {$phase eq ""} {
+                set phase 0.0
+            }
+            set x [expr {$x + 10.0 ** ($level / 20.0) * sin(2.0 * $pi * $bin * $n / $count + $phase)}]
+        }
+        lappend samples $x
+    }
+    return $samples
+}
+
+proc figures {samples} {
+    set result [transfer::analyse $samples]
+    list [dict get $result tone_bin] [dict get $result spur_bin] [format %.3f [dict get $result sfdr_dbc]]
+}
+
+# STATIC TRANSFER
+# Steps of 4 5 4 3 3 5 4 mV: an endpoint LSB of 4 mV with steps of 1.25 and
+# 0.75 LSB in both orders.
+set curve {-0.014 -0.010 -0.005 -0.001 0.002 0.005 0.010 0.014}
+
+test inl-known {endpoint INL of a curve with designed steps} -body {
+    transfer::inl $curve
+} -match within -result {{0 0 0.25 0.25 0 -0.25 0 0} 1e-9}
+
+test dnl-known {DNL of a curve with designed steps} -body {
+    transfer::dnl $curve
+} -match within -result {{0 0.25 0 -0.25 -0.25 0.25 0} 1e-9}
+
+test inl-gain-offset {gain and offset leave the endpoint INL alone} -body {
+    set designed {0 0.1 -0.2 0.35 0.5 0.3 -0.4 -0.1 0.05 0.2 -0.3 0.15 0.4 -0.05 0.1 0}
+    set code 0
+    transfer::inl [lmap error $designed {
+        set value [expr {0.3 + 1.07 * 3.92e-3 * ($code + $error)}]
+        incr code
+        set value
+    }]
+} -match within -result {{0 0.1 -0.2 0.35 0.5 0.3 -0.4 -0.1 0.05 0.2 -0.3 0.15 0.4 -0.05 0.1 0} 1e-9}
+
+test dnl-falling {a falling curve reads the same DNL} -body {
+    transfer::dnl [lmap value $curve {expr {-$value}}]
+} -match within -result {{0 0.25 0 -0.25 -0.25 0.25 0} 1e-9}
+
+test inl-record {INL of a curve read from a record} -body {
+    transfer::inl [measure::column [measure::read_record [file join $cases transfer_curve.txt]] vdiff]
+} -match within -result {{0 0 0.25 0.25 0 -0.25 0 0} 1e-9}
+
+test record-missing {a missing curve record fails} -body {
+    measure::read_record [file join $cases no_such_curve.txt]
+} -returnCodes error -match glob -result {*missing*}
+
+test record-garbled {a garbled curve record fails} -body {
+    measure::read_record [file join $cases transfer_garbled.txt]
+} -returnCodes error -match glob -result {*'0.002x', not a number*}
+
+test inl-short {two codes are too few} -body {
+    transfer::inl {0.0 1.0}
+} -returnCodes error -match glob -result {*at least 3 codes*}
+
+test inl-garbled {a word in the curve fails} -body {
+    transfer::inl {0.0 0.1 abc 0.3}
+} -returnCodes error -match glob -result {*'abc', not a number*}
+
+test inl-nan {NaN in the curve fails} -body {
+    transfer::inl {0.0 0.1 NaN 0.3}
+} -returnCodes error -match glob -result {*not a number*}
+
+test inl-flat {a curve without span fails} -body {
+    transfer::inl {0.2 0.3 0.2}
+} -returnCodes error -match glob -result {*no span*}
+
+test dnl-short {two codes are too few} -body {
+    transfer::dnl {0.0 1.0}
+} -returnCodes error -match glob -result {*at least 3 codes*}
+
+test dnl-garbled {a word in the curve fails} -body {
+    transfer::dnl {0.0 0.1 0.2 x}
+} -returnCodes error -match glob -result {*'x', not a number*}
+
+test dnl-flat {a curve without span fails} -body {
+    transfer::dnl {1.0 1.0 1.0 1.0}
+} -returnCodes error -match glob -result {*no span*}
+
+# LARGEST AND PERCENTILE
+
+test largest-negative {a negative value can be the largest} -body {
+    list [transfer::largest {0.1 -0.4 0.3}] [transfer::largest {0.3 -0.4 0.1}] [transfer::largest {-0.1 0.4 -0.3}]
+} -result {0.4 0.4 0.4}
+
+test largest-empty {no values fail} -body {
+    transfer::largest {}
+} -returnCodes error -match glob -result {*no values*}
+
+test largest-garbled {a word fails} -body {
+    transfer::largest {0.1 0.2x}
+} -returnCodes error -match glob -result {*not a number*}
+
+test percentile-ascending {interpolated ranks, values ascending} -body {
+    lmap p {0 50 90 99 100} {transfer::percentile {1 2 3 4 5 10} $p}
+} -match within -result {{1 3.5 7.5 9.75 10} 1e-12}
+
+test percentile-descending {interpolated ranks, values descending} -body {
+    lmap p {0 50 90 99 100} {transfer::percentile {10 5 4 3 2 1} $p}
+} -match within -result {{1 3.5 7.5 9.75 10} 1e-12}
+
+test percentile-shuffled {interpolated ranks, values shuffled} -body {
+    lmap p {0 50 90 99 100} {transfer::percentile {4 10 1 3 5 2} $p}
+} -match within -result {{1 3.5 7.5 9.75 10} 1e-12}
+
+test percentile-single {one value is every percentile} -body {
+    list [transfer::percentile {0.7} 0] [transfer::percentile {0.7} 99]
+} -result {0.7 0.7}
+
+test percentile-empty {no values fail} -body {
+    transfer::percentile {} 50
+} -returnCodes error -match glob -result {*no values*}
+
+test percentile-garbled {a word fails} -body {
+    transfer::percentile {1 2 three} 50
+} -returnCodes error -match glob -result {*'three', not a number*}
+
+test percentile-above {p above 100 fails} -body {
+    transfer::percentile {1 2 3} 100.5
+} -returnCodes error -match glob -result {*outside 0 to 100*}
+
+test percentile-below {p below 0 fails} -body {
+    transfer::percentile {1 2 3} -1
+} -returnCodes error -match glob -result {*outside 0 to 100*}
+
+test percentile-word {p that is no number fails} -body {
+    transfer::percentile {1 2 3} p99
+} -returnCodes error -match glob -result {*outside 0 to 100*}
+
+cleanupTests
