@@ -160,4 +160,122 @@ test percentile-word {p that is no number fails} -body {
     transfer::percentile {1 2 3} p99
 } -returnCodes error -match glob -result {*outside 0 to 100*}
 
+# FFT
+
+test fft-direct {the real FFT agrees with a direct DFT} -body {
+    set samples [lmap n {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {sin(1.3 * $n) + 0.2 * $n - 0.01 * $n * $n}}]
+    set pi [expr {acos(-1.0)}]
+    set direct {}
+    for {set k 0} {$k <= 8} {incr k} {
+        set re 0.0
+        set im 0.0
+        for {set n 0} {$n < 16} {incr n} {
+            set re [expr {$re + [lindex $samples $n] * cos(2.0 * $pi * $k * $n / 16)}]
+            set im [expr {$im - [lindex $samples $n] * sin(2.0 * $pi * $k * $n / 16)}]
+        }
+        lappend direct [expr {$re * $re + $im * $im}]
+    }
+    lmap fast [transfer::powers $samples] slow $direct {expr {abs($fast - $slow) < 1e-9 * max(1.0, $slow)}}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test fft-impulse {an impulse has a flat spectrum} -body {
+    transfer::powers {0 0 0 2.0 0 0 0 0}
+} -match within -result {{4 4 4 4 4} 1e-12}
+
+# SFDR
+
+test sfdr-1024 {a spur 60 dB down, 1024 samples} -body {
+    figures [tones 1024 {{41 0} {123 -60 0.7}}]
+} -result {41 123 60.000}
+
+test sfdr-2048 {a spur 54 dB down, 2048 samples} -body {
+    figures [tones 2048 {{41 0 0.2} {82 -54}}]
+} -result {41 82 54.000}
+
+test sfdr-spur-first {the spur listed first and placed lower reads the same} -body {
+    list [figures [tones 1024 {{17 -60} {301 0}}]] [figures [tones 1024 {{301 0} {17 -60}}]]
+} -result {{301 17 60.000} {301 17 60.000}}
+
+test sfdr-amplitude {a tone of any amplitude reads the same SFDR} -body {
+    figures [lmap x [tones 2048 {{41 0} {123 -60}}] {expr {0.25 * $x}}]
+} -result {41 123 60.000}
+
+test sfdr-lobe-edge-above {a spur on the first bin past the tone's lobe counts} -body {
+    figures [tones 1024 {{100 0} {105 -60} {300 -70}}]
+} -result {100 105 60.000}
+
+test sfdr-lobe-edge-below {a spur on the first bin below the tone's lobe counts} -body {
+    figures [tones 1024 {{100 0} {95 -60} {300 -70}}]
+} -result {100 95 60.000}
+
+test sfdr-inside-lobe {a spur inside the tone's lobe is not a spur} -body {
+    figures [tones 1024 {{100 0} {102 -40 1.5707963267948966} {300 -70}}]
+} -result {100 300 70.000}
+
+# The leak of a spur on the lobe's last bin into the next bin is a1/2 over a0 of its peak
+test sfdr-lobe-width {the tone's lobe ends 4 bins out} -body {
+    figures [tones 1024 {{100 0} {104 -40 1.5707963267948966} {300 -70}}]
+} -result [list 100 105 [format %.3f [expr {40.0 + 20.0 * log10(0.35875 / (0.48829 / 2.0))}]]]
+
+test sfdr-alias {a harmonic above Nyquist folds back} -body {
+    figures [tones 1024 {{301 0} {602 -60 1.1}}]
+} -result {301 422 60.000}
+
+test sfdr-nyquist {a spur on the Nyquist bin counts with its whole power} -body {
+    figures [tones 1024 {{301 0} {512 -60 1.5707963267948966}}]
+} -result [list 301 512 [format %.3f [expr {60.0 - 10.0 * log10(2.0)}]]]
+
+test sfdr-offset {a large offset stays in the DC lobe} -body {
+    figures [tones 2048 {{41 0} {123 -60}} 5.0]
+} -result {41 123 60.000}
+
+test sfdr-number {sfdr returns the figure alone} -body {
+    transfer::sfdr [tones 2048 {{41 0} {205 -48.5}}]
+} -match within -result {48.5 1e-6}
+
+test spectrum-known {bin powers relative to the tone} -body {
+    set spectrum [transfer::spectrum [tones 1024 {{41 0} {123 -60}}]]
+    list [llength $spectrum] [lindex $spectrum 41] [lindex $spectrum 123] [expr {[lindex $spectrum 300] < -250}]
+} -match within -result {{513 0 -60 1} 1e-6}
+
+test sfdr-length {a length that is no power of two fails} -body {
+    transfer::sfdr [tones 1000 {{41 0}}]
+} -returnCodes error -match glob -result {*power of two of at least 1024*}
+
+test sfdr-short {a record under 1024 samples fails} -body {
+    transfer::sfdr [tones 512 {{41 0}}]
+} -returnCodes error -match glob -result {*power of two of at least 1024*}
+
+test sfdr-empty {an empty record fails} -body {
+    transfer::sfdr {}
+} -returnCodes error -match glob -result {*power of two of at least 1024*}
+
+test sfdr-garbled {a word in the record fails} -body {
+    transfer::sfdr [lreplace [tones 1024 {{41 0}}] 10 10 0.3.1]
+} -returnCodes error -match glob -result {*'0.3.1', not a number*}
+
+test sfdr-constant {a record without a tone fails} -body {
+    transfer::sfdr [lrepeat 1024 0.25]
+} -returnCodes error -match glob -result {*no tone*}
+
+test sfdr-low-tone {a tone on the first bin past the DC lobe is found} -body {
+    figures [tones 1024 {{5 0} {123 -60}} 0.5]
+} -result {5 123 60.000}
+
+test sfdr-slow {a tone inside the DC lobe is no tone} -body {
+    transfer::sfdr [tones 1024 {{3 0} {123 -60}}]
+} -returnCodes error -match glob -result {*no tone outside DC*}
+
+test spectrum-short {a record under 1024 samples fails} -body {
+    transfer::spectrum [tones 512 {{41 0}}]
+} -returnCodes error -match glob -result {*power of two of at least 1024*}
+
+test spectrum-garbled {a word in the record fails} -body {
+    transfer::spectrum [lreplace [tones 1024 {{41 0}}] 0 0 Inf]
+} -returnCodes error -match glob -result {*'Inf', not a number*}
+
+test spectrum-constant {a record without a tone fails} -body {
+    transfer::spectrum [lrepeat 2048 0.0]
+} -returnCodes error -match glob -result {*no tone*}
+
 cleanupTests
