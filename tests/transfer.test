@@ -266,6 +266,11 @@ test sfdr-slow {a tone inside the DC lobe is no tone} -body {
     transfer::sfdr [tones 1024 {{3 0} {123 -60}}]
 } -returnCodes error -match glob -result {*no tone outside DC*}
 
+test sfdr-noise {noise without a tone fails} -body {
+    set state [transfer::generator 5]
+    transfer::sfdr [lmap n [lrepeat 2048 0] {transfer::gaussian state}]
+} -returnCodes error -match glob -result {*no tone outside DC*}
+
 test spectrum-short {a record under 1024 samples fails} -body {
     transfer::spectrum [tones 512 {{41 0}}]
 } -returnCodes error -match glob -result {*power of two of at least 1024*}
@@ -277,5 +282,83 @@ test spectrum-garbled {a word in the record fails} -body {
 test spectrum-constant {a record without a tone fails} -body {
     transfer::spectrum [lrepeat 2048 0.0]
 } -returnCodes error -match glob -result {*no tone*}
+
+# GAUSSIAN SOURCE
+# The integers are those of the reference splitmix64 and xorshift64* in C, and
+# the deviates those of Box-Muller on them in C doubles.
+
+test generator-splitmix {seed 0 starts from the first splitmix64 output} -body {
+    format %llx [lindex [transfer::generator 0] 0]
+} -result e220a8397b1dcdaf
+
+test generator-integers {the first integers of seed 1} -body {
+    set state [transfer::generator 1]
+    list [transfer::next state] [transfer::next state] [transfer::next state]
+} -result {5424204624148110235 15555979849632202484 6851360858507811590}
+
+test gaussian-known {the first deviates of seed 1} -body {
+    set state [transfer::generator 1]
+    lmap n {1 2 3 4 5 6} {transfer::gaussian state}
+} -match within -result {{0.86550329746866606 -1.3034328731174369 0.16633011750222287 1.3975748494668692
+    0.55120036889187918 0.00709611911530537} 1e-12}
+
+test gaussian-moments {mean and sigma of 20000 deviates} -body {
+    set state [transfer::generator 20]
+    set sum 0.0
+    set squares 0.0
+    for {set n 0} {$n < 20000} {incr n} {
+        set x [transfer::gaussian state]
+        set sum [expr {$sum + $x}]
+        set squares [expr {$squares + $x * $x}]
+    }
+    set mean [expr {$sum / 20000}]
+    list $mean [expr {sqrt($squares / 20000 - $mean * $mean)}]
+} -match within -result {{0 1} 0.025}
+
+test gaussian-seeds {two seeds give different streams} -body {
+    set first [transfer::generator 1]
+    set second [transfer::generator 2]
+    set same 0
+    for {set n 0} {$n < 100} {incr n} {
+        if {[transfer::gaussian first] == [transfer::gaussian second]} {
+            incr same
+        }
+    }
+    set same
+} -result 0
+
+test gaussian-repeat {one seed gives one stream} -body {
+    set first [transfer::generator 7]
+    set second [transfer::generator 7]
+    set same 0
+    for {set n 0} {$n < 100} {incr n} {
+        if {[transfer::gaussian first] == [transfer::gaussian second]} {
+            incr same
+        }
+    }
+    set same
+} -result 100
+
+test generator-negative {a negative seed fails} -body {
+    transfer::generator -1
+} -returnCodes error -match glob -result {*not an integer from 0*}
+
+test generator-word {a seed that is no integer fails} -body {
+    transfer::generator 1.5
+} -returnCodes error -match glob -result {*not an integer from 0*}
+
+test generator-wide {a seed above 64 bits fails} -body {
+    transfer::generator [expr {2**64}]
+} -returnCodes error -match glob -result {*not an integer from 0*}
+
+test gaussian-garbled {a garbled state fails} -body {
+    set state {abc {}}
+    transfer::gaussian state
+} -returnCodes error -match glob -result {*not a generator state*}
+
+test gaussian-spare-garbled {a garbled spare deviate fails} -body {
+    set state [list 12345 half]
+    transfer::gaussian state
+} -returnCodes error -match glob -result {*not a generator state*}
 
 cleanupTests

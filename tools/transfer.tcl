@@ -291,3 +291,62 @@ proc transfer::spectrum {samples} {
         expr {10.0 * log10(max($power / $peak, 1e-30))}
     }
 }
+
+# GAUSSIAN SOURCE
+# Integer arithmetic is exact in Tcl, so the stream is the same on every
+# version: splitmix64 turns the seed into a state, xorshift64* steps it, and
+# Box-Muller turns pairs of 53-bit uniforms into deviates. The state is a list
+# of the 64-bit word and the spare deviate of the last pair, if any.
+
+proc transfer::generator {seed} {
+    if {![string is entier -strict $seed] || $seed < 0 || $seed >= 2**64} {
+        error "seed '$seed' is not an integer from 0 to 2^64 - 1"
+    }
+    set mask 0xFFFFFFFFFFFFFFFF
+    set z [expr {($seed + 0x9E3779B97F4A7C15) & $mask}]
+    set z [expr {(($z ^ ($z >> 30)) * 0xBF58476D1CE4E5B9) & $mask}]
+    set z [expr {(($z ^ ($z >> 27)) * 0x94D049BB133111EB) & $mask}]
+    set z [expr {$z ^ ($z >> 31)}]
+
+    # xorshift never leaves a zero state
+    if {$z == 0} {
+        set z 1
+    }
+    return [list $z {}]
+}
+
+# Next 64-bit output of the stream.
+proc transfer::next {stateVar} {
+    upvar 1 $stateVar state
+    if {[llength $state] != 2 || ![string is entier -strict [lindex $state 0]]
+            || [lindex $state 0] <= 0 || [lindex $state 0] >= 2**64} {
+        error "'$state' is not a generator state"
+    }
+    set mask 0xFFFFFFFFFFFFFFFF
+    set x [lindex $state 0]
+    set x [expr {$x ^ ($x >> 12)}]
+    set x [expr {$x ^ (($x << 25) & $mask)}]
+    set x [expr {$x ^ ($x >> 27)}]
+    lset state 0 $x
+    return [expr {($x * 0x2545F4914F6CDD1D) & $mask}]
+}
+
+proc transfer::gaussian {stateVar} {
+    upvar 1 $stateVar state
+    set spare [lindex $state 1]
+    if {$spare ne ""} {
+        if {![string is double -strict $spare]} {
+            error "'$state' is not a generator state"
+        }
+        lset state 1 {}
+        return $spare
+    }
+
+    # u1 in (0, 1] keeps the logarithm finite
+    set u1 [expr {(([next state] >> 11) + 1) * 2.0**-53}]
+    set u2 [expr {([next state] >> 11) * 2.0**-53}]
+    set radius [expr {sqrt(-2.0 * log($u1))}]
+    set angle [expr {2.0 * acos(-1.0) * $u2}]
+    lset state 1 [expr {$radius * sin($angle)}]
+    return [expr {$radius * cos($angle)}]
+}
