@@ -119,6 +119,8 @@ The ports are those of the architecture. The decoder is co-simulated in ngspice 
 
 Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
 
+The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples take about 4 s of one core.
+
 | Bench | Kind | What it prints |
 |---|---|---|
 | `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V | `sigma_pct` of the 255 drain currents |
