@@ -48,12 +48,13 @@ proc figure {output name log} {
 
 # BENCHES
 set decoder [file join $root rtl decoder.sv]
+set model [file join $root model surestair.sv]
 set results {}
 foreach {bench name} {decoder_tb failures decoder_reset_tb reset_unknowns} {
     set image [file join $work $bench.vvp]
     file delete $image
     run_logged [file join $work $bench.compile.log] \
-        iverilog -g2012 -o $image -s $bench $decoder [file join $root benches $bench.sv]
+        iverilog -g2012 -o $image -s $bench $decoder $model [file join $root benches $bench.sv]
     set log [file join $work $bench.log]
     set output [run_logged $log vvp -n $image]
     lappend results [figure $output $name $log]

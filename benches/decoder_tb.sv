@@ -15,6 +15,30 @@ module decoder_tb;
 
   decoder dut (.clk, .en, .pd, .code, .therm);
 
+  // MODEL
+  // Equal units and no output conductance, so each settled level is a whole number of LSB.
+  localparam real UNIT = 2.75e-6;
+  localparam real LOAD = 713.0;
+  localparam real LSB = 2.0 * UNIT * LOAD;
+
+  real unit_current [255];
+  real unit_conductance [255];
+  real load = LOAD;
+  real tau = 1.0;
+  real latency = 3.0;
+  real outp, outn;
+
+  initial
+    for (int k = 0; k < 255; k++) begin
+      unit_current[k] = UNIT;
+      unit_conductance[k] = 0.0;
+    end
+
+  surestair model (
+    .clk, .en, .pd, .code, .outp, .outn,
+    .unit_current, .unit_conductance, .load_p(load), .load_n(load), .tau, .latency
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
   function automatic logic [254:0] thermometer(input int value);
@@ -23,7 +47,10 @@ module decoder_tb;
     return bits;
   endfunction
 
+  int registered = 0;      // code the register holds, as the checks expect it
+
   task automatic expect_code(input int value, input string step);
+    registered = value;
     checks++;
     if (therm !== thermometer(value)) begin
       failures++;
@@ -50,6 +77,36 @@ module decoder_tb;
     after_rising;
     expect_code(value, step);
   endtask
+
+  // SETTLED MODEL OUTPUT
+  // The cells take the register's code at the falling edge, so the output just ahead
+  // of the next rising edge must stand at that code, or at zero when pd stopped the
+  // capture.
+  int  captured = 0;
+  bit  powered = 1'b0;
+  int  model_checks = 0;
+
+  always @(negedge clk) begin
+    captured = registered;
+    powered = !pd;
+  end
+
+  always @(posedge clk) begin
+    real expected_p, expected_n;
+    expected_p = powered && !pd ? captured * UNIT * LOAD : 0.0;
+    expected_n = powered && !pd ? (255 - captured) * UNIT * LOAD : 0.0;
+    model_checks++;
+    if (abs(outp - expected_p) > 0.01 * LSB || abs(outn - expected_n) > 0.01 * LSB) begin
+      failures++;
+      if (failures <= 20)
+        $display("model output at %0t ns: code %0d, outp %.6f V, outn %.6f V, %0.3f LSB apart",
+                 $time, powered && !pd ? captured : -1, outp, outn, (outp - outn - expected_p + expected_n) / LSB);
+    end
+  end
+
+  function automatic real abs(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
 
   int previous;
   int value;
@@ -154,11 +211,11 @@ module decoder_tb;
     after_rising;
     expect_code(200, "short pulse release, register free");
 
-    if (checks < 2000) begin
-      $display("only %0d checks ran", checks);
+    if (checks < 2000 || model_checks < 1000) begin
+      $display("only %0d checks and %0d model checks ran", checks, model_checks);
       failures++;
     end
-    $display("checks run: %0d", checks);
+    $display("checks run: %0d, of the model: %0d", checks, model_checks);
     $display("failures = %0d", failures);
     $finish;
   end

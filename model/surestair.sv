@@ -65,7 +65,9 @@ module surestair #(
   // NEW TARGETS
   // Every capture sets the targets again, so that new parameters take effect at the
   // next one. A new target starts a first-order step from wherever the outputs are.
-  always @(captured, pd) begin : targets
+  // pd takes the current away at once, and the first capture after its release
+  // brings it back; the bias wake-up between the two is not modelled.
+  always @(captured, posedge pd) begin : targets
     real fraction, next_p, next_n;
     next_p = pd ? 0.0 : level(steered, load_p);
     next_n = pd ? 0.0 : level(~steered, load_n);

@@ -56,10 +56,19 @@ proc deck::check_log {path} {
 }
 
 # Writes the deck of a bench into the run folder, runs it there, and returns its record.
-proc deck::run {bench} {
+# Substitutions are pairs of a line of the deck and the line that replaces it.
+proc deck::run {bench {substitutions {}}} {
     global root
     set folder [environment SIGNOFF_DIR]
     set text [expand [file join $root benches $bench.sp]]
+    foreach {line replacement} $substitutions {
+        set lines [split $text \n]
+        set index [lsearch -exact $lines $line]
+        if {$index < 0} {
+            error "deck $bench has no line '$line' to replace"
+        }
+        set text [join [lreplace $lines $index $index $replacement] \n]
+    }
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
     set path [file join $folder $bench.sp]
