@@ -8,7 +8,7 @@ GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_arra
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice
 
-.PHONY: all netlists cosim layout picture crossings decoder measurements signoff test sine step clean
+.PHONY: all netlists cosim layout picture crossings plots decoder measurements signoff test sine step clean
 
 all: netlists cosim layout
 
@@ -40,6 +40,14 @@ layout:
 
 picture: layout
 	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/unit_array.png
+
+# DATASHEET PLOTS
+# Drawn from the records of earlier runs, outside CI. PLOTS picks some of
+# step, glitch, linearity and spectrum, and all four are drawn when it is empty.
+PLOTS :=
+
+plots:
+	tclsh tools/plots.tcl $(PLOTS)
 
 # LOGIC
 decoder:

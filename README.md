@@ -206,9 +206,22 @@ Run times in the CI run of this landing, with up to eight runs sharing the 8 cor
 
 The whole CI run took 72 min 35 s of wall time and 348 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. Both are missed, and a 2-core machine would need about 175 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
 
+## Datasheet plots
+
+`tools/plots.tcl` draws the datasheet's plots from the records that earlier runs left in their folders, and `make plots` runs it (`PLOTS="step glitch"` picks some). Every record is read and checked before gnuplot starts, so a missing or garbled record fails with a message and leaves `doc/` as it was. The run folders default to those of `signoff sim signoff/surestair.toml BENCH --corner tt` and of a seeded `linearity` run (`tt_sample_1`), and `-step`, `-glitch` and `-model` name others, for example `build/signoff/surestair/spec/step/tt` after a whole `signoff run`. Each title takes the source and the corner from the run folder's `header.spice` and `cells.spice`.
+
+| Plot | Record | Content |
+|---|---|---|
+| `doc/step.png` | `step.txt` | differential output and clock over the 0 to 255 and 255 to 0 steps, in LSB of the settled full-scale swing over 255, and the error from the final value against the 0.5 LSB band |
+| `doc/glitch.png` | `glitch.txt` | the 62 to 63 step and the carries 63 to 64 and 127 to 128, each in LSB from its level before the update, from the falling clock edge |
+| `doc/linearity.png` | `model_levels.txt` | INL and DNL of the instance with the largest error, and the 50th and 99th percentiles of the magnitude at each code |
+| `doc/spectrum.png` | `model_levels.txt` | spectrum of the sine of the instance with the median SFDR, in dBc |
+
+The model record has the columns `sample`, `code` and `i0` onwards, one for each instance. Its first 256 rows are the codes 0 to 255, and the 2048 rows after them are a coherent sine of 41 cycles. The procedures that turn records into series are tested in `tests/plots.test`.
+
 ## Setup and use
 
-The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout and Tcl. `.ci/run` installs Debian's packages for any of the simulators that is missing.
+The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout and Tcl. `make plots` also needs gnuplot with its pngcairo terminal (Debian's `gnuplot-nox`). `.ci/run` installs Debian's packages for any of the simulators that is missing.
 
 | Command | What it does |
 |---|---|
@@ -216,6 +229,7 @@ The project needs the `signoff` command installed on the machine, with the IHP S
 | `make layout` | draws the unit array into `build/layout/unit_array.gds` |
 | `make picture` | draws the array and renders `doc/unit_array.png` with KLayout |
 | `make crossings` | runs each block's shortest bench once at every crossing of `signoff/crossings.toml` and writes `doc/crossings.md`; outside CI |
+| `make plots` | draws the datasheet's plots into `doc/` from the records of earlier runs (`tools/plots.tcl`, gnuplot); outside CI |
 | `make test` | what CI runs: regenerates every generated netlist and checks it equals the committed one, builds the co-simulation library and the array's layout, runs the measurement tests (`tclsh tests/all.tcl`), then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make step` runs the step bench at tt, and `make decoder` runs the decoder benches alone. A run of one bench at one corner is `signoff sim signoff/surestair.toml BENCH --corner CORNER`. While drawing, `signoff extract signoff/unit_array.toml unit_array` matches the layout against the schematic in seconds.
