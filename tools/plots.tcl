@@ -320,7 +320,7 @@ proc plots::glitch_script {series title png} {
         "set xlabel 'time from the falling clock edge (ns)'" \
         "set ylabel 'output from the level before the update (LSB)'" \
         "set xrange \[-5:35\]" \
-        "plot [join $plots {, \\\n     }]"] \n]
+        "plot [join $plots ", \\\n     "]"] \n]
 }
 
 proc plots::linearity_script {series title png} {
