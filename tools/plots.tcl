@@ -94,12 +94,11 @@ proc plots::step_series {record} {
         set final [measure::average $time $difference [expr {$edge + 40e-9}] [expr {$edge + 48e-9}]]
         set from [expr {$edge - 10e-9}]
         set to [expr {$edge + 50e-9}]
-        set rows {}
-        foreach t $time c $clock d $difference {
-            if {$t >= $from && $t <= $to} {
-                lappend rows [list [expr {($t - $edge) * 1e9}] $c [expr {($d - $base) / $lsb}] [expr {($d - $final) / $lsb}]]
-            }
-        }
+        lassign [measure::window $time $clock $from $to] times clocks
+        lassign [measure::window $time $difference $from $to] times values
+        set rows [lmap t $times c $clocks d $values {
+            list [expr {($t - $edge) * 1e9}] $c [expr {($d - $base) / $lsb}] [expr {($d - $final) / $lsb}]
+        }]
         dict set result $name final [expr {($final - $base) / $lsb}]
         dict set result $name rows $rows
     }
@@ -130,15 +129,10 @@ proc plots::glitch_series {record} {
         }
         set edge [lindex $falls $k]
         set before [lindex $levels $k-1]
-        set from [expr {$edge - 5e-9}]
-        set to [expr {$edge + 35e-9}]
-        set rows {}
-        foreach t $time d $difference {
-            if {$t >= $from && $t <= $to} {
-                lappend rows [list [expr {($t - $edge) * 1e9}] [expr {($d - $before) / $lsb}]]
-            }
-        }
-        dict set result ${old}_$new $rows
+        lassign [measure::window $time $difference [expr {$edge - 5e-9}] [expr {$edge + 35e-9}]] times values
+        dict set result ${old}_$new [lmap t $times d $values {
+            list [expr {($t - $edge) * 1e9}] [expr {($d - $before) / $lsb}]
+        }]
     }
     return $result
 }
@@ -308,11 +302,12 @@ proc plots::glitch_script {series title png} {
     set figures [dict get $series figures]
     set plots {}
     foreach {step label colour} [list \
-            62_63 "62 -> 63, one LSB" "#909090" \
+            62_63 "62 -> 63, one LSB" "#b8b8b8" \
             63_64 "63 -> 64 carry, [format %.2f [dict get $figures ratio_63_64]] x median one-LSB impulse" "#1f4e9c" \
             127_128 "127 -> 128 carry, [format %.2f [dict get $figures ratio_127_128]] x median one-LSB impulse" "#c03020"] {
         set data [write_data [file join $work glitch_$step.dat] "time_ns out_lsb" [dict get $series $step]]
-        lappend plots "[quote $data] using 1:2 with lines lw 1.5 lc rgb '$colour' title [quote $label]"
+        set width [expr {$step eq "62_63" ? 5 : 1.2}]
+        lappend plots "[quote $data] using 1:2 with lines lw $width lc rgb '$colour' title [quote $label]"
     }
     return [join [list [preamble $png] \
         "set title [quote $title]" \
