@@ -248,7 +248,7 @@ proc plots::write_data {path heading rows} {
 }
 
 proc plots::quote {text} {
-    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
+    return "\"[string map {\\ \\\\ \" \\\" \n \\n} $text]\""
 }
 
 proc plots::preamble {png} {
@@ -320,7 +320,7 @@ proc plots::glitch_script {series title png} {
 
 proc plots::linearity_script {series title png} {
     variable work
-    set lines [list [preamble $png] "set multiplot layout 2,1 title [quote $title]" \
+    set lines [list [preamble $png] "set multiplot layout 2,1 title [quote $title\n]" \
         "set key outside top center horizontal Left reverse samplen 1.5 noopaque nobox" "set xrange \[0:255\]" "set xtics 0,32,255"]
     foreach kind {inl dnl} label {INL DNL} {
         set envelope [dict get $series $kind]
@@ -329,9 +329,9 @@ proc plots::linearity_script {series title png} {
         lappend lines \
             "set xlabel [quote [expr {$kind eq "inl" ? "" : "code"}]]" \
             "set ylabel '$label (LSB)'" \
-            "plot [quote $data] using 1:4 with histeps lc rgb '#c03020' title '99th percentile |$label|', \\" \
+            "plot [quote $data] using 1:4 with histeps lc rgb '#c03020' title '99th percentile of |$label|', \\" \
             "     '' using 1:(-\$4) with histeps lc rgb '#c03020' notitle, \\" \
-            "     '' using 1:3 with histeps lc rgb '#2a8a3a' title '50th percentile |$label|', \\" \
+            "     '' using 1:3 with histeps lc rgb '#2a8a3a' title '50th percentile of |$label|', \\" \
             "     '' using 1:(-\$3) with histeps lc rgb '#2a8a3a' notitle, \\" \
             "     '' using 1:2 with histeps lc rgb '#1f4e9c' title [quote $worst]"
     }
@@ -416,7 +416,7 @@ proc plots::prepare {name folders} {
         spectrum {
             set folder [dict get $folders model]
             set series [spectrum_series [model_instances [record [file join $folder model_levels.txt]]]]
-            set title "Full-scale sine near fs/50 through the model, median SFDR of [dict get $series count] instances, [conditions $folder]"
+            set title "Sine near fs/50 through the model, median SFDR of [dict get $series count] instances, [conditions $folder]"
         }
     }
     return [list $series $title]
