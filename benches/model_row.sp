@@ -122,7 +122,11 @@ cw_d14 d14 0 15f   ; drain wire, estimate
 cw_d15 d15 0 15f   ; drain wire, estimate
 
 * OUTPUT LOADS
+* The output bus carries the top level's wire estimate; the drains of the other 239
+* cells are left out.
 xload outp outn 0 load
+cw_outp outp 0 200f
+cw_outn outn 0 200f
 cnext_p outp 0 1p
 cnext_n outn 0 1p
 

@@ -20,7 +20,10 @@ proc linearity::figure {name value} {
 }
 
 # TIME CONSTANT, LATENCY AND COMMON NODE
-# Row bench: the cells switch off at the second capture and on at the third.
+# Row bench: the cells switch off at the second capture and on at the third. The
+# time constant is fitted on the side that loses the current, whose tail is the
+# output pole alone. The side that gains it overshoots while both switches conduct,
+# and in the difference the two tails partly cancel.
 proc linearity::row {} {
     set record [measure::read_record [deck::run model_row]]
     set time [measure::column $record time]
@@ -35,10 +38,14 @@ proc linearity::row {} {
 
     set taus {}
     set latencies {}
-    foreach fall [lrange $falls 1 2] {
+    foreach fall [lrange $falls 1 2] side {v(outp) v(outn)} {
+        set losing [measure::column $record $side]
+        set before [measure::average $time $losing [expr {$fall - 20e-9}] [expr {$fall - 2e-9}]]
+        set after [measure::average $time $losing [expr {$fall + 60e-9}] [expr {$fall + 95e-9}]]
+        set tau [measure::fit_tau $time $losing $fall [expr {$fall + 60e-9}] $before $after]
+
         set initial [measure::average $time $output [expr {$fall - 20e-9}] [expr {$fall - 2e-9}]]
         set final [measure::average $time $output [expr {$fall + 60e-9}] [expr {$fall + 95e-9}]]
-        set tau [measure::fit_tau $time $output $fall [expr {$fall + 60e-9}] $initial $final]
         set middle [measure::crossing $time $output [expr {($initial + $final) / 2.0}] $fall]
         lappend taus $tau
         lappend latencies [expr {$middle - $fall - $tau * log(2.0)}]
@@ -137,7 +144,20 @@ proc linearity::agreement {binary parameters} {
     set first $schedule::leadin
     set transistors [lrange [post::settled $staircase [post::difference $staircase] $falls] $first end]
 
-    set lsb [expr {([lindex $transistors end] - [lindex $transistors 0]) / ([lindex $codes end] - [lindex $codes 0])}]
+    figure agreement_lsb [largest_difference $codes $model $transistors]
+}
+
+# Largest difference of two settled staircases in the LSB of the second, taken
+# through its end codes.
+proc linearity::largest_difference {codes model transistors} {
+    if {[llength $codes] < 2 || [llength $model] != [llength $codes] || [llength $transistors] != [llength $codes]} {
+        error "staircases of [llength $model] and [llength $transistors] levels for [llength $codes] codes"
+    }
+    set span [expr {[lindex $codes end] - [lindex $codes 0]}]
+    if {$span == 0} {
+        error "the staircase's end codes are equal"
+    }
+    set lsb [expr {([lindex $transistors end] - [lindex $transistors 0]) / double($span)}]
     if {$lsb == 0} {
         error "the staircase has no span"
     }
@@ -145,7 +165,7 @@ proc linearity::agreement {binary parameters} {
     foreach a $model b $transistors {
         set largest [expr {max($largest, abs($a - $b) / abs($lsb))}]
     }
-    figure agreement_lsb $largest
+    return $largest
 }
 
 # SEEDED RUN
