@@ -8,7 +8,7 @@ GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_arra
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice
 
-.PHONY: all netlists cosim layout picture crossings decoder measurements signoff test sine step clean
+.PHONY: all netlists cosim layout picture crossings decoder flow measurements signoff test sine step clean
 
 all: netlists cosim layout
 
@@ -44,6 +44,10 @@ picture: layout
 # LOGIC
 decoder:
 	tclsh benches/decoder.tcl
+
+# The decoder through the stock flow, in build/flow.
+flow:
+	tclsh flow/run.tcl
 
 # CO-SIMULATION LIBRARY
 cosim: $(COSIM_LIB)

@@ -1,0 +1,146 @@
+namespace eval flowreport {}
+
+proc flowreport::read_text {path} {
+    if {![file isfile $path]} {
+        error "missing report $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "empty report $path"
+    }
+    return $text
+}
+
+# Returns the number of the last match of a pattern with one whole-number
+# group. A report that never prints the line fails.
+proc flowreport::last_count {text pattern what} {
+    set matches [regexp -all -inline -line $pattern $text]
+    if {[llength $matches] == 0} {
+        error "no $what line"
+    }
+    return [lindex $matches end]
+}
+
+# Returns the number of a line that must appear exactly once.
+proc flowreport::only_value {text pattern what} {
+    set matches [regexp -all -inline -line $pattern $text]
+    if {[llength $matches] != 2} {
+        error "expected one $what line, found [expr {[llength $matches] / 2}]"
+    }
+    return [lindex $matches 1]
+}
+
+# ROUTING
+# The detailed router prints its count after every iteration, and the
+# antenna check runs once more after the last one, so the last line counts.
+proc flowreport::route_violations {text} {
+    last_count $text {^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$} "detailed-routing violation"
+}
+
+proc flowreport::antenna_violations {text} {
+    last_count $text {^\[INFO ANT-0002\] Found (\d+) net violations\.$} "antenna violation"
+}
+
+# FINAL REPORT
+# Returns the design-rule and timing violation counts of the flow's final
+# report as a dictionary.
+proc flowreport::final_counts {text} {
+    set counts {}
+    foreach {name label} {
+        max_slew {max slew}
+        max_fanout {max fanout}
+        max_cap {max cap}
+        setup setup
+        hold hold
+    } {
+        dict set counts $name [only_value $text "^$label violation count (\\d+)\$" "$label violation count"]
+    }
+    return $counts
+}
+
+proc flowreport::final_setup_slack {text} {
+    set value [only_value $text {^worst slack max (\S+)$} "worst setup slack"]
+    slack_value $value
+}
+
+proc flowreport::slack_value {value} {
+    if {![string is double -strict $value]} {
+        error "slack '$value' is not a number"
+    }
+    # STA reports an unconstrained design with a slack of about 1e30.
+    if {abs($value) > 1e6} {
+        error "slack $value ns means that no path was timed"
+    }
+    return $value
+}
+
+# CORNER SLACK
+# Reads the lines "CORNER setup|hold SLACK" that flow/corner_slack.tcl
+# writes and returns a dictionary keyed by corner and check. Every corner
+# must have both checks exactly once, and no other line is accepted.
+proc flowreport::corner_slack {text corners} {
+    set slack {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+) (setup|hold) (\S+)$} $line -> corner check value]} {
+            error "garbled corner slack line '$line'"
+        }
+        if {$corner ni $corners} {
+            error "unknown corner '$corner'"
+        }
+        if {[dict exists $slack $corner $check]} {
+            error "$check slack of corner $corner given twice"
+        }
+        dict set slack $corner $check [slack_value $value]
+    }
+    foreach corner $corners {
+        foreach check {setup hold} {
+            if {![dict exists $slack $corner $check]} {
+                error "no $check slack for corner $corner"
+            }
+        }
+    }
+    return $slack
+}
+
+proc flowreport::worst_slack {slack check} {
+    set values {}
+    dict for {corner checks} $slack {
+        lappend values [dict get $checks $check]
+    }
+    tcl::mathfunc::min {*}$values
+}
+
+# LAYOUT RULES
+# Counts the items of a KLayout report database by rule. The rules of
+# global density and of coverage in 800 um windows are counted apart,
+# because they are met by the fill of the chip that holds the macro.
+proc flowreport::density_rule {rule} {
+    regexp {^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.j/k$|^TM[12]\.c/d$} $rule
+}
+
+proc flowreport::layout_violations {text} {
+    if {![regexp {<report-database>.*</report-database>} $text]} {
+        error "not a KLayout report database"
+    }
+    if {![regexp {<items>(.*)</items>|<items/>} $text -> items]} {
+        error "report database without items"
+    }
+    set counts [dict create rules 0 density 0]
+    foreach item [lrange [split [string map {<item> \x01} $items] \x01] 1 end] {
+        if {[regexp -all {<category>} $item] != 1
+                || ![regexp {<category>'?([^<']+)'?</category>} $item -> rule]} {
+            error "report database item without one rule"
+        }
+        if {[density_rule $rule]} {
+            dict incr counts density
+        } else {
+            dict incr counts rules
+        }
+    }
+    return $counts
+}

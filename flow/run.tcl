@@ -1,0 +1,86 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root flow reports.tcl]
+
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set work [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set work [file join $root build flow]
+}
+file mkdir $work
+
+proc fail {message} {
+    puts stderr "flow bench: $message"
+    exit 1
+}
+
+# TOOLS
+if {![info exists env(FLOW_HOME)] || $env(FLOW_HOME) eq ""} {
+    fail "FLOW_HOME is not set"
+}
+set makefile [file join $env(FLOW_HOME) Makefile]
+if {![file isfile $makefile]} {
+    fail "no flow Makefile at $makefile"
+}
+foreach tool {make openroad yosys klayout} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool not found"
+    }
+}
+
+# FLOW
+# Two threads, because CI runs other benches beside the flow. Earlier
+# results are removed first, so that make redoes every step and no stale
+# report is read. A calling make's job flags are kept out of the flow.
+foreach folder {logs objects reports results} {
+    file delete -force [file join $work $folder]
+}
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
+set log [file join $work flow.log]
+set command [list make -f $makefile DESIGN_CONFIG=[file join $root flow config.mk] \
+    WORK_HOME=$work NUM_CORES=2 finish drc]
+if {[catch {exec {*}$command >& $log}]} {
+    fail "the flow failed, see $log"
+}
+
+# REPORTS
+set design ihp-sg13g2/decoder/base
+set logs [file join $work logs $design]
+set reports [file join $work reports $design]
+set corners {slow fast}
+
+# violations counts the detailed router's last count, the antenna check
+# after routing, the final report's slew, capacitance, fanout, setup and
+# hold violations, and the layout rules of the flow's KLayout deck on the
+# final GDS except the chip-level density rules (printed apart below).
+if {[catch {
+    set route [flowreport::read_text [file join $logs 5_2_route.log]]
+    set final [flowreport::read_text [file join $reports 6_finish.rpt]]
+    set layout [flowreport::layout_violations [flowreport::read_text [file join $reports 6_drc.lyrdb]]]
+    set counts [flowreport::final_counts $final]
+    set violations [expr {[flowreport::route_violations $route] + [flowreport::antenna_violations $route]
+        + [tcl::mathop::+ {*}[dict values $counts]] + [dict get $layout rules]}]
+
+    set slack [flowreport::corner_slack [flowreport::read_text [file join $reports 6_corner_slack.rpt]] $corners]
+    set setup [flowreport::worst_slack $slack setup]
+    set hold [flowreport::worst_slack $slack hold]
+
+    # The final report gives the worst setup slack to 10 ps.
+    set reported [flowreport::final_setup_slack $final]
+    if {abs($setup - $reported) > 0.006} {
+        error "worst setup slack $setup ns differs from the final report's $reported ns"
+    }
+} message]} {
+    fail $message
+}
+
+foreach corner $corners {
+    puts stderr [format "flow bench: %s corner, setup slack %.4f ns, hold slack %.4f ns" $corner \
+        [dict get $slack $corner setup] [dict get $slack $corner hold]]
+}
+puts stderr "flow bench: [dict get $layout density] chip-level density items in the layout report"
+
+puts "violations = $violations"
+puts [format "setup_slack_ns = %.4f" $setup]
+puts [format "hold_slack_ns = %.4f" $hold]
