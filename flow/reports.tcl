@@ -116,11 +116,19 @@ proc flowreport::worst_slack {slack check} {
 }
 
 # LAYOUT RULES
-# Counts the items of a KLayout report database by rule. The rules of
+# Counts the items of a KLayout report database by rule. The deck's rules of
 # global density and of coverage in 800 um windows are counted apart,
-# because they are met by the fill of the chip that holds the macro.
+# because the fill of the chip that holds the macro meets them.
+namespace eval flowreport {
+    variable density_rules {
+        AFil.g/g1 AFil.g2/g3 GFil.g M1.j/k M2.j/k M3.j/k M4.j/k M5.j/k
+        M1Fil.h/k M2Fil.h/k M3Fil.h/k M4Fil.h/k M5Fil.h/k TM1.c/d TM2.c/d
+    }
+}
+
 proc flowreport::density_rule {rule} {
-    regexp {^(AFil|GFil|M[1-5]Fil)\.|^M[1-5]\.j/k$|^TM[12]\.c/d$} $rule
+    variable density_rules
+    expr {$rule in $density_rules}
 }
 
 proc flowreport::layout_violations {text} {
