@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``en`` and ``pd`` cleared the code register asynchronously, so ``en`` released 30 ps before the clock edge could resolve 0xC8 as 0x08.
      - medium
      - ``en`` clears synchronously, ``pd`` clears asynchronously and is released through two flops.
-     - ``decoder`` bench (logic_bench, logic_reset); the flow's slack rows once the flow is built
+     - ``decoder`` bench (logic_bench, logic_reset); ``flow`` bench (flow_setup_slack, flow_hold_slack), whose constraints time the recovery and removal of the clears by ``pd``
    * - C1
      - The supplies vary independently, so avdd can be 3.63 V while dvdd is 1.08 V. At ss and -40 C the latch's NMOS write devices keep 1.08 V of gate drive while the PMOS that oppose them gain 0.66 V, so a latch sized at ss_cold alone can fail to flip and the code is wrong while every row passes.
      - high

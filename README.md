@@ -28,7 +28,7 @@ Every figure below comes from the CI run of this landing (`make test`, which run
 | function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.00079 | 0.0012 | 0.0011 | met |
 | inl, dnl, model_agreement, sfdr (stretch) | | | | | | open, the model is not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | open, the flow is not built |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | met (`signoff sim`, see Decoder flow) |
 | kick (own row, LSB) | ≤ 0.5 | 0.0020 | 0.0012 | 0.0016 | 0.0029 | met |
 | wake (own row, µs) | ≤ 5 | 1.48 | 1.36 | 1.76 | 1.63 | met |
 | launch_excursion (own row, LSB) | ≤ 0.5 | 0.0012 | 0.0011 | 0.0012 | 0.0013 | met |
@@ -130,11 +130,51 @@ Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, l
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
 | `linearity` | command, whole macro, 64-code staircase | `error_lsb` |
 | `decoder` | command, Icarus | `failures`, `reset_unknowns` |
+| `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns` (see Decoder flow) |
 | `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
 The whole-macro decks run through `tools/run_deck.tcl` as command benches. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
+
+## Decoder flow
+
+The decoder goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (`$FLOW_HOME`), from RTL to a routed GDS. `flow/run.tcl` runs `make finish drc` from the flow's Makefile with `flow/config.mk`, on two threads, in the bench's run folder (in `build/flow` when run by hand with `make flow`). It removes the flow's earlier results first, so every step runs again, and then reads the final reports. The flow and the scripts it is given:
+
+| Setting | Value | Reason |
+|---|---|---|
+| Front end | slang | the RTL is SystemVerilog |
+| `CORNERS` | `slow fast` (1.08 V 125 C, 1.32 V -40 C) | the flow repairs and reports both corners, not the typical library alone |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | hold is repaired to 0.1 ns at both corners, not only to zero |
+| Derate | `set_timing_derate` early 0.95, late 1.05 | 5 % on every cell and net delay, clock paths included |
+| Clock | `clk`, 100 ns | 10 MS/s |
+| Inputs | `en`, `pd`, `code`: 30 ns late, 0 ns early, 0.2 ns transition | pd is in the list, so the recovery and removal of the clears that it releases are timed; an early delay of 0 is the hardest hold case |
+| Outputs | `therm`: 50 ns output delay, 35 fF | the cells capture after the falling edge, and each output drives its 30 fF wire and one cell |
+| Floorplan | die 140 µm, core 100 µm, `PLACE_DENSITY` 0.5 | the power ring sits in the 17.5 µm margin and wants a core of 100 µm or more |
+| Tracks | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 (`flow/tracks.tcl`), global routing adjustment 0.3 (`flow/fastroute.tcl`) | the platform's tracks miss the cells' grid |
+| Clock tree | `CTS_CLUSTER_SIZE` 8, `CTS_BUF_DISTANCE` 100 µm | Liberty's fanout limit of 8 binds the tree too |
+| `FILL_CELLS` | `sg13g2_fill_1`, `sg13g2_fill_2` | no decap cells |
+
+The SDC is `flow/decoder.sdc`. Its period is set as `clk_period`, because the platform takes the synthesis target from a line of that name, and a period given through another variable reads as 0 ps. `flow/corner_slack.tcl` runs at the end of the flow's final report, with the routed design and its extracted parasitics loaded, and writes the worst setup and hold slack of each corner to `6_corner_slack.rpt`. The flow's own final report gives the worst setup slack over all corners only, and the script fails if the two differ by more than the report's rounding.
+
+The bench prints three figures:
+
+| Figure | What it is |
+|---|---|
+| `violations` | the detailed router's count after its last iteration, the antenna check after routing, the final report's slew, capacitance, fanout, setup and hold violation counts, and the items of the flow's KLayout deck (`sg13g2_minimal`) on the final GDS outside its density rules |
+| `setup_slack_ns` | worst setup or recovery slack over the slow and fast corners, with the derate |
+| `hold_slack_ns` | worst hold or removal slack over the slow and fast corners, with the derate |
+
+The deck's fifteen rules of global density and of coverage in 800 µm windows (AFil, GFil, Mn.j/k, MnFil.h/k, TMn.c/d) flag the 140 µm block, 13 of them even after the flow's metal fill, and the fill of the chip that holds the macro meets them. They are counted apart and their count goes to the bench's log. FLOW_HOME unset, a tool missing, a failed make, a missing report and a line that cannot be read all exit with 1 and print no figure. The parsing procedures are in `flow/reports.tcl`, tested in `tests/flow.test` on reports in `tests/cases/flow/`.
+
+From `signoff sim signoff/surestair.toml flow` on commit 9cc4eee (routed layout, parasitics from OpenRCX):
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow | 47.018 | 0.299 |
+| fast | 48.781 | 0.125 |
+
+The routed decoder has 10 flip-flops, 359 logic gates, 17 inverters, 357 buffers (the port buffers, fanout repair and 17 hold buffers) and 3 clock buffers. The worst setup path ends at a thermometer output, which settles 2.98 ns after the rising edge against its 50 ns. The worst hold path is the second release flop's data input at the fast corner. The recovery of the release flops' clear by pd has 69.2 ns of slack, and the removal of the code register's clear 0.26 ns at the fast corner. The detailed router needed four iterations to reach no violation. The bench took 2 min 14 s of wall time and 2.6 CPU-minutes (user and system time, `/usr/bin/time -v`), most of it in detailed routing, which took twice as long with the platform's own tracks.
 
 ## Layout rules
 
@@ -206,7 +246,7 @@ The whole CI run took 72 min 35 s of wall time and 348 CPU-minutes (user and sys
 
 ## Setup and use
 
-The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout and Tcl. `.ci/run` installs Debian's packages for any of the simulators that is missing.
+The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout, Tcl, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys. `.ci/run` installs Debian's packages for any of the simulators that is missing.
 
 | Command | What it does |
 |---|---|
@@ -216,7 +256,7 @@ The project needs the `signoff` command installed on the machine, with the IHP S
 | `make crossings` | runs each block's shortest bench once at every crossing of `signoff/crossings.toml` and writes `doc/crossings.md`; outside CI |
 | `make test` | what CI runs: regenerates every generated netlist and checks it equals the committed one, builds the co-simulation library and the array's layout, runs the measurement tests (`tclsh tests/all.tcl`), then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make step` runs the step bench at tt, and `make decoder` runs the decoder benches alone. A run of one bench at one corner is `signoff sim signoff/surestair.toml BENCH --corner CORNER`. While drawing, `signoff extract signoff/unit_array.toml unit_array` matches the layout against the schematic in seconds.
+`make step` runs the step bench at tt, `make decoder` runs the decoder benches alone, and `make flow` runs the decoder through the stock flow in `build/flow`. A run of one bench at one corner is `signoff sim signoff/surestair.toml BENCH --corner CORNER`. While drawing, `signoff extract signoff/unit_array.toml unit_array` matches the layout against the schematic in seconds.
 
 ## Documents
 

@@ -25,6 +25,14 @@ Each failure met while building the first transistor-level cut, with its cause a
 - **ngspice 45 crashed at ss_cold only.** A use-after-free when `save` runs inside a control `while` loop made the crash depend on memory layout. The saved nodes are listed on a `.save` line.
 - **The first hazard check watched the wrong unit.** At code 64 unit 63 is the one that turns on, so a check of t64 could not fail. The check watches t63 and t127, and a run with the hazard moved late showed that it fails.
 
+## Decoder flow
+
+Figures in this section come from the flow's routed layout, with parasitics from OpenRCX.
+
+- **Synthesis aimed at a clock of 0 ps.** The platform takes the synthesis target from a `set clk_period` line or a numeric `-period` in the SDC, and the first SDC gave the period as `-period $period`, so the synthesis log read "Setting clock period to 0" (first hand run of the flow with `flow/config.mk`). The SDC now names the value `clk_period`, and the log reads 100000 ps. The slack of that run was the same as now, 47.02 ns for setup and 0.125 ns for hold.
+- **The layout deck flags density on its own.** The flow's KLayout deck gave 15 items on the final GDS, every one a rule of global density or of coverage in 800 µm windows, and 13 of them remained with the flow's metal fill (`USE_FILL=1`, hand run). The fill of the chip that holds the macro meets those rules, so the bench counts them apart, and the flow runs without metal fill.
+- **Routing took twice as long on the platform's tracks.** With the platform's own track file and a layer adjustment of 0.05, the detailed router began at 559 violations and needed five iterations, and the flow took 249 s of wall time against 122 s with 0.48 by 0.42 µm tracks and an adjustment of 0.3 (hand runs, both with no violation left and with slack within 0.1 ns of each other).
+
 ## Whole macro
 
 - **Latches started metastable.** The operating point of the whole macro does not converge directly, so ngspice falls back to gmin stepping, which drops every `.nodeset`. At ss_hot every latch started with both gates at 0.83 V and all of them fell the same way, so the first run of the `step` bench read full scale before any capture. The generated top level sets the latch nodes with `.ic`, which holds through the transient's operating point.
