@@ -79,7 +79,9 @@ foreach corner $corners {
     puts stderr [format "flow bench: %s corner, setup slack %.4f ns, hold slack %.4f ns" $corner \
         [dict get $slack $corner setup] [dict get $slack $corner hold]]
 }
-puts stderr "flow bench: [dict get $layout density] chip-level density items in the layout report"
+# Chip-level density and coverage items of the layout report, met by the fill of the
+# chip around the macro, are printed apart and gate nothing.
+puts "density_items = [dict get $layout density]"
 
 puts "violations = $violations"
 puts [format "setup_slack_ns = %.4f" $setup]

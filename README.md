@@ -167,7 +167,7 @@ The bench prints three figures:
 | `setup_slack_ns` | worst setup or recovery slack over the slow and fast corners, with the derate |
 | `hold_slack_ns` | worst hold or removal slack over the slow and fast corners, with the derate |
 
-The deck's fifteen rules of global density and of coverage in 800 µm windows (AFil, GFil, Mn.j/k, MnFil.h/k, TMn.c/d) flag the 140 µm block, 13 of them even after the flow's metal fill, and the fill of the chip that holds the macro meets them. They are counted apart and their count goes to the bench's log. FLOW_HOME unset, a tool missing, a failed make, a missing report and a line that cannot be read all exit with 1 and print no figure. The parsing procedures are in `flow/reports.tcl`, tested in `tests/flow.test` on reports in `tests/cases/flow/`.
+The deck's fifteen rules of global density and of coverage in 800 µm windows (AFil, GFil, Mn.j/k, MnFil.h/k, TMn.c/d) flag the 140 µm block, 13 of them even after the flow's metal fill, and the fill of the chip that holds the macro meets them. They are counted apart and printed as `density_items`, which gates nothing. FLOW_HOME unset, a tool missing, a failed make, a missing report and a line that cannot be read all exit with 1 and print no figure. The parsing procedures are in `flow/reports.tcl`, tested in `tests/flow.test` on reports in `tests/cases/flow/`.
 
 From `signoff sim signoff/surestair.toml flow` on commit 9cc4eee (routed layout, parasitics from OpenRCX):
 
