@@ -2,8 +2,7 @@
 # Datasheet plots from the records of a sign-off run:
 # tclsh tools/plots.tcl [-step FOLDER] [-glitch FOLDER] [-model FOLDER] [-out FOLDER] [PLOT ...]
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
-source [file join [file dirname [file normalize [info script]]] post.tcl]
+source [file join [file dirname [file normalize [info script]]] run_deck.tcl]
 source [file join [file dirname [file normalize [info script]]] transfer.tcl]
 
 namespace eval plots {
@@ -23,20 +22,10 @@ namespace eval plots {
 
 # RUN FOLDERS
 
-proc plots::slurp {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Corner, temperature and supplies from the header that signoff writes into every run folder.
 proc plots::conditions {folder} {
     set path [file join $folder header.spice]
-    set text [slurp $path]
+    set text [deck::slurp $path]
     if {![regexp {^\*\s*(\S+)} $text -> corner]} {
         error "$path does not name its corner on its first line"
     }
@@ -57,7 +46,7 @@ proc plots::conditions {folder} {
 
 # What the macro benches simulated: the schematic, with any cell that signoff extracted.
 proc plots::source_of {folder} {
-    set extracted [regexp -all -inline -line {^\*\s*(\S+), extracted by} [slurp [file join $folder cells.spice]]]
+    set extracted [regexp -all -inline -line {^\*\s*(\S+), extracted by} [deck::slurp [file join $folder cells.spice]]]
     set cells [lmap {match cell} $extracted {set cell}]
     if {$cells eq {unit_array}} {
         return "schematic with the extracted array"
