@@ -97,11 +97,21 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A planted size fault in the schematic generator alone would not reach the simulated extraction.
      - medium
      - The unit's sizes live in ``spice/unit_sizes.tcl``, read by ``spice/unit_array.tcl`` and ``layout/unit_array.tcl``. The planted fault itself comes with the model.
-     - ``make netlists`` and ``make layout`` read the one file; the fault is not built yet (``signoff/pending``)
+     - ``make netlists`` and ``make layout`` read the one file; fault ``unit_source_default_size`` (dnl through the seeded ``linearity`` runs)
    * - R18
      - A model parameter fitted from a macro transient would add a macro run to every linearity run.
      - medium
-     - The model takes τ and latency from a short row transient. This comes with the model.
-     - not built yet (``signoff/pending``)
+     - The model takes τ and latency from a short row transient (``benches/model_row.sp``), and the unit currents, conductances and loads from two operating points (``benches/model_units.sp``), inside the ``linearity`` command.
+     - ``linearity`` bench, seeded runs (inl, dnl, sfdr) and plain runs (model_agreement)
+   * - R19
+     - The row transient of R18 has 16 cells on the outputs, and its differential tail is not first order: the side that gains the current overshoots while both switches conduct, and the two tails partly cancel. The first fit gave τ = 0.39 ns at tt, half the row's own RC (``signoff sim`` of ``linearity`` at tt on a development configuration).
+     - low
+     - τ is fitted on the side that loses the current, whose tail is the output pole alone, and the row carries the top level's 200 fF bus estimate. The other 239 cells' drains stay out of the row, so the model's τ is below the macro's, and settling is judged on transistors only.
+     - ``linearity`` prints ``tau_ns`` and ``latency_ns`` at every corner
+   * - R20
+     - The model's unit conductance is taken at the unit's drain, without the switch that cascodes the unit in the macro, so the model overstates the bow of each single-ended output.
+     - low
+     - INL, DNL and the agreement are taken on the differential output, in which the bow cancels to first order because the two sides always carry 255 units between them. The agreement procedures, run by hand on the staircase records of the four corners of the CI run of 8a6fb34, read 0.0009 to 0.0031 LSB.
+     - model_agreement at every corner
 
 A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.

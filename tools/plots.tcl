@@ -242,7 +242,7 @@ proc plots::quote {text} {
 
 proc plots::preamble {png} {
     return [join [list \
-        "set terminal pngcairo size 640,400 font 'sans,8'" \
+        "set terminal pngcairo noenhanced size 640,400 font 'sans,8'" \
         "set output [quote $png]" \
         "set grid lc rgb '#d8d8d8'" \
         "set key right center box opaque samplen 2 spacing 0.9"] \n]
@@ -405,7 +405,7 @@ proc plots::prepare {name folders} {
         spectrum {
             set folder [dict get $folders model]
             set series [spectrum_series [model_instances [record [file join $folder model_levels.txt]]]]
-            set title "Sine near fs/50 through the model, median SFDR of [dict get $series count] instances, [conditions $folder]"
+            set title "Sine near fs/50, model instance of median SFDR of [dict get $series count], [conditions $folder]"
         }
     }
     return [list $series $title]

@@ -14,7 +14,7 @@ This is the second transistor-level cut. Every block is a hand-written SPICE sch
 
 ## Results
 
-Every figure below comes from the CI run of this landing (`make test`, which runs `signoff run` on each configuration in `signoff/`) on commit 8a6fb34. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic. The verdicts were SIGNOFF OPEN for `surestair` (every miss stands in `signoff/pending`), and SIGNOFF PASS for `unit_array` and `crossings`. Only SIGNOFF PASS is signed off.
+Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean clone, which runs `make test` and so `signoff run` on each configuration in `signoff/`). The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS for `surestair` (28 of 28 rows and 3 of 3 planted faults), `unit_array` and `crossings`. Only SIGNOFF PASS is signed off. Two figures of our own stay open in `signoff/pending`: the cost of a simulated cycle and the capture pulse at one crossing.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -26,9 +26,12 @@ Every figure below comes from the CI run of this landing (`make test`, which run
 | power (mW) | ≤ 5.5 | 2.62 | | | | met |
 | function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | met |
 | function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.00079 | 0.0012 | 0.0011 | met |
-| inl, dnl, model_agreement, sfdr (stretch) | | | | | | open, the model is not built |
+| inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.151 | 0.167 | 0.130 | 0.135 | met (model) |
+| dnl, as inl (LSB) | ≤ 0.1 | 0.0233 | 0.0258 | 0.0201 | 0.0208 | met (model) |
+| sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.70 | 64.70 | met (model) |
+| model_agreement, staircase (LSB) | ≤ 0.15 | 0.0011 | 0.0009 | 0.0020 | 0.0031 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | met (`signoff sim`, see Decoder flow) |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | met (routed decoder, see Decoder flow) |
 | kick (own row, LSB) | ≤ 0.5 | 0.0020 | 0.0012 | 0.0016 | 0.0029 | met |
 | wake (own row, µs) | ≤ 5 | 1.48 | 1.36 | 1.76 | 1.63 | met |
 | launch_excursion (own row, LSB) | ≤ 0.5 | 0.0012 | 0.0011 | 0.0012 | 0.0013 | met |
@@ -41,7 +44,7 @@ The kick is the largest excursion of the differential output within 20 ns of a c
 
 At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.089 %, settling of 9.12 ns, a retiming delay of 2.09 ns, a pulse margin of 2.85 and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
-The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model, which is not built yet.
+The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model (see Model). The datasheet, `doc/datasheet.md`, gives every row with its worst corner, margin and source, the model's parameters at each corner, and the main curves.
 
 ### Crossings
 
@@ -59,7 +62,7 @@ The staircase and sine errors are those of the nominal circuit, in which every u
 
 With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass). The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0015 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.21 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
 
-`make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record of this landing names its commit). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
+`make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
 ### Unit operating point
 
@@ -93,7 +96,7 @@ The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from
 
 The placement table maps logical rows and columns to physical ones centre-out with alternating sides (logical 0 at physical 8, 1 at 7, 2 at 9 and so on), so a linear gradient becomes an error of alternating sign. Logical unit k = 16·row + column is port `dk`. The spare unit 255 sits at the bottom-left corner of the array, with its source gate and drain tied to avdd.
 
-From the CI run of this landing (`signoff run signoff/unit_array.toml`), verdict SIGNOFF PASS with drc, lvs, pex, the rows and the planted fault (extracted layout):
+From the CI run of commit 77709d6 (`signoff run signoff/unit_array.toml`), verdict SIGNOFF PASS with drc, lvs, pex, the rows and the planted fault (extracted layout):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -119,7 +122,7 @@ The ports are those of the architecture. The decoder is co-simulated in ngspice 
 
 Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
 
-The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples take about 4 s of one core.
+The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`, and the agreement, the draws and the sine codes of `tools/linearity.tcl` are tested in `tests/linearity.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples take about 4 s of one core.
 
 | Bench | Kind | What it prints |
 |---|---|---|
@@ -130,14 +133,30 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 | `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255) |
 | `glitch` | whole macro, codes 62 to 65 and 126 to 129: four one-LSB steps, one large step and the carries 63 to 64 and 127 to 128 with the hazard | `ratio_63_64`, `ratio_127_128`, `excursion_lsb` |
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
-| `linearity` | command, whole macro, 64-code staircase | `error_lsb` |
-| `decoder` | command, Icarus | `failures`, `reset_unknowns` |
+| `linearity` | command, the model's parameter decks, then the whole macro's 64-code staircase (plain runs) or 500 model instances (seeded runs) | plain: `error_lsb`, `agreement_lsb`; seeded: `inl_p99_lsb`, `dnl_p99_lsb`, `sfdr_dbc`; both: the model's parameters (see Model) |
+| `decoder` | command, Icarus, the decoder with the model beside it | `failures`, `reset_unknowns` |
 | `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns` (see Decoder flow) |
 | `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
 The whole-macro decks run through `tools/run_deck.tcl` as command benches. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
+
+## Model
+
+`model/surestair.sv` is a real-number SystemVerilog model with the macro's pins and its outputs as reals. It holds the decoder of `rtl/decoder.sv`, takes the thermometer at each falling clock edge unless pd is high, and moves the switches one latency later. The output of each side is R · Σ I_k·s_k / (1 + R · Σ g_k·s_k) over the units steered to it, and it settles to that level as a single pole of time constant τ. pd takes the current away at once, and the first capture after its release brings it back. The wake-up of the bias is not modelled, and its own row holds it on transistors.
+
+The parameters are plain inputs of the model, and the `linearity` command (`tools/linearity.tcl`) measures them at its own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with no cache and no file of another bench:
+
+| Parameter | Deck | How |
+|---|---|---|
+| τ, latency, common node | `benches/model_row.sp`: clock driver, row 0 with 16 real cells fed by 2.75 µA each, the other rows lumped, `load`, the 200 fF bus estimate and 1 pF on each side | a 360 ns transient in which every cell of the row turns off and on again. τ is fitted on the side that loses the current, the latency is the differential output's half-way crossing after the falling edge less τ·ln 2, and the common node is the settled drain of an on cell |
+| I_k, g_k | `benches/model_units.sp`: `bias` and the extracted `unit_array`, every drain held by a source | one `.op` with the drains at the common node and one 0.1 V above it; I_k from the first, g_k from the difference |
+| R_p, R_n | the same deck, `load` with half the full-scale current in each side | the same first `.op` |
+
+A plain run (the nominal array) then simulates the whole macro's 64-code staircase on transistors (`error_lsb`), runs the model once over the same codes, and prints `agreement_lsb`, the largest settled difference of the two differential outputs code by code in the transistors' LSB. A seeded run skips the staircase. It takes its own mismatch sample of the array, draws 500 instances of the 255 unit currents from a Gaussian with the sample's mean and σ(ΔI/I) (seeded by `SIGNOFF_SEED`, with the generator of `tools/transfer.tcl`), and runs each through the 256 codes and a coherent full-scale sine of 41 cycles in 2048 samples (near fs/50). Every output is sampled 45 ns after its capture edge. It prints the 99th percentiles over the instances of the largest |INL| and |DNL| (`inl_p99_lsb`, `dnl_p99_lsb`), the SFDR that 99 of 100 instances reach (`sfdr_dbc`, the first percentile), and the worst and median figures beside them. The model and its bench (`benches/model_tb.sv`) are built with Verilator in the run folder, about 10 s, and 500 instances run in about 3 s.
+
+The decoder's bench (`benches/decoder_tb.sv`) holds the model with equal units and no output conductance beside the decoder, and checks the settled output just ahead of every rising edge against the code that the cells took, in LSB, or against zero after pd, besides its checks of the thermometer.
 
 ## Decoder flow
 
@@ -180,7 +199,7 @@ The routed decoder has 10 flip-flops, 359 logic gates, 17 inverters, 357 buffers
 
 ## Layout rules
 
-Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties) and no line wider than 0.3 µm, so on it the script reads `lub_areas = 0`, `lub_worst_um = 0` and no wide-line pair, and both rows are met (CI run of this landing). The tests show the script on layouts that have both.
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties) and no line wider than 0.3 µm, so on it the script reads `lub_areas = 0`, `lub_worst_um = 0` and no wide-line pair, and both rows are met (CI run of commit 77709d6). The tests show the script on layouts that have both.
 
 The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
 
@@ -235,16 +254,17 @@ These changes were kept, each checked against the `step` figures at tt to three 
 
 Nodesets, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets leave every latch metastable, and the rest gained 4 % or less.
 
-Run times in the CI run of this landing, with up to eight runs sharing the 8 cores, one thread each:
+Run times in the CI run of commit 77709d6, with up to eight runs sharing the 8 cores, one thread each (from the run folders' file times):
 
 | Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `step` | 7.6 | 403 s | 438 s (403 s at avdd 3.63 V) | 355 s | 342 s |
-| `glitch` | 10.6 | 548 s | 590 s | 516 s | 486 s |
-| `sine` | 52.6 | 2180 s | | | |
-| `linearity` (staircase) | 66.6 | 2781 s | 2802 s | 2626 s | 2732 s |
+| `step` | 7.6 | 316 s | 340 s (343 s at avdd 3.63 V) | 303 s | 279 s |
+| `glitch` | 10.6 | 441 s | 455 s | 413 s | 399 s |
+| `sine` | 52.6 | 2030 s | | | |
+| `linearity`, plain (parameter decks and staircase) | 66.6 | 2614 s | 2591 s | 2441 s | 2559 s |
+| `linearity`, seeded (parameter decks and 500 model instances) | | 42 s | 42 s | 45 s | 43 s |
 
-The whole CI run took 72 min 35 s of wall time and 348 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. Both are missed, and a 2-core machine would need about 175 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
+The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. Both are missed, and a 2-core machine would need about 170 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path, and the planted faults add 869 s of wall time after them. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
 
 ## Datasheet plots
 
@@ -276,6 +296,7 @@ The project needs the `signoff` command installed on the machine, with the IHP S
 
 ## Documents
 
+- [`doc/datasheet.md`](doc/datasheet.md): pins, modes, every row with its worst corner, margin and source, the model's parameters, and the main curves.
 - `doc/design_review.rst`: the review findings on the plan, each with its failing case, fix and covering run.
 - `doc/failures.md`: the design failures met so far, with their causes and fixes.
 - `doc/crossings.md`: the record of the last `make crossings`, misses included.

@@ -72,3 +72,13 @@ Each profile below is a hand run of the `step` deck written by `signoff sim sign
 - **Other operating-point options were slower or failed.** Direct iteration stops on a singular matrix at an internal node of the bias's `xmn_en`, with or without `gshunt`. `noopiter` changed nothing, `gminfactor=100` took 688 iterations, fixed gmin steps failed and fell back to source stepping, source stepping alone took 912 iterations, and `optran` with a 1 ns step stopped with a time step too small.
 - **The decoder's XSPICE devices forced trtol to 1.** ngspice lowers trtol from 7 to 1 for the whole circuit when any A device is present. `set xtrtol` restores it: at 7 the transient took 5430 iterations against 7624, but settling moved from 10.99 to 11.54 ns; at 3, 11.09 ns; at 2, 6730 iterations and 11.04 ns with the full-scale error unchanged to four digits. The macro decks use 2.
 - **A longer maximum step and looser tolerances gained little.** A maximum step of 10 ns instead of the 2 ns print step saved 4 % of the iterations (second cut, 7112 against 7385), and `vntol=1e-5 abstol=1e-10` 3.5 % (first cut). `bypass=1` changed no count. None is kept.
+
+## Model and linearity
+
+Figures in this section come from the model with parameters measured on the schematic blocks and the extracted array, each in a `signoff sim` run of the `linearity` command at tt on a development configuration, unless a line says otherwise.
+
+- **Icarus was too slow for 500 instances.** The model bench in Icarus took 132 s for 500 instances of the 256-code transfer alone, so the 2048-sample sine would have taken about 20 min a seeded run (hand run). The `linearity` command builds the same sources with Verilator, which takes about 10 s to build and 3 s to run 500 instances of 2304 codes. The decoder bench keeps Icarus, with one instance.
+- **A sample at the rising edge read code 0 throughout.** Sampled exactly at the rising clock edge after each capture, the Verilator build read the level of code 0 at every code, and the run stopped with "transfer curve has no span", while Icarus read the right levels. The bench samples 45 ns after the capture edge, 5 ns ahead of the rising edge.
+- **A mismatch sample against the nominal staircase read 1.12 LSB.** The first agreement check took the model's currents from a seeded run, whose bias mismatch moves every unit by about 0.9 %, and compared it with the nominal staircase. Plain runs compare the nominal array with the nominal staircase, which reads 0.0011 LSB at tt.
+- **The differential tail gave half the output pole.** See finding R19 of the design review. The fit on the side that loses the current gives 0.74 ns at tt against 0.39 ns from the difference.
+- **The planted size reaches every figure of the array.** With the unit source at 0.3/0.4 µm, σ(ΔI/I) reads 4.2 to 4.4 %, the unit current 5.8 µA, and the 99th percentiles 1.06 to 1.16 LSB of INL and 0.176 to 0.180 LSB of DNL (two seeded runs at tt of a patched copy), so dnl fails as the fault needs. The layout at that size fails the kit's DRC (found when the array was first drawn), which the fault does not reach because `surestair` is of kind models and runs no DRC.

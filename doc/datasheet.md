@@ -1,0 +1,127 @@
+# Surestair datasheet
+
+Surestair is an 8-bit fully unary current-steering DAC hard macro on IHP SG13G2. Each of the 255 code steps is one 2.75 µA PMOS unit cell, and all units share one bias mirrored from a 22 µA reference, so the transfer is monotonic by construction and a major carry moves exactly one cell. The differential output current of 701 µA full scale flows into two on-chip 713 Ω rsil loads, which gives 1 Vppd. The code is registered at up to 10 MS/s on 1.2 V logic, and every cell retimes its bit in a latch that is clocked by a short capture pulse after the falling clock edge.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| `code[7:0]` | input | dvdd | code, registered on the rising edge of `clk` |
+| `clk` | input | dvdd | sample clock, 10 MHz |
+| `en` | input | dvdd | low clears the code register at the next rising edge |
+| `pd` | input | dvdd | high powers the macro down at once |
+| `iref` | input | avdd | 22 µA reference current, sunk by the macro |
+| `outp`, `outn` | output | avdd | differential output, 0 to 0.5 V on each side, loaded on chip by 713 Ω each |
+| `avdd` | supply | | 3.3 V analog supply |
+| `dvdd` | supply | | 1.2 V logic supply |
+| `vss` | ground | | common ground |
+
+## Operating conditions
+
+| Item | Range |
+|---|---|
+| avdd | 2.97 to 3.63 V |
+| dvdd | 1.08 to 1.32 V, independent of avdd |
+| Temperature | -40 to 105 C |
+| Reference | 22 µA into `iref` |
+| Clock | 10 MHz, 50 % duty cycle |
+| External load | 1 pF on each output |
+
+## Modes
+
+- **Normal.** The decoder registers `code` on the rising edge, and the cells take the thermometer bits in the capture pulse after the next falling edge. Code k steers k units to `outp` and 255 − k to `outn`, so the differential output is (2k − 255) · 2.75 µA · 713 Ω, from −0.5 V to +0.5 V.
+- **`en` low.** The code register clears at the next rising edge, so all current flows to `outn` (code 0). Bias and clock keep running.
+- **`pd` high.** The code clears at once, the capture pulse stops, the gate lines are pulled to avdd and the mirror copies are cut. `iref` stays a low-impedance sink, and the outputs carry leakage only.
+- **`pd` release.** The code register leaves its clear after two rising edges, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs on the schematic).
+
+## Performance
+
+Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean clone, `spec/table.md` and `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
+
+| Row | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|
+| Unit current mismatch σ(ΔI/I) | ≤ 1.0 % | 0.632 % | ss_cold, sample 2 of 3 | 0.368 % | extracted array, bias schematic |
+| INL, 99th percentile of 500 instances | ≤ 0.5 LSB | 0.167 LSB | ss_cold, sample 2 of 2 | 0.333 LSB | model |
+| DNL, 99th percentile of 500 instances | ≤ 0.1 LSB | 0.0258 LSB | ss_cold, sample 2 of 2 | 0.074 LSB | model |
+| Full-scale error against 255 × Iref/8 | ±4 % | +0.124 % | ff_hot | 3.88 % | schematic with the extracted array |
+| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 14.2 ns | ss_hot | 5.8 ns | schematic with the extracted array |
+| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.986 | tt | 1.01 | schematic with the extracted array |
+| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 0.981 | ss_hot | 1.02 | schematic with the extracted array |
+| Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.62 mW | tt | 2.88 mW | schematic with the extracted array |
+| SFDR near fs/50 (stretch), first percentile of 500 instances | ≥ 48 dBc | 64.7 dBc | ss_cold | 16.7 dB | model |
+| 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0023 LSB | tt | 0.498 LSB | schematic with the extracted array |
+| 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0012 LSB | ss_hot | 0.499 LSB | schematic with the extracted array |
+| Model against the transistors, 64-code staircase | ≤ 0.15 LSB | 0.0031 LSB | ff_hot | 0.147 LSB | model and schematic with the extracted array |
+| Decoder bench, failed checks | 0 | 0 | | | RTL with the model, Icarus |
+| Decoder outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
+| Decoder routing and DRC violations | 0 | 0 | | | routed decoder, stock flow |
+| Decoder worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 47.0 ns | slow | 47.0 ns | routed decoder with extracted parasitics |
+| Decoder worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.125 ns | fast | 0.125 ns | routed decoder with extracted parasitics |
+
+The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor. Mismatch reaches the linearity rows through the model. The SFDR of every instance lies within 0.01 dB of 64.7 dBc, the level that an ideal 8-bit quantisation of the tone gives, so mismatch of this size does not set it.
+
+Our own rows hold what the specification's rows rest on, at the same corners unless a line says otherwise:
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Wake, pd release until vbp is within 0.5 mV | ≤ 5 µs | 1.76 µs | ss_hot | schematic with the extracted array |
+| Kick of a capture that changes no bit, codes 0 and 255 | ≤ 0.5 LSB | 0.0029 LSB | ff_hot | schematic with the extracted array |
+| Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.0013 LSB | ff_hot | schematic with the extracted array |
+| Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.06 ns (2.39 ns at the crossings) | ss_hot (ss_hot_fastpass) | schematic |
+| Capture pulse, shortest and longest | 3 to 5 ns | 3.58 to 4.60 ns | tt to ss_hot | schematic |
+| Capture pulse over the latch's write time | ≥ 1.5 | 2.97 (1.90 at the crossings, 20 mismatch samples) | ss_hot (ss_hot_fastpass) | schematic |
+| Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | schematic |
+| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.089 %, 9.12 ns | ss_cold | schematic with the extracted array |
+| N+ area to substrate tie (LU.b) | ≤ 20 µm | no N+ outside the well | | drawn array |
+| Wide-line spacing of Metal1 to Metal5 and TopMetal2 | 0 violations | 0 | | drawn array |
+
+At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.21 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 7.2 (`make crossings`). No row holds that window at the crossings.
+
+## Model
+
+`model/surestair.sv` is a real-number model with the macro's pins. It holds the decoder's RTL, and each side's output is
+
+  v = R · Σ I_k·s_k / (1 + R · Σ g_k·s_k)
+
+over the units k steered to that side, reached as a single pole of time constant τ that starts one latency after the falling clock edge. The `linearity` command measured its parameters at each corner in the CI run above, on the nominal circuit:
+
+| Parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Unit current I_k, mean (µA) | 2.7521 | 2.7507 | 2.7511 | 2.7534 |
+| Unit conductance g_k at the drain, mean (nS) | 0.0197 | 0.0225 | 0.0306 | 0.0254 |
+| Common node (V) | 1.330 | 1.357 | 1.283 | 1.284 |
+| Load R_p (Ω) | 713.0 | 644.6 | 1010.1 | 763.3 |
+| τ (ns) | 0.886 | 0.801 | 1.260 | 0.949 |
+| Latency (ns) | 3.14 | 3.69 | 4.94 | 3.06 |
+
+The conductance is taken at the unit's drain, without the switch that cascodes the unit in the macro, so it overstates the bow of each single-ended output. The differential output carries 255 units between its two sides at every code, which cancels that bow to first order. τ and the latency come from one row of 16 cells with the bus estimate and 1 pF on each side. The drains of the other 239 cells are left out, so the model settles somewhat faster than the transistors, whose settling the step bench holds. The model has no wake time after pd.
+
+## Curves
+
+`make plots` draws these from the run folders of a sign-off run (`tools/plots.tcl`, which takes each folder as an option).
+
+![Full-scale step at tt](step.png)
+
+The full-scale step at tt (`step` bench of the CI run above, schematic with the extracted array). The output first moves about 80 LSB against the step for about 1 ns, while the 255 switch gates move together, which fits the coupling of the gates into the outputs; no run has separated that from other causes. The output still settles to 0.5 LSB 9.3 ns after the falling clock edge.
+
+![Carry glitches at tt](glitch.png)
+
+The carries 63 → 64 and 127 → 128 beside a one-LSB step at tt (`glitch` bench of the CI run above, schematic with the extracted array). Each step moves exactly one cell, so the three traces lie almost on top of each other.
+
+![INL and DNL of 500 model instances](linearity.png)
+
+INL and DNL of the model's 500 instances in the seeded linearity run at ss_cold, sample 2, of the CI run above: the worst instance, and the 50th and 99th percentiles of the magnitude at each code.
+
+![Output spectrum through the model](spectrum.png)
+
+The spectrum of the full-scale sine of 41 cycles in 2048 samples (near fs/50) through the instance with the median SFDR, in the same run.
+
+## Layout
+
+The unit array is drawn, 232.2 µm by 209.9 µm with its dummy ring and substrate tie (`make layout`, `make picture`). The bias, cells, clock driver and loads are schematics, and their layout is not drawn.
+
+![The drawn unit array](unit_array.png)
+
+## Noise
+
+No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked output could only be estimated from `.noise`, and no such estimate has been made.
