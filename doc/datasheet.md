@@ -11,7 +11,7 @@ Surestair is an 8-bit fully unary current-steering DAC hard macro on IHP SG13G2.
 | `en` | input | dvdd | low clears the code register at the next rising edge |
 | `pd` | input | dvdd | high powers the macro down at once |
 | `iref` | input | avdd | 22 µA reference current, sunk by the macro |
-| `outp`, `outn` | output | avdd | differential output, 0 to 0.5 V on each side, loaded on chip by 713 Ω each |
+| `outp`, `outn` | output | avdd | differential output, loaded on chip by 713 Ω each, 0 to 0.5 V on each side (0.71 V at the highest rsil value) |
 | `avdd` | supply | | 3.3 V analog supply |
 | `dvdd` | supply | | 1.2 V logic supply |
 | `vss` | ground | | common ground |
@@ -29,10 +29,10 @@ Surestair is an 8-bit fully unary current-steering DAC hard macro on IHP SG13G2.
 
 ## Modes
 
-- **Normal.** The decoder registers `code` on the rising edge, and the cells take the thermometer bits in the capture pulse after the next falling edge. Code k steers k units to `outp` and 255 − k to `outn`, so the differential output is (2k − 255) · 2.75 µA · 713 Ω, from −0.5 V to +0.5 V.
+- **Normal.** The decoder registers `code` on the rising edge, and the cells take the thermometer bits in the capture pulse after the next falling edge. Code k steers k units to `outp` and 255 − k to `outn`, so the differential output is (2k − 255) · 2.75 µA · 713 Ω, from −0.5 V to +0.5 V with typical loads.
 - **`en` low.** The code register clears at the next rising edge, so all current flows to `outn` (code 0). Bias and clock keep running.
 - **`pd` high.** The code clears at once, the capture pulse stops, the gate lines are pulled to avdd and the mirror copies are cut. `iref` stays a low-impedance sink, and the outputs carry leakage only.
-- **`pd` release.** The code register leaves its clear after two rising edges, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs on the schematic).
+- **`pd` release.** The code register leaves its clear after two rising edges, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs over the four corners, schematic with the extracted array, in the CI run below).
 
 ## Performance
 
@@ -58,7 +58,9 @@ Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean
 | Decoder worst setup slack, slow and fast, 5 % derate | ≥ 0 ns | 47.0 ns | slow | 47.0 ns | routed decoder with extracted parasitics |
 | Decoder worst hold slack, slow and fast, 5 % derate | ≥ 0 ns | 0.125 ns | fast | 0.125 ns | routed decoder with extracted parasitics |
 
-The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor. Mismatch reaches the linearity rows through the model. The SFDR of every instance lies within 0.01 dB of 64.7 dBc, the level that an ideal 8-bit quantisation of the tone gives, so mismatch of this size does not set it.
+The flow's layout deck also flags 15 chip-level density and coverage items on the 140 µm decoder block. The fill of the chip that holds the macro meets them, so the bench prints them apart (`density_items`) and they gate nothing.
+
+The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor. Mismatch reaches the linearity rows through the model. The first percentile and the median of the SFDR read 64.69 to 64.71 dBc at every corner, and the codes of the same tone alone, quantised to 8 bits with no mismatch, give 64.71 dBc (`transfer::sfdr` of the codes, hand run), so the quantisation and not the mismatch sets it.
 
 Our own rows hold what the specification's rows rest on, at the same corners unless a line says otherwise:
 
