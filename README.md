@@ -264,7 +264,7 @@ Run times in the CI run of commit 77709d6, with up to eight runs sharing the 8 c
 | `linearity`, plain (parameter decks and staircase) | 66.6 | 2614 s | 2591 s | 2441 s | 2559 s |
 | `linearity`, seeded (parameter decks and 500 model instances) | | 42 s | 42 s | 45 s | 43 s |
 
-The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. Both are missed, and a 2-core machine would need about 170 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path, and the planted faults add 869 s of wall time after them. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
+The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. The CI run of the next commit, 8cc4fa8, which changed only documents and the plot script, gave the same figures in 93 min 43 s and 424 CPU-minutes, every run about a quarter slower on the same machine. Both are missed, and a 2-core machine would need about 170 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path, and the planted faults add 869 s of wall time after them. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
 
 ## Datasheet plots
 
