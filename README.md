@@ -122,7 +122,7 @@ The ports are those of the architecture. The decoder is co-simulated in ngspice 
 
 Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
 
-The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`, and the agreement, the draws and the sine codes of `tools/linearity.tcl` are tested in `tests/linearity.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples take about 4 s of one core.
+The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`, and the agreement, the draws and the sine codes of `tools/linearity.tcl` are tested in `tests/linearity.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples took 3.6 to 4.0 s of one core in a hand-timed loop on this machine.
 
 | Bench | Kind | What it prints |
 |---|---|---|
@@ -154,7 +154,7 @@ The parameters are plain inputs of the model, and the `linearity` command (`tool
 | I_k, g_k | `benches/model_units.sp`: `bias` and the extracted `unit_array`, every drain held by a source | one `.op` with the drains at the common node and one 0.1 V above it; I_k from the first, g_k from the difference |
 | R_p, R_n | the same deck, `load` with half the full-scale current in each side | the same first `.op` |
 
-A plain run (the nominal array) then simulates the whole macro's 64-code staircase on transistors (`error_lsb`), runs the model once over the same codes, and prints `agreement_lsb`, the largest settled difference of the two differential outputs code by code in the transistors' LSB. A seeded run skips the staircase. It takes its own mismatch sample of the array, draws 500 instances of the 255 unit currents from a Gaussian with the sample's mean and σ(ΔI/I) (seeded by `SIGNOFF_SEED`, with the generator of `tools/transfer.tcl`), and runs each through the 256 codes and a coherent full-scale sine of 41 cycles in 2048 samples (near fs/50). Every output is sampled 45 ns after its capture edge. It prints the 99th percentiles over the instances of the largest |INL| and |DNL| (`inl_p99_lsb`, `dnl_p99_lsb`), the SFDR that 99 of 100 instances reach (`sfdr_dbc`, the first percentile), and the worst and median figures beside them. The model and its bench (`benches/model_tb.sv`) are built with Verilator in the run folder, about 10 s, and 500 instances run in about 3 s.
+A plain run (the nominal array) then simulates the whole macro's 64-code staircase on transistors (`error_lsb`), runs the model once over the same codes, and prints `agreement_lsb`, the largest settled difference of the two differential outputs code by code in the transistors' LSB. A seeded run skips the staircase. It takes its own mismatch sample of the array, draws 500 instances of the 255 unit currents from a Gaussian with the sample's mean and σ(ΔI/I) (seeded by `SIGNOFF_SEED`, with the generator of `tools/transfer.tcl`), and runs each through the 256 codes and a coherent full-scale sine of 41 cycles in 2048 samples (near fs/50). Every output is sampled 45 ns after its capture edge. It prints the 99th percentiles over the instances of the largest |INL| and |DNL| (`inl_p99_lsb`, `dnl_p99_lsb`), the SFDR that 99 of 100 instances reach (`sfdr_dbc`, the first percentile), and the worst and median figures beside them. The model and its bench (`benches/model_tb.sv`) are built with Verilator in the run folder. A build took about 10 s and 500 instances of 2304 codes ran in 3.2 s (a `signoff sim` of `linearity` at tt, model log), and every seeded run of the CI run of 77709d6 took 42 to 45 s in all.
 
 The decoder's bench (`benches/decoder_tb.sv`) holds the model with equal units and no output conductance beside the decoder, and checks the settled output just ahead of every rising edge against the code that the cells took, in LSB, or against zero after pd, besides its checks of the thermometer.
 
