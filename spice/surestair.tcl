@@ -41,9 +41,9 @@ for {set k 0} {$k < $units} {incr k} {
 }
 lappend out ""
 lappend out "* LATCH STATES"
-lappend out "* Every latch starts at code 0, and the clock driver's replica starts written. A .nodeset\n* would be dropped when the operating point falls back to gmin stepping, which leaves the\n* latches at their symmetric point. One node a latch is enough, and each .ic line costs\n* operating-point time in proportion to the whole circuit's size."
-for {set k 0} {$k < $units} {incr k} {
-    lappend out ".ic v(xcell$k.latch_p)={vdd}"
+lappend out "* Every row clock is held high through the operating point, so every latch is open\n* and takes its bit, code 0, as at a capture, and the clock driver pulls the rows low\n* as the transient starts. An .ic on each latch instead costs operating-point time in\n* proportion to the whole circuit's size for every node, and a .nodeset would be dropped\n* when the operating point falls back to gmin stepping. The replica starts written."
+for {set r 0} {$r < $rows} {incr r} {
+    lappend out ".ic v(ck$r)={dvdd}"
 }
 lappend out ".ic v(xclock.replica_b)={vdd}"
 lappend out ".ends surestair"
