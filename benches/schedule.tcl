@@ -6,6 +6,9 @@ namespace eval schedule {
     variable edge 200e-12
     variable leadin 2          ;# cycles before any figure, so vbp settles
     variable code_change 60e-9 ;# code inputs change this long after a rising edge
+    # Long records run as segments side by side, each from its own operating point
+    # and lead-in, and their figures are taken over the joined levels.
+    variable segments {staircase 4 sine 2}
 }
 
 proc schedule::sine_codes {} {
@@ -35,10 +38,34 @@ proc schedule::figure_codes {bench} {
     }
 }
 
-# Every cycle's code, with lead-in cycles that repeat the first figure code.
-proc schedule::codes {bench} {
-    variable leadin
+proc schedule::segment_count {bench} {
+    variable segments
+    if {[dict exists $segments $bench]} {
+        return [dict get $segments $bench]
+    }
+    return 1
+}
+
+# Figure codes of one segment, the record cut into nearly equal runs of codes. With no
+# segment, the whole record.
+proc schedule::segment_codes {bench {segment {}}} {
     set figures [figure_codes $bench]
+    if {$segment eq {}} {
+        return $figures
+    }
+    set count [segment_count $bench]
+    if {![string is integer -strict $segment] || $segment < 0 || $segment >= $count} {
+        error "bench $bench has no segment '$segment' of $count"
+    }
+    set first [expr {$segment * [llength $figures] / $count}]
+    set last [expr {($segment + 1) * [llength $figures] / $count - 1}]
+    return [lrange $figures $first $last]
+}
+
+# Every cycle's code, with lead-in cycles that repeat the first figure code.
+proc schedule::codes {bench {segment {}}} {
+    variable leadin
+    set figures [segment_codes $bench $segment]
     return [list {*}[lrepeat $leadin [lindex $figures 0]] {*}$figures]
 }
 
@@ -59,9 +86,9 @@ proc schedule::hazard_cycles {bench} {
     return $result
 }
 
-proc schedule::stop_time {bench} {
+proc schedule::stop_time {bench {segment {}}} {
     variable period
-    return [expr {([llength [codes $bench]] + 0.6) * $period}]
+    return [expr {([llength [codes $bench $segment]] + 0.6) * $period}]
 }
 
 proc schedule::high_or_low {bit} {
@@ -89,11 +116,11 @@ proc schedule::pwl {values offset} {
 }
 
 # Source lines for the code bits and the hazard input, each through 50 ohm.
-proc schedule::source_lines {bench} {
+proc schedule::source_lines {bench {segment {}}} {
     variable period
     variable edge
     variable code_change
-    set codes [codes $bench]
+    set codes [codes $bench $segment]
     set lines {}
     for {set bit 0} {$bit < 8} {incr bit} {
         set values {}

@@ -210,6 +210,47 @@ test sine-bench-known {sine error and power from a record with known errors} -bo
     list [format %.3f [dict get $result error_lsb]] [format %.3f [dict get $result power_mw]]
 } -result {0.300 2.900}
 
+test sine-segments-known {errors on both sides of a segment boundary give the whole record's figure, and the power weighs each segment by its length} -body {
+    set count [schedule::segment_count sine]
+    set first [llength [schedule::segment_codes sine 0]]
+    set errors [dict create [expr {$first - 1}] 0.3 $first -0.2]
+    set whole [post::run sine [measure::read_record [records::sine_record [file join $scratch sine.txt] $errors 2.9e-3]]]
+    set records {}
+    set energy 0.0
+    for {set segment 0} {$segment < $count} {incr segment} {
+        set power [expr {2.8e-3 + 0.1e-3 * $segment}]
+        set energy [expr {$energy + $power * [llength [schedule::segment_codes sine $segment]]}]
+        lappend records [measure::read_record [records::sine_record [file join $scratch sine_$segment.txt] $errors $power $segment]]
+    }
+    set joined [post::run sine {*}$records]
+    list [expr {abs([dict get $joined error_lsb] - [dict get $whole error_lsb]) < 1e-6}] \
+        [expr {abs([dict get $joined power_mw] - 1e3 * $energy / 50) < 1e-6}] [format %.3f [dict get $whole error_lsb]]
+} -result {1 1 0.298}
+
+test sine-segments-count {records that are neither the whole sine nor every segment} -body {
+    set record [measure::read_record [records::sine_record [file join $scratch sine_0.txt] {} 2.9e-3 0]]
+    post::run sine $record $record $record
+} -returnCodes error -match glob -result {*runs as 2 segments, and 3 records were given*}
+
+test segments-cover {the segments of each long record join into its figure codes} -body {
+    lmap bench {staircase sine} {
+        set joined {}
+        for {set segment 0} {$segment < [schedule::segment_count $bench]} {incr segment} {
+            lappend joined {*}[schedule::segment_codes $bench $segment]
+        }
+        expr {$joined eq [schedule::figure_codes $bench]}
+    }
+} -result {1 1}
+
+test segment-codes-lead-in {a segment repeats its first code over the lead-in} -body {
+    set codes [schedule::codes staircase 1]
+    list [lrange $codes 0 2] [schedule::stop_time staircase 1]
+} -result [list [lrepeat 3 [lindex [schedule::staircase_codes] 16]] [expr {(16 + 2 + 0.6) * 100e-9}]]
+
+test segment-unknown {a segment past the last} -body {
+    schedule::segment_codes staircase 4
+} -returnCodes error -match glob -result {*no segment '4' of 4*}
+
 # MISMATCH
 
 test sigma-known {sample sigma of 1 to 5 over their mean} -body {

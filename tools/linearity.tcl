@@ -131,20 +131,16 @@ proc linearity::instance_levels {record instance} {
 
 # PLAIN RUN
 # The model with the nominal array against the transistor staircase, code by code.
-proc linearity::agreement {binary parameters} {
+proc linearity::agreement {binary parameters staircase} {
     set codes [schedule::figure_codes staircase]
     set record [model $binary $parameters [list [dict get $parameters currents]] $codes]
     set model [instance_levels $record 0]
 
-    set staircase [measure::read_record [deck::run staircase]]
-    dict for {name value} [post::run staircase $staircase] {
+    set records [lmap path [deck::wait $staircase] {measure::read_record $path}]
+    dict for {name value} [post::run staircase {*}$records] {
         figure $name $value
     }
-    set falls [post::falling_edges $staircase staircase]
-    set first $schedule::leadin
-    set transistors [lrange [post::settled $staircase [post::difference $staircase] $falls] $first end]
-
-    figure agreement_lsb [largest_difference $codes $model $transistors]
+    figure agreement_lsb [largest_difference $codes $model [post::joined_levels staircase $records]]
 }
 
 # Largest difference of two settled staircases in the LSB of the second, taken
@@ -234,8 +230,19 @@ proc linearity::main {} {
     }
     set folder [deck::environment SIGNOFF_DIR]
 
-    set parameters [row]
-    set parameters [dict merge $parameters [units [dict get $parameters common]]]
+    # The staircase's segments start first and run beside the parameter decks.
+    if {!$seeded} {
+        set staircase [deck::start_segments staircase]
+    }
+    if {[catch {
+        set parameters [row]
+        set parameters [dict merge $parameters [units [dict get $parameters common]]]
+    } message options]} {
+        if {!$seeded} {
+            deck::stop $staircase
+        }
+        return -options $options $message
+    }
     figure tau_ns [expr {1e9 * [dict get $parameters tau]}]
     figure latency_ns [expr {1e9 * [dict get $parameters latency]}]
     figure common_v [dict get $parameters common]
@@ -248,7 +255,7 @@ proc linearity::main {} {
     if {$seeded} {
         statistics $binary $parameters $::env(SIGNOFF_SEED)
     } else {
-        agreement $binary $parameters
+        agreement $binary $parameters $staircase
     }
 }
 

@@ -16,20 +16,37 @@ proc post::figure {name value} {
     dict set results $name $value
 }
 
-# Figures of one bench from its record, as a dict.
-proc post::run {bench record} {
+# Figures of one bench from its record, as a dict. A bench that runs as segments
+# gives one record a segment, in order, or one record of the whole schedule.
+proc post::run {bench args} {
     variable results [dict create]
-    $bench $record
+    $bench {*}$args
     return $results
 }
 
+# The segments that a list of records stands for: {} for one whole record.
+proc post::segments_of {bench records} {
+    set count [schedule::segment_count $bench]
+    if {[llength $records] == 1} {
+        return [list {}]
+    }
+    if {[llength $records] != $count} {
+        error "bench $bench runs as $count segments, and [llength $records] records were given"
+    }
+    set result {}
+    for {set segment 0} {$segment < $count} {incr segment} {
+        lappend result $segment
+    }
+    return $result
+}
+
 # Falling clock edges at half the clock swing, one for each cycle of the schedule.
-proc post::falling_edges {record bench} {
+proc post::falling_edges {record bench {segment {}}} {
     set time [measure::column $record time]
     set clock [measure::column $record v(clk)]
     set level [expr {([tcl::mathfunc::max {*}$clock] + [tcl::mathfunc::min {*}$clock]) / 2.0}]
     set falls [measure::edges $time $clock $level fall]
-    set cycles [llength [schedule::codes $bench]]
+    set cycles [llength [schedule::codes $bench $segment]]
     if {[llength $falls] < $cycles} {
         error "record has [llength $falls] falling clock edges for $cycles cycles"
     }
@@ -212,28 +229,40 @@ proc post::glitch {record} {
     figure excursion_lsb $largest
 }
 
-# SINE
+# SINE AND STAIRCASE
 
-proc post::sine {record} {
-    set time [measure::column $record time]
-    set falls [falling_edges $record sine]
-    set codes [schedule::codes sine]
-    set first $schedule::leadin
-    set levels [lrange [settled $record [difference $record] $falls] $first end]
-    figure error_lsb [measure::fit_error [lrange $codes $first end] $levels]
-    set start [lindex $falls $first]
-    set stop [expr {$start + ([llength $codes] - $first) * $schedule::period}]
-    figure power_mw [expr {1e3 * [measure::average $time [measure::column $record power] $start $stop]}]
+# Settled differential levels of the figure cycles, joined over the segments.
+proc post::joined_levels {bench records} {
+    set levels {}
+    foreach record $records segment [segments_of $bench $records] {
+        set falls [falling_edges $record $bench $segment]
+        lappend levels {*}[lrange [settled $record [difference $record] $falls] $schedule::leadin end]
+    }
+    return $levels
 }
 
-# STAIRCASE
+proc post::sine {args} {
+    set levels [joined_levels sine $args]
+    set codes [schedule::figure_codes sine]
+    figure error_lsb [measure::fit_error $codes $levels]
 
-proc post::staircase {record} {
-    set falls [falling_edges $record staircase]
-    set codes [schedule::codes staircase]
-    set first $schedule::leadin
-    set levels [lrange [settled $record [difference $record] $falls] $first end]
-    figure error_lsb [measure::endpoint_error [lrange $codes $first end] $levels]
+    # Power over the figure cycles of every segment, each weighted by its length.
+    set energy 0.0
+    set span 0.0
+    foreach record $args segment [segments_of sine $args] {
+        set time [measure::column $record time]
+        set start [lindex [falling_edges $record sine $segment] $schedule::leadin]
+        set length [expr {[llength [schedule::segment_codes sine $segment]] * $schedule::period}]
+        set power [measure::average $time [measure::column $record power] $start [expr {$start + $length}]]
+        set energy [expr {$energy + $power * $length}]
+        set span [expr {$span + $length}]
+    }
+    figure power_mw [expr {1e3 * $energy / $span}]
+}
+
+proc post::staircase {args} {
+    set levels [joined_levels staircase $args]
+    figure error_lsb [measure::endpoint_error [schedule::figure_codes staircase] $levels]
 }
 
 # MISMATCH

@@ -32,13 +32,13 @@ proc deck::slurp {path} {
 }
 
 # Deck text with every project include written out and $ROOT replaced.
-proc deck::expand {path} {
+proc deck::expand {text} {
     global root
     set lines {}
-    foreach line [split [slurp $path] \n] {
+    foreach line [split $text \n] {
         set line [string map [list {$ROOT} $root] $line]
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> file] && [string match $root/* $file]} {
-            lappend lines "* from [string range $file [string length $root/] end]" [expand $file]
+            lappend lines "* from [string range $file [string length $root/] end]" [expand [slurp $file]]
         } else {
             lappend lines $line
         }
@@ -55,12 +55,11 @@ proc deck::check_log {path} {
     }
 }
 
-# Writes the deck of a bench into the run folder, runs it there, and returns its record.
-# Substitutions are pairs of a line of the deck and the line that replaces it.
-proc deck::run {bench {substitutions {}}} {
+# Writes the deck of a bench into a folder and returns its path. Substitutions are
+# pairs of a line of the deck and the line that replaces it.
+proc deck::write {bench folder {substitutions {}}} {
     global root
-    set folder [environment SIGNOFF_DIR]
-    set text [expand [file join $root benches $bench.sp]]
+    set text [slurp [file join $root benches $bench.sp]]
     foreach {line replacement} $substitutions {
         set lines [split $text \n]
         set index [lsearch -exact $lines $line]
@@ -69,8 +68,10 @@ proc deck::run {bench {substitutions {}}} {
         }
         set text [join [lreplace $lines $index $index $replacement] \n]
     }
+    set text [expand $text]
     set title [lindex [split $text \n] 0]
     set body [join [lrange [split $text \n] 1 end] \n]
+    file mkdir $folder
     set path [file join $folder $bench.sp]
     set channel [open $path w]
     puts $channel $title
@@ -78,21 +79,88 @@ proc deck::run {bench {substitutions {}}} {
     puts $channel ".include [environment SIGNOFF_NETLIST]"
     puts $channel $body
     close $channel
+    return $path
+}
 
-    set log [file join $folder $bench.log]
+# Starts ngspice on a deck in its folder and returns the pipe. ngspice in batch mode
+# ignores an interrupt, so a shell passes it on as a terminate.
+proc deck::start {path} {
+    set folder [file dirname $path]
+    set log [file rootname $path].log
+    set script {ngspice -b "$1" > "$2" 2>&1 & child=$!; trap 'kill -TERM $child 2>/dev/null; exit 130' INT TERM HUP; wait $child}
     set previous [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path >& $log} message]
+    set pipe [open [list | sh -c $script sh $path $log 2>@1] r]
     cd $previous
-    if {$failed} {
+    fconfigure $pipe -blocking 0
+    return $pipe
+}
+
+# Waits for a started run and returns its record.
+proc deck::finish {pipe path} {
+    fconfigure $pipe -blocking 1
+    read $pipe
+    set log [file rootname $path].log
+    if {[catch {close $pipe} message]} {
         error "ngspice exited with an error: $message (see $log)"
     }
     check_log $log
-    set record [file join $folder $bench.txt]
+    set record [file rootname $path].txt
     if {![file exists $record]} {
         error "ngspice wrote no record $record"
     }
     return $record
+}
+
+# Writes the deck of a bench into the run folder, runs it there, and returns its record.
+proc deck::run {bench {substitutions {}}} {
+    set path [write $bench [environment SIGNOFF_DIR] $substitutions]
+    return [finish [start $path] $path]
+}
+
+# Starts every segment of a bench side by side, each in a folder of its own, and
+# returns the runs for deck::wait.
+proc deck::start_segments {bench} {
+    set count [schedule::segment_count $bench]
+    set runs {}
+    for {set segment 0} {$segment < $count} {incr segment} {
+        set folder [file join [environment SIGNOFF_DIR] segment_$segment]
+        file mkdir $folder
+        set codes [file join $folder codes.spice]
+        set channel [open $codes w]
+        puts $channel [join [schedule::source_lines $bench $segment] \n]
+        close $channel
+        set stop [schedule::stop_time $bench $segment]
+        set whole [format %.0fn [expr {[schedule::stop_time $bench] * 1e9}]]
+        # ngspice reports its time points, which tools/progress.tcl reads, once
+        # norefvalue, which signoff sets, is unset.
+        set path [write $bench $folder [list \
+            ".control" ".control\nunset norefvalue" \
+            ".include \$ROOT/benches/${bench}_codes.spice" ".include $codes" \
+            "tran 2n $whole" [format "tran 2n %.0fn" [expr {$stop * 1e9}]]]]
+        lappend runs [list [start $path] $path]
+    }
+    return $runs
+}
+
+# Ends started runs, for a command that fails while they run.
+proc deck::stop {runs} {
+    foreach run $runs {
+        catch {exec kill -TERM {*}[pid [lindex $run 0]]}
+    }
+}
+
+# Waits for the runs of a bench's segments and returns their records in order. A
+# failed run ends the others.
+proc deck::wait {runs} {
+    set records {}
+    foreach run $runs {
+        if {[catch {lappend records [finish {*}$run]} message options]} {
+            stop $runs
+            return -options $options $message
+        }
+    }
+    return $records
 }
 
 proc deck::main {arguments} {
@@ -100,7 +168,12 @@ proc deck::main {arguments} {
     if {$bench ni {step glitch sine}} {
         error "usage: tclsh tools/run_deck.tcl step|glitch|sine"
     }
-    dict for {name value} [post::run $bench [measure::read_record [run $bench]]] {
+    if {[schedule::segment_count $bench] > 1} {
+        set records [lmap record [wait [start_segments $bench]] {measure::read_record $record}]
+    } else {
+        set records [list [measure::read_record [run $bench]]]
+    }
+    dict for {name value} [post::run $bench {*}$records] {
         puts [format "%s = %.6g" $name $value]
     }
 }

@@ -153,24 +153,32 @@ proc records::glitch_record {path single_areas carry_areas excursion {delay 3e-9
     return [write $path $names $rows]
 }
 
-# Sine record: settled codes with the given errors in LSB on given samples, power with a known mean.
-proc records::sine_record {path errors power_mean} {
+# Sine record: settled codes with the given errors in LSB on given samples, power with a known mean
+# and a ripple at the clock.
+# With a segment, the record of that segment alone, its errors still keyed by sample of the whole sine.
+proc records::sine_record {path errors power_mean {segment {}}} {
     variable lsb
-    set codes [schedule::codes sine]
+    set codes [schedule::codes sine $segment]
+    set offset 0
+    if {$segment ne {}} {
+        for {set earlier 0} {$earlier < $segment} {incr earlier} {
+            incr offset [llength [schedule::segment_codes sine $earlier]]
+        }
+    }
     set steps {}
     for {set k 1} {$k < [llength $codes]} {incr k} {
         set n [expr {$k - $schedule::leadin}]
-        set old [expr {[lindex $codes $k-1] + ($n > 0 && [dict exists $errors [expr {$n - 1}]] ? [dict get $errors [expr {$n - 1}]] : 0)}]
-        set new [expr {[lindex $codes $k] + ($n >= 0 && [dict exists $errors $n] ? [dict get $errors $n] : 0)}]
+        set old [expr {[lindex $codes $k-1] + ($n > 0 && [dict exists $errors [expr {$offset + $n - 1}]] ? [dict get $errors [expr {$offset + $n - 1}]] : 0)}]
+        set new [expr {[lindex $codes $k] + ($n >= 0 && [dict exists $errors [expr {$offset + $n}]] ? [dict get $errors [expr {$offset + $n}]] : 0)}]
         if {$new != $old} {
             lappend steps [list [expr {[fall $k] + 3e-9}] [expr {($new - $old) * $lsb}] 1.6e-9]
         }
     }
     set base [expr {[lindex $codes 0] * $lsb}]
     set rows {}
-    foreach t [times [schedule::stop_time sine]] {
+    foreach t [times [schedule::stop_time sine $segment]] {
         set difference [expr {$base + [response $t $steps]}]
-        set power [expr {$power_mean + 0.4e-3 * sin(2 * acos(-1) * ($t - [fall $schedule::leadin]) / 5e-6)}]
+        set power [expr {$power_mean + 0.4e-3 * sin(2 * acos(-1) * ($t - [fall $schedule::leadin]) / $schedule::period)}]
         lappend rows [list $t [expr {0.3 + $difference / 2.0}] [expr {0.3 - $difference / 2.0}] [clock $t] $power]
     }
     return [write $path {time v(outp) v(outn) v(clk) power} $rows]
