@@ -6,6 +6,12 @@ vdvdd dvdd 0 {dvdd}
 vsource source 0 {vdd}
 vpd pd 0 0
 
+* CAPTURES
+* Five captures by default. Each capture writes cell 0 and cell 1 the other way, so
+* two already show a write each way, which is all that a mismatch sample needs.
+.param cycles=5
+.csparam captures={cycles}
+
 * CLOCK
 vclk clk_source 0 pulse(0 {dvdd} 10n 200p 200p 49.8n 100n)
 rclk clk_source clk 50
@@ -142,7 +148,8 @@ cnext_n outn 0 1p
 save v(clk) v(ck0) v(avdd) v(dvdd) i(vavdd) i(vdvdd)
 save v(xcell0.gp) v(xcell0.gn) v(xcell1.gp) v(xcell1.gn) v(xcell2.gp) v(xcell2.gn)
 save v(xcell0.latch_p) v(xcell0.latch_n) v(xcell1.latch_p) v(xcell1.latch_n)
-tran 10p 560n 0 100p
+let stop = 60n + captures*100n
+tran 10p $&stop 0 100p
 
 let high = v(avdd)[0]
 let middle = v(dvdd)[0]/2
@@ -159,7 +166,7 @@ let write_ns = 0
 let pulse_ns = 1
 let pulse_longest_ns = 0
 let edge = 1
-while edge le 5
+while edge le captures
   meas tran clock_fall when v(clk)=$&middle fall=$&edge
   meas tran pulse_start when v(ck0)=$&middle rise=$&edge
   meas tran pulse_end when v(ck0)=$&middle fall=$&edge
@@ -190,7 +197,7 @@ let pulse_margin = pulse_ns/write_ns
 * STATES
 let flipped = 1
 let edge = 1
-while edge le 5
+while edge le captures
   let check = edge*100n + 55n
   meas tran gp0 find v(xcell0.gp) at=$&check
   meas tran gn0 find v(xcell0.gn) at=$&check
@@ -210,8 +217,8 @@ while edge le 5
 end
 
 * SUPPLY
-meas tran current_avdd avg i(vavdd) from=60n to=560n
-meas tran current_dvdd avg i(vdvdd) from=60n to=560n
+meas tran current_avdd avg i(vavdd) from=60n to=$&stop
+meas tran current_dvdd avg i(vdvdd) from=60n to=$&stop
 let supply_ua = -(current_avdd + current_dvdd)*1e6
 
 print delay_rise_ns delay_fall_ns pulse_ns pulse_longest_ns write_ns pulse_margin flipped supply_ua
