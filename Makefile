@@ -8,13 +8,13 @@ GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_arra
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice
 
-.PHONY: all netlists cosim layout picture crossings plots decoder flow measurements signoff test sine step clean
+.PHONY: all netlists generated cosim layout picture crossings plots decoder flow measurements signoff test sine step clean
 
 all: netlists cosim layout
 
 # NETLISTS
-# Every generated netlist is written again from its script, and CI fails if the
-# committed copy differs.
+# Every generated netlist is written again from its script. In CI the committed
+# copies must equal what the scripts write.
 netlists:
 	tclsh spice/unit_array.tcl
 	tclsh spice/surestair.tcl
@@ -22,6 +22,8 @@ netlists:
 	tclsh benches/drain_sources.tcl
 	tclsh benches/unit_replica.tcl
 	tclsh benches/decoder_cosim.tcl
+
+generated: netlists
 	git diff --exit-code -- $(GENERATED)
 
 # LAYOUT
@@ -83,21 +85,39 @@ crossings: all
 measurements:
 	tclsh tests/all.tcl
 
-# The whole sign-off run of every configuration; only a last line of SIGNOFF PASS signs off.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The whole sign-off run of every configuration; only a last line of SIGNOFF PASS
+# signs off. The configurations run side by side, each on its own share of the
+# cores, because signoff otherwise gives every run all of them and its time-outs
+# are wall-clock. Every configuration in signoff/ must have a share.
+SHARES := surestair:5 crossings:2 unit_array:1
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 signoff: all
 	mkdir -p build
-	status=0; for config in $(CONFIGS); do \
-		signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).log || status=1; \
-	done; exit $$status
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		case " $(SHARES) " in *" $$config:"*) ;; *) echo "signoff/$$config.toml has no share in SHARES" >&2; exit 1;; esac; \
+	done
+	status=0; pids=; \
+	for share in $(SHARES); do \
+		config=$${share%%:*}; \
+		signoff run -j $${share##*:} signoff/$$config.toml > build/$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for share in $(SHARES); do echo "== signoff run signoff/$${share%%:*}.toml"; cat build/$${share%%:*}.log; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
+# CI also checks that every committed generated netlist equals its script's output.
+ifeq ($(CI),true)
+test: generated
+endif
 test: all measurements signoff
 
 # WHOLE MACRO AT TYPICAL
+# The sine prints its progress once a minute until this recipe's shell ends. signoff
+# stays in the foreground, where an interrupt reaches it and it ends its simulations.
 sine: all
+	tclsh tools/progress.tcl build/signoff/surestair.sim.sine sine $$$$ & \
 	signoff sim signoff/surestair.toml sine --corner tt
 
 step: all
