@@ -57,6 +57,22 @@ proc stack {x y along} {
     via via2 $x $y y x
 }
 
+# A field of cuts of one via kind, with both metals reaching 0.06 um past it.
+# TopVia1 cuts sit 0.1 um inside their field, so TopMetal1 is left to the
+# caller, which must reach 0.42 um past them.
+proc cuts {kind x1 y1 x2 y2} {
+    switch $kind {
+        via2 {set metals {metal2 metal3}}
+        via3 {set metals {metal3 metal4}}
+        via4 {set metals {metal4 metal5}}
+        via5 {set metals {metal5}}
+    }
+    foreach metal $metals {
+        rect $metal [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    rect $kind $x1 $y1 $x2 $y2
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     global port_count
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
@@ -136,14 +152,17 @@ set vbp_y [expr {$source_y + [dict get $source bar_y]}]
 set vcp_y [expr {$cascode_y - [dict get $cascode bar_y]}]
 
 # EDGES
-# Gate-line and supply straps run up both sides over the well, 0.3 um of
-# Metal2 with 0.25 um spaces, below the 0.39 um of the wide-line rule. The
-# well reaches past the straps, well over the 0.62 um that it must keep from
-# every hv diffusion. The substrate tie is a ring of p+ diffusion 1 um outside
-# the well, with a contact strip of 0.5 um, which always holds a row of cuts
-# on Magic's contact grid.
+# Gate-line straps run up both sides over the well, 0.3 um of Metal2 with
+# 0.25 um spaces, below the 0.39 um of the wide-line rule. The avdd strap is
+# the innermost and widens inwards over the dummy column, whose channel holds
+# no track. It stays under the 10 um of the wider rule, so 0.25 um still
+# clears the vcp strap. The well reaches past the straps, well over the
+# 0.62 um that it must keep from every hv diffusion. The substrate tie is a
+# ring of p+ diffusion 1 um outside the well, with a contact strip of 0.5 um,
+# which always holds a row of cuts on Magic's contact grid.
 set strap_pitch 0.55
 set strap {avdd 1 vcp 2 vbp 3}
+set supply_width 9.5
 set well_margin [expr {4 * $strap_pitch}]
 set tie_gap 1.0
 set tie_width 0.8
@@ -153,6 +172,14 @@ proc strap_x {name side} {
     global strap strap_pitch width
     set offset [expr {[dict get $strap $name] * $strap_pitch}]
     return [expr {$side eq "left" ? -$offset : $width + $offset}]
+}
+
+# Outer and inner edge of the avdd strap
+proc supply_edges {side} {
+    global supply_width
+    set outer [expr {[strap_x avdd $side] + ($side eq "left" ? -0.15 : 0.15)}]
+    set inner [expr {$side eq "left" ? $outer + $supply_width : $outer - $supply_width}]
+    return [list $outer $inner]
 }
 
 # UNITS
@@ -180,12 +207,17 @@ for {set row -1} {$row <= $grid} {incr row} {
         set link_y $source_at
         set right [expr {$column < $grid ? $x + $pitch_x - [dict get $source rail_x] : [strap_x avdd right]}]
         rect metal1 [expr {$x + [dict get $source rail_x]}] [expr {$link_y - 0.13}] $right [expr {$link_y + 0.13}]
+        # A row of cuts along the link under the avdd strap
         if {$column == $grid} {
             via via1 [strap_x avdd right] $link_y x y
+            set from [expr {max($x + [dict get $source rail_x], [lindex [supply_edges right] 1]) + 0.15}]
+            rect via1 $from [expr {$link_y - 0.1}] [expr {[strap_x avdd right] - 0.35}] [expr {$link_y + 0.1}]
         }
         if {$column == -1} {
             rect metal1 [strap_x avdd left] [expr {$link_y - 0.13}] [expr {$x - [dict get $source rail_x]}] [expr {$link_y + 0.13}]
             via via1 [strap_x avdd left] $link_y x y
+            rect via1 [expr {$x + [dict get $source rail_x] + 0.15}] [expr {$link_y - 0.1}] \
+                [expr {[lindex [supply_edges left] 1] - 0.15}] [expr {$link_y + 0.1}]
         }
 
         tie $source $x $source_at left
@@ -253,13 +285,43 @@ for {set row 0} {$row < $grid} {incr row} {
         set line_top [expr {max($line_top, $line_y + 0.15)}]
     }
 }
-foreach name {vbp vcp avdd} {
-    set top [expr {$name eq "avdd" ? $height - $pitch_y + $source_y + 0.15 : $line_top}]
+foreach name {vbp vcp} {
     foreach side {left right} {
         set x [strap_x $name $side]
-        rect metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] $top
+        rect metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] $line_top
     }
 }
+
+# SUPPLY
+# Each avdd strap is fed at both ends from a TopMetal1 ring over the dummy
+# units, through a stack at each end, and meets the mesh only in the rows.
+# The straps set the bowl of the supply from the ends to the middle rows, which
+# the centre-out placement turns into INL, so they are as wide as the dummy
+# column allows. The ring carries the whole current from the tap and is on
+# the thick metal.
+set ring_width 7.0
+set supply_bottom 0.3
+set supply_top [expr {$height - 0.3}]
+set stack_height 6.0
+foreach side {left right} {
+    lassign [supply_edges $side] outer inner
+    rect metal2 $outer $supply_bottom $inner $supply_top
+    set near [expr {$side eq "left" ? $outer + 0.2 : $outer - 0.2}]
+    set far [expr {$side eq "left" ? $inner - 0.2 : $inner + 0.2}]
+    set ring_inner [expr {$side eq "left" ? $outer + $ring_width : $outer - $ring_width}]
+    rect metal6 $outer $supply_bottom $ring_inner $supply_top
+    foreach {low high} [list [expr {$supply_bottom + 0.3}] [expr {$supply_bottom + 0.3 + $stack_height}] \
+            [expr {$supply_top - 0.3 - $stack_height}] [expr {$supply_top - 0.3}]] {
+        foreach kind {via2 via3 via4} {
+            cuts $kind [expr {min($near, $far)}] $low [expr {max($near, $far)}] $high
+        }
+        set top_near [expr {$side eq "left" ? $outer + 0.5 : $outer - 0.5}]
+        set top_far [expr {$side eq "left" ? $ring_inner - 0.5 : $ring_inner + 0.5}]
+        cuts via5 [expr {min($top_near, $top_far)}] [expr {$low + 0.2}] [expr {max($top_near, $top_far)}] [expr {$high - 0.2}]
+    }
+}
+rect metal6 [lindex [supply_edges left] 0] $supply_bottom [lindex [supply_edges right] 0] [expr {$supply_bottom + $ring_width}]
+rect metal6 [lindex [supply_edges left] 0] [expr {$supply_top - $ring_width}] [lindex [supply_edges right] 0] $supply_top
 
 # WELL AND SUBSTRATE TIE
 rect nwell -$well_margin -$well_margin [expr {$width + $well_margin}] [expr {$height + $well_margin}]
@@ -290,6 +352,14 @@ for {set unit 0} {$unit < $spare} {incr unit} {
     pin d$unit metal2 [expr {$x - 0.1}] $pin_y [expr {$x + 0.1}] [expr {$pin_y + 0.4}]
 }
 foreach name {vbp vcp avdd} {
+    # The bias sits beside the left edge with its reference sources level
+    # with the middle rows, so the one avdd pin is the ring's tap there.
+    if {$name eq "avdd"} {
+        set x [lindex [supply_edges left] 0]
+        set y [expr {$height / 2.0}]
+        pin avdd metal6 $x [expr {$y - 1.0}] [expr {$x + 2.0}] [expr {$y + 1.0}]
+        continue
+    }
     set x [strap_x $name left]
     pin $name metal2 [expr {$x - 0.15}] $pin_y [expr {$x + 0.15}] [expr {$pin_y + 0.4}]
 }

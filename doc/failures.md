@@ -82,3 +82,9 @@ Figures in this section come from the model with parameters measured on the sche
 - **A mismatch sample against the nominal staircase read 1.12 LSB.** The first agreement check took the model's currents from a seeded run, whose bias mismatch moves every unit by about 0.9 %, and compared it with the nominal staircase. Plain runs compare the nominal array with the nominal staircase, which reads 0.0011 LSB at tt.
 - **The differential tail gave half the output pole.** See finding R19 of the design review. The fit on the side that loses the current gives 0.74 ns at tt against 0.39 ns from the difference.
 - **The planted size reaches every figure of the array.** With the unit source at 0.3/0.4 µm, σ(ΔI/I) reads 4.2 to 4.4 %, the unit current 5.8 µA, and the 99th percentiles 1.06 to 1.16 LSB of INL and 0.176 to 0.180 LSB of DNL (two seeded runs at tt of a patched copy), so dnl fails as the fault needs. The layout at that size fails the kit's DRC (found when the array was first drawn), which the fault does not reach because `surestair` is of kind models and runs no DRC.
+
+## Supply of the array
+
+Figures in this section come from the array extracted with resistance (`signoff sim signoff/unit_array.toml array_supply --corner C -j 1` on this branch before merge).
+
+- **The first supply drawing lost 2.1 % of full scale.** The whole 0.70 mA came in through one pin at the foot of the left 0.3 µm Metal2 strap and one Via1 cut a row into the mesh. The mean unit current sat 2.08 % below the replica at the tap at tt (1.75 to 2.33 % over the corners), while the spread across the array was only about 0.1 mV, so the endpoint INL stayed at 0.0003 LSB. Solving the extracted avdd network alone put about 5.8 mV of the 6.1 mV in the strap and its cuts next to the pin. The straps now widen to 9.5 µm over the dummy columns with a row of Via1 cuts along each edge link, and they are fed at both ends from a 7 µm TopMetal1 ring with a single avdd pin at its tap, mid-height on the left edge. This gives -0.08 to -0.11 % over the corners.
