@@ -8,7 +8,7 @@ namespace eval schedule {
     variable code_change 60e-9 ;# code inputs change this long after a rising edge
     # Long records run as segments side by side, each from its own operating point
     # and lead-in, and their figures are taken over the joined levels.
-    variable segments {staircase 4 sine 2}
+    variable segments {staircase 2 sine 2}
 }
 
 proc schedule::sine_codes {} {

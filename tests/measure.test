@@ -245,11 +245,11 @@ test segments-cover {the segments of each long record join into its figure codes
 test segment-codes-lead-in {a segment repeats its first code over the lead-in} -body {
     set codes [schedule::codes staircase 1]
     list [lrange $codes 0 2] [schedule::stop_time staircase 1]
-} -result [list [lrepeat 3 [lindex [schedule::staircase_codes] 16]] [expr {(16 + 2 + 0.6) * 100e-9}]]
+} -result [list [lrepeat 3 [lindex [schedule::staircase_codes] 32]] [expr {(32 + 2 + 0.6) * 100e-9}]]
 
 test segment-unknown {a segment past the last} -body {
-    schedule::segment_codes staircase 4
-} -returnCodes error -match glob -result {*no segment '4' of 4*}
+    schedule::segment_codes staircase 2
+} -returnCodes error -match glob -result {*no segment '2' of 2*}
 
 # MISMATCH
 

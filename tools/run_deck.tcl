@@ -87,13 +87,27 @@ proc deck::write {bench folder {substitutions {}}} {
 proc deck::start {path} {
     set folder [file dirname $path]
     set log [file rootname $path].log
-    set script {ngspice -b "$1" > "$2" 2>&1 & child=$!; trap 'kill -TERM $child 2>/dev/null; exit 130' INT TERM HUP; wait $child}
+    set script {stdbuf -o0 ngspice -b "$1" > "$2" 2>&1 & child=$!; trap 'kill -TERM $child 2>/dev/null; exit 130' INT TERM HUP; wait $child}
+    set environment {}
+    if {[file exists [file join $folder .spiceinit]]} {
+        set environment [list env SPICE_USERINIT_DIR=$folder]
+    }
     set previous [pwd]
     cd $folder
-    set pipe [open [list | sh -c $script sh $path $log 2>@1] r]
+    set pipe [open [list | {*}$environment sh -c $script sh $path $log 2>@1] r]
     cd $previous
     fconfigure $pipe -blocking 0
     return $pipe
+}
+
+# A copy of signoff's ngspice start-up file in the folder, less the line that keeps
+# ngspice from reporting its time points, which tools/progress.tcl reads.
+proc deck::report_time {folder} {
+    set source [file join [environment SPICE_USERINIT_DIR] .spiceinit]
+    set lines [lsearch -all -inline -not -regexp [split [slurp $source] \n] {^\s*set\s+norefvalue\s*$}]
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
 }
 
 # Waits for a started run and returns its record.
@@ -132,10 +146,8 @@ proc deck::start_segments {bench} {
         close $channel
         set stop [schedule::stop_time $bench $segment]
         set whole [format %.0fn [expr {[schedule::stop_time $bench] * 1e9}]]
-        # ngspice reports its time points, which tools/progress.tcl reads, once
-        # norefvalue, which signoff sets, is unset.
+        report_time $folder
         set path [write $bench $folder [list \
-            ".control" ".control\nunset norefvalue" \
             ".include \$ROOT/benches/${bench}_codes.spice" ".include $codes" \
             "tran 2n $whole" [format "tran 2n %.0fn" [expr {$stop * 1e9}]]]]
         lappend runs [list [start $path] $path]
