@@ -12,6 +12,43 @@ The decoder registers the code on the rising clock edge and turns it into a row 
 
 This is the second transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
 
+## Setup and use
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off tool that judges every configuration in `signoff/`
+- the IHP SG13G2 kit under `$PDK_ROOT`
+- ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout, Tcl, make and g++
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys
+- gnuplot with its pngcairo terminal (Debian's `gnuplot-nox`), for `make plots` only
+
+`bash .ci/run` sets up and tests in one go. It installs Debian's packages for any simulator or tool of the list that is missing, stops with a message when `signoff` is not installed or `$PDK_ROOT` or `$FLOW_HOME` does not hold the kit or the flow, and then runs `make test`. It never installs signoff, which comes with the machine.
+
+The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of the 8 cores (`SHARES` in the Makefile, 5 for `surestair`, 2 for `crossings` and 1 for `unit_array`, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores and its time-outs are wall-clock. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
+
+`make netlists` only writes the generated netlists again. The check that every committed copy equals what its script writes is `make generated`, which `make test` runs first only when `CI=true`, so a generator can be edited and tried locally before its output is committed. The generated files must be committed with their generator, or CI fails.
+
+| Command | What it does | CPU cost |
+|---|---|---|
+| `make test` | everything above, as CI runs it | 333 CPU-minutes and 74 min 43 s of wall time on 8 cores in the CI run of 77709d6, with the configurations one after another, the long records unsplit and an `.ic` on every latch |
+| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute, and an interrupt (Ctrl-C) reaches signoff, which ends its simulations | 2030 s at tt in the CI run of 77709d6, then one record of 52.6 cycles. It now runs as two segments side by side, on two cores |
+| `make step` | the whole macro's step at tt | 316 s at tt in the CI run of 77709d6 |
+| `make decoder` | the decoder benches alone, in Icarus | |
+| `make flow` | the decoder through the stock flow, in `build/flow` | 2.6 CPU-minutes and 2 min 14 s of wall time (`signoff sim signoff/surestair.toml flow` on commit 9cc4eee) |
+| `make crossings` | each block's shortest bench once at every crossing of `signoff/crossings.toml`, outside CI, with its record in `doc/crossings.md` | |
+| `make all` | `make netlists`, `make cosim` and `make layout` | no simulation |
+| `make netlists` | writes every generated netlist again from its script | no simulation |
+| `make generated` | `make netlists`, then fails if a committed copy differs | no simulation |
+| `make cosim` | builds the decoder's co-simulation library in `build/cosim` | no simulation |
+| `make layout` | draws the unit array into `build/layout/unit_array.gds` | no simulation |
+| `make picture` | draws the array and renders `doc/unit_array.png` with KLayout | no simulation |
+| `make measurements` | the measurement tests alone (`tclsh tests/all.tcl`) | no simulation |
+| `make plots` | draws the datasheet's plots into `doc/` from the records of earlier runs, outside CI | no simulation |
+| `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` | one bench at one corner | see Simulation cost |
+| `signoff extract signoff/unit_array.toml unit_array` | matches the array's layout against its schematic while drawing | seconds |
+
+Every whole-macro run starts with an operating point, which takes about 36 s (hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 30 to 37 s of one core at tt. These are the run times of `step` (316 s for 7.6 cycles) and `sine` (2030 s for 52.6 cycles) in the CI run of 77709d6, each less the 86 s that the operating point took in a hand run of the `step` deck of that time. The table of Simulation cost gives every bench.
+
 ## Results
 
 Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean clone, which runs `make test` and so `signoff run` on each configuration in `signoff/`). The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS for `surestair` (28 of 28 rows and 3 of 3 planted faults), `unit_array` and `crossings`. Only SIGNOFF PASS is signed off. Two figures of our own stay open in `signoff/pending`: the cost of a simulated cycle and the capture pulse at one crossing.
@@ -48,7 +85,7 @@ The staircase and sine errors are those of the nominal circuit, in which every u
 
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the specification's ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass.
+`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass.
 
 | Crossing | Process, avdd, dvdd, temperature, passives | Retiming (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
 |---|---|---|---|---|---|---|
@@ -60,7 +97,7 @@ The staircase and sine errors are those of the nominal circuit, in which every u
 | ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.95 | 5.21 | 0.72 | 7.22 | 1 |
 | tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.98 | 3.66 | 0.74 | 4.97 | 1 |
 
-With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass). The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0015 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.21 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, five captures a sample in that run), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass). The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0015 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.21 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
 
 `make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
@@ -80,7 +117,7 @@ In the cell the common node sits at the on switch's |Vgs| with body effect, 1.36
 
 ## Layout
 
-The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from the kit's `sg13_hv_pmos` generator and reads the unit's sizes from `spice/unit_sizes.tcl`, the file that the netlist generator reads too, so a change of size reaches the schematic and the extraction alike. `make layout` writes `build/layout/unit_array.gds`, and every configuration uses that GDS: `signoff/unit_array.toml` signs the array off alone, and `signoff/surestair.toml` simulates its extraction (capacitance only) in every bench.
+The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from the kit's `sg13_hv_pmos` generator and reads the unit's sizes from `spice/unit_sizes.tcl`, the file that the netlist generator reads too, so a change of size reaches the schematic and the extraction alike. `make layout` writes `build/layout/unit_array.gds`, and every configuration uses that GDS: `signoff/unit_array.toml` signs the array off alone on its extraction with resistance, and `signoff/surestair.toml` and `signoff/crossings.toml` simulate its extraction with capacitance only in every bench.
 
 ![The drawn unit array](doc/unit_array.png)
 
@@ -91,7 +128,7 @@ The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from
 | Grid | 18 by 18 units, the 16 by 16 array and a ring of dummies of the same drawing with every terminal at avdd; 232.2 µm by 209.9 µm |
 | Drains | a Metal3 jog from each cascode to its own Metal2 track in the channel right of its physical column, down to a pin on the bottom edge |
 | Gate lines | `vbp` and `vcp` in 0.3 µm Metal3, one each in every row, joined by Metal2 straps at both sides |
-| avdd | the guard rings, bridged in Metal1 into a mesh, and Metal2 straps at both sides |
+| avdd | the guard rings, bridged in Metal1 into a mesh, and a Metal2 strap at each side, 9.5 µm wide over the dummy column, fed at both ends from a 7 µm TopMetal1 ring over the dummy units through Via2 to TopVia1 stacks, with the one pin on the ring at mid-height on the left edge |
 | vss | a p+ substrate tie ring 1 µm outside the n-well |
 
 The placement table maps logical rows and columns to physical ones centre-out with alternating sides (logical 0 at physical 8, 1 at 7, 2 at 9 and so on), so a linear gradient becomes an error of alternating sign. Logical unit k = 16·row + column is port `dk`. The spare unit 255 sits at the bottom-left corner of the array, with its source gate and drain tied to avdd.
@@ -104,6 +141,28 @@ From the CI run of commit 77709d6 (`signoff run signoff/unit_array.toml`), verdi
 
 The area is 52,499 µm², with the straps and the substrate tie, and the wiring capacitance is 8245 fF (`unit_array.wiring_fF`). In the extracted netlist a drain carries 5.9 to 67 fF (37 fF on average), `vbp` 438 fF and `vcp` 770 fF, against the 15 fF and 500 fF that the schematic had assumed. With the first cut's 12-device cell, the whole macro's `step` bench at tt gave a full-scale error of 0.077 % and settling of 8.90 ns on the extraction (`signoff sim signoff/surestair.toml step --corner tt`), against 0.077 % and 11.0 ns with the array's schematic and its estimated wire loads. `unit_op` takes its device probes from a replica unit (`benches/unit_replica.spice`, generated from the same size file) on the array's gate lines, because the extraction renumbers the array's devices.
 
+### Supply of the array
+
+The array draws 0.70 mA from avdd, and a unit's current moves by about 0.4 % for every millivolt that its source loses. The capacitance-only extraction of the macro benches cannot show that drop, so `signoff/unit_array.toml` extracts the array with resistance and holds two rows of our own on it, at every corner. The `array_supply` bench (`benches/array_supply.sp`, figures by `tools/supply.tcl`) solves one operating point of the bias and the array with every drain held at 1.15 V, beside a replica unit on `vbp` and `vcp` whose source sits at the avdd pin, where the bias's reference sources take their supply.
+
+| Row | Figure | Limit | What it covers |
+|---|---|---|---|
+| `supply_ratio` | mean of the 255 unit currents over the replica's current, minus one | at least -0.25 % | the full-scale loss in the array's own avdd network |
+| `systematic_inl` | endpoint INL of the 255 unit currents in code order | at most 0.02 LSB | the part of the drop that the placement carries into the transfer |
+
+The supply limit keeps every source within 1 mV of the pin in silicon. Magic extracts with typical sheet values at 27 C, while the kit's metal is 1.275 times higher at 105 C and about 1.56 times higher with slow metal, so the extracted drop must stay within 0.64 mV, which is -0.25 % at 0.4 % a millivolt. The macro's model instances carry random mismatch only, so `systematic_inl` bounds the systematic part that they leave out. Both procedures have known-answer tests in `tests/supply.test`, which plant a linear and a quadratic gradient in code order. The macro benches keep the capacitance-only extraction, because the drop is static and the resistor network would slow every transient.
+
+The first drawing took avdd through one pin at the foot of the left 0.3 µm Metal2 strap, and the mesh sat about 6 mV below it at tt, 2.1 % off full scale. The array was redrawn: the avdd straps now widen to 9.5 µm over the dummy columns and are fed at both ends from the TopMetal1 ring, and the one avdd pin sits on the ring at the bias's tap. The drain channels, gate lines, placement and pin order did not change, and the outline stays at 52,499 µm² (the bounding box of `build/layout/unit_array.gds` from `make layout` on e724d5b). From `signoff sim signoff/unit_array.toml array_supply --corner C` on branch supply before its merge (array extracted with resistance, bias schematic):
+
+| Corner | supply_ratio, first drawing (%) | systematic_inl, first drawing (LSB) | supply_ratio, redrawn (%) | systematic_inl, redrawn (LSB) |
+|---|---|---|---|---|
+| tt | -2.0829 | 0.000319 | -0.0982 | 0.000274 |
+| ss_cold | -2.3342 | 0.000358 | -0.1103 | 0.000308 |
+| ss_hot | -1.7547 | 0.000268 | -0.0825 | 0.000231 |
+| ff_hot | -1.8369 | 0.000281 | -0.0864 | 0.000241 |
+
+On the redrawn array `signoff run signoff/unit_array.toml` gave SIGNOFF PASS (6 passed) on the same branch, and its resistance extraction took 95 s. Two points need care. Magic's extraction makes the Metal1 mesh stiffer than hand sheet values do (about 0.17 Ω from centre to edge against 1.4 Ω), so the margin of `supply_ratio` in silicon is thinner than the extraction shows. The ring puts TopMetal1 inside the macro, and the power plan of the chip that holds it must allow for that.
+
 ## Blocks
 
 | Block | File | Content |
@@ -113,20 +172,20 @@ The area is 52,499 µm², with the straps and the substrate tie, and the wiring 
 | `dac_cell` | `spice/dac_cell.spice` | lv input inverter, clocked level-shifting latch with its data devices next to the latch nodes, two inverters for each switch gate, PMOS switch pair with its n-well at avdd, 20 devices |
 | `clock_driver` | `spice/clock_driver.spice` | RC delay line with rppd and MIM, replica latch reset by clk high, pulse gate that ends the pulse when both have finished, with a keeper, buffers, 16 row drivers and the replica's own row driver with a MIM row load |
 | `load` | `spice/load.spice` | two rsil resistors, 2 µm by 204.45 µm |
-| `surestair` | `spice/surestair.spice`, generated by `spice/surestair.tcl` | top level, 255 cells, output bus, row clock and thermometer wire loads, `.ic` for every latch |
+| `surestair` | `spice/surestair.spice`, generated by `spice/surestair.tcl` | top level, 255 cells, output bus, row clock and thermometer wire loads, the 16 row clocks held high through the operating point |
 | `decoder` | `rtl/decoder.sv` | code register with synchronous clear by en and asynchronous clear by pd released through two flops, row and column thermometer |
 
-The ports are those of the architecture. The decoder is co-simulated in ngspice through d_cosim and Verilator (`benches/decoder_cosim.sv`, built by `make cosim`). Its outputs change 0.3 ns after the clock edge and leave through 200 ps bridges and 2 kΩ, and a bench-side `hazard` input shows the code of the old row and the new column for 1 ns after a carry's launch edge. vlnggen cannot build a 255-bit port, so the wrapper's output is eight words of at most 32 bits, whose order the Makefile checks.
+The pins are listed in the datasheet. The decoder is co-simulated in ngspice through d_cosim and Verilator (`benches/decoder_cosim.sv`, built by `make cosim`). Its outputs change 0.3 ns after the clock edge and leave through 200 ps bridges and 2 kΩ, and a bench-side `hazard` input shows the code of the old row and the new column for 1 ns after a carry's launch edge. vlnggen cannot build a 255-bit port, so the wrapper's output is eight words of at most 32 bits, whose order the Makefile checks.
 
 ## Benches
 
-Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and every latch set by `.ic`, and the decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
+Every macro deck feeds the clock and the code through 50 Ω with 200 ps edges, loads each output with 1 pF, draws the 22 µA reference from avdd with 100 MΩ beside it, and uses `{vdd}` and `{dvdd}`. Each starts with pd low and the 16 row clocks held high through the operating point, so every latch is open and takes code 0 as at a capture, and the clock driver pulls the rows low as the transient starts. The decoder's pd release keeps code 0 for the first two edges, which serve as lead-in cycles. Figures are taken from the third cycle on. The measurements are Tcl procedures in `tools/measure.tcl` and `tools/post.tcl`, with known-answer tests in `tests/measure.test` on synthetic records written by `tests/cases/records.tcl`.
 
 The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with known-answer tests in `tests/transfer.test`, and the agreement, the draws and the sine codes of `tools/linearity.tcl` are tested in `tests/linearity.test`. INL is taken against the line through codes 0 and 255 and DNL is each step in that LSB minus one. Percentiles interpolate between order statistics. SFDR takes a coherent record of a power of two of at least 1024 samples through a periodic 4-term Blackman-Harris window and a radix-2 FFT, and compares the tone's bin with the largest bin outside DC and the tone, each excluded over 4 bins either side (the window's main lobe). Tone and spur are read as single bins, which is exact for a coherent record. Instances are drawn from a seeded Gaussian source (splitmix64, xorshift64* and Box-Muller in Tcl's exact integers), so every Tcl version gives the same draws. 500 SFDR figures of 2048 samples took 3.6 to 4.0 s of one core in a hand-timed loop on this machine.
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V | `sigma_pct` of the 255 drain currents |
+| `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V | `sigma_pct` of the 255 drain currents, `unit_ua` (their mean) |
 | `wake` | deck, bias and array, pd release | `wake_us` |
 | `unit_op` | deck, bias and array | the unit's operating point |
 | `cell` | deck, clock driver, row 0 with 16 real cells (three watched), other rows lumped | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns` (shortest), `pulse_longest_ns`, `write_ns` (ck edge at half dvdd to the slowest watched latch's crossing), `pulse_margin` (`pulse_ns` over `write_ns`), `flipped` |
@@ -136,9 +195,10 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 | `linearity` | command, the model's parameter decks, then the whole macro's 64-code staircase (plain runs) or 500 model instances (seeded runs) | plain: `error_lsb`, `agreement_lsb`; seeded: `inl_p99_lsb`, `dnl_p99_lsb`, `sfdr_dbc`; both: the model's parameters (see Model) |
 | `decoder` | command, Icarus, the decoder with the model beside it | `failures`, `reset_unknowns` |
 | `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns` (see Decoder flow) |
+| `array_supply` (`signoff/unit_array.toml`) | deck, bias, the array extracted with resistance and a replica unit at the avdd pin, one `.op` with the drains held at 1.15 V | `ratio_pct`, `inl_lsb` (see Layout) |
 | `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
-The whole-macro decks run through `tools/run_deck.tcl` as command benches. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
+The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` runs as four segments and the sine as two, side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
 
@@ -199,7 +259,7 @@ The routed decoder has 10 flip-flops, 359 logic gates, 17 inverters, 357 buffers
 
 ## Layout rules
 
-Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties) and no line wider than 0.3 µm, so on it the script reads `lub_areas = 0`, `lub_worst_um = 0` and no wide-line pair, and both rows are met (CI run of commit 77709d6). The tests show the script on layouts that have both.
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties), so on it the script reads `lub_areas = 0` and `lub_worst_um = 0`. Its wide lines on the checked layers are the 9.5 µm avdd straps (the kit's deck has no wide-line rule for the TopMetal1 ring), and the only wide-line pairs are 4 Mn.e pairs at 0.250 µm, against the rule's 0.24 µm, so `wide_space_violations` reads 0 and both rows are met (`signoff run signoff/unit_array.toml` on branch supply before its merge, redrawn array). The tests show the script on layouts with N+ areas far from their ties and with spaces under the rules.
 
 The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
 
@@ -244,15 +304,24 @@ A missing or empty layout file, a cell without shapes, a missing layer map or a 
 
 ## Simulation cost
 
-One clock cycle of the whole macro costs about 40 s of transient at tt on an idle machine, against the architecture's target of 16 s at the slowest corner. The target is not met, and it stands in `signoff/pending`. A hand run of the `step` deck at tt (`rusage all` after the `tran`, extracted array, 20-device cell) took 401 s: the operating point took about 86 s in 344 iterations, and the transient 304 s in 2008 time points (23 % rejected) and 7385 iterations of 41 ms each. The first cut's iterations cost 27 ms, and the ratio follows the device count, which the switch drivers raised by half. Device evaluation takes most of every iteration, and ngspice evaluates every device in every iteration.
+One clock cycle of the whole macro costs about 40 s of transient at tt on an idle machine, against our target of 16 s at the slowest corner. The target is not met, and it stands in `signoff/pending`. A hand run of the `step` deck at tt (`rusage all` after the `tran`, extracted array, 20-device cell, one `.ic` a latch) took 401 s: the operating point took about 86 s in 344 iterations, and the transient 304 s in 2008 time points (23 % rejected) and 7385 iterations of 41 ms each. The first cut's iterations cost 27 ms, and the ratio follows the device count, which the switch drivers raised by half. Device evaluation takes most of every iteration, and ngspice evaluates every device in every iteration.
 
 These changes were kept, each checked against the `step` figures at tt to three digits (doc/failures.md gives the runs):
 
-- One `.ic` node a latch instead of two. ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so the first cut's operating point fell from 95 s to 71 s.
+- One `.ic` node a latch instead of two. ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so the first cut's operating point fell from 95 s to 71 s. The row clocks below replaced these lines.
 - `set xtrtol=2` in the macro decks. The decoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and 2 saves 12 % of the transient iterations with settling within 0.05 ns.
 - Four one-LSB steps, the two carries and one large step in the `glitch` schedule, 10.6 cycles against 15.6.
+- The 16 row clocks held high through the operating point instead of an `.ic` on each of the 255 latches (`spice/surestair.tcl`). The latches are open through the operating point and take code 0 as at a capture, and the 17 `.ic` nodes left (the row clocks and the replica latch) cost far less than 255. The operating point of the `step` deck fell from about 100 s to about 36 s in the runs of the table below.
 
-Nodesets, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets leave every latch metastable, and the rest gained 4 % or less.
+The step figures at tt with and without the row clocks, from hand runs of the `step` deck at tt with and without the change of commit bb2f7ba (extracted array, capacitance only, schematic blocks):
+
+| Figure | `.ic` on every latch | Row clocks held high |
+|---|---|---|
+| `fs_error_pct` (%) | 0.0766305 | 0.0766323 |
+| `settle_ns` (ns) | 9.33873 | 9.33873 |
+| `kick_lsb` (LSB) | 0.00202793 | 0.00202775 |
+
+Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets and a deck without the latch `.ic` leave every latch metastable, and the rest gained 4 % or less.
 
 Run times in the CI run of commit 77709d6, with up to eight runs sharing the 8 cores, one thread each (from the run folders' file times):
 
@@ -265,6 +334,14 @@ Run times in the CI run of commit 77709d6, with up to eight runs sharing the 8 c
 | `linearity`, seeded (parameter decks and 500 model instances) | | 42 s | 42 s | 45 s | 43 s |
 
 The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. The CI run of the next commit, 8cc4fa8, which changed only documents and the plot script, gave the same figures in 93 min 43 s and 424 CPU-minutes, every run about a quarter slower on the same machine. Both are missed, and a 2-core machine would need about 170 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path, and the planted faults add 869 s of wall time after them. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
+
+The table and the CI times above come from before these changes to CI's work:
+
+- The three configurations run side by side, each on its own share of the cores (see Setup and use), instead of one after another with every core each.
+- The staircase of `linearity` runs as four segments and the sine as two, side by side (see Benches). Every segment adds its own operating point and lead-in cycles, so the CPU time of these benches rises a little while their wall time falls.
+- The operating point of every macro run holds the row clocks high instead of setting each latch, as above.
+- The mismatch samples of the `cell` bench (`pulse_margin_mismatch`, `latch_flips_mismatch`) run two captures instead of five (`at = {cycles = 2}`), which still show a write each way in every watched cell.
+- The planted fault `bias_seven_units` is aimed at the own row `unit_current`, the mean unit current of the `mismatch` bench's operating point against 2.75 µA within the mirrors' 1 % budget (2.7225 to 2.7775 µA), so it no longer reruns the `step` bench at four corners.
 
 ## Datasheet plots
 
@@ -279,25 +356,10 @@ The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and sys
 
 The model record has the columns `sample`, `code` and `i0` onwards, one for each instance. Its first 256 rows are the codes 0 to 255, and the 2048 rows after them are a coherent sine of 41 cycles. The procedures that turn records into series are tested in `tests/plots.test`.
 
-## Setup and use
-
-The project needs the `signoff` command installed on the machine, with the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with vlnggen, Verilator, Icarus Verilog, Magic, KLayout, Tcl, and OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys. `make plots` also needs gnuplot with its pngcairo terminal (Debian's `gnuplot-nox`). `.ci/run` installs Debian's packages for any of the simulators that is missing.
-
-| Command | What it does |
-|---|---|
-| `make sine` | builds the co-simulation library and runs the whole macro at typical: the sine bench at tt |
-| `make layout` | draws the unit array into `build/layout/unit_array.gds` |
-| `make picture` | draws the array and renders `doc/unit_array.png` with KLayout |
-| `make crossings` | runs each block's shortest bench once at every crossing of `signoff/crossings.toml` and writes `doc/crossings.md`; outside CI |
-| `make plots` | draws the datasheet's plots into `doc/` from the records of earlier runs (`tools/plots.tcl`, gnuplot); outside CI |
-| `make test` | what CI runs: regenerates every generated netlist and checks it equals the committed one, builds the co-simulation library and the array's layout, runs the measurement tests (`tclsh tests/all.tcl`), then `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
-
-`make step` runs the step bench at tt, `make decoder` runs the decoder benches alone, and `make flow` runs the decoder through the stock flow in `build/flow`. A run of one bench at one corner is `signoff sim signoff/surestair.toml BENCH --corner CORNER`. While drawing, `signoff extract signoff/unit_array.toml unit_array` matches the layout against the schematic in seconds.
-
 ## Documents
 
 - [`doc/datasheet.md`](doc/datasheet.md): pins, modes, every row with its worst corner, margin and source, the model's parameters, and the main curves.
-- `doc/design_review.rst`: the review findings on the plan, each with its failing case, fix and covering run.
+- `doc/design_review.rst`: the findings of the three design reviews, each with its failing case, fix and covering run.
 - `doc/failures.md`: the design failures met so far, with their causes and fixes.
 - `doc/crossings.md`: the record of the last `make crossings`, misses included.
 - `signoff/pending`: every row not met yet and every part not built yet, with its reason.
