@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan against the specification's ranges added case C1. Every finding below was accepted and changed the plan. Findings R10 to R13 and R15 came from a later review of the first transistor cut. No limit was eased.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan against the specification's ranges added case C1. Every finding below was accepted and changed the plan. Findings R10 to R13 and R15 came from a later review of the first transistor cut. A third review read the design once every row was met and signed off: its netlists, benches and layout script, the array extracted with resistance and run at tt, the main job run as a new user would run it, and cases outside CI simulated by hand. Findings R21 to R34 came from it and from a reading of the revised plan against the specification that followed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - An operating point with ``ck`` at its hold level finds the symmetric latch state, every stack starts in triode and ``vbp`` recovers too slowly for the step bench.
      - medium
-     - The generated top level sets every latch to code 0 with ``.ic``, because a ``.nodeset`` is dropped when the operating point falls back to gmin stepping. Figures start after two lead-in cycles.
+     - The generated top level sets every latch to code 0 with ``.ic``, because a ``.nodeset`` is dropped when the operating point falls back to gmin stepping. Figures start after two lead-in cycles. Since R27 the top level holds the 16 row clocks high through the operating point instead, so every latch takes code 0 as at a capture.
      - ``step`` bench (full_scale) and its ``vbp_leadin_mv`` figure
    * - R8
      - The CPU plan implied about 24.5 s a cycle, which puts the staircase and the sine past the simulator's 30-minute limit.
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - One whole-macro cycle cost twice its go figure, and CI would not finish on a 2-core machine. A ``step`` run at tt spent 90 of its 290 s in the operating point.
      - high
-     - Profile first. Each ``.ic`` line costs operating-point time in proportion to the circuit's size, so the top level sets one node a latch. The macro decks keep trtol at 2 against the 1 that the decoder's XSPICE devices would force. The ``glitch`` schedule has four one-LSB steps instead of eight. The cycle target of 16 s is not met, because the switch drivers of R10 raised the cost of every iteration.
+     - Profile first. Each ``.ic`` line costs operating-point time in proportion to the circuit's size, so the top level set one node a latch, and since R27 holds the row clocks high instead. The macro decks keep trtol at 2 against the 1 that the decoder's XSPICE devices would force. The ``glitch`` schedule has four one-LSB steps instead of eight. The cycle target of 16 s is not met, because the switch drivers of R10 raised the cost of every iteration.
      - cycle cost and CI run times in the README
    * - R16
      - A kick row on one row of cells carries 16/255 of the macro's kick and cannot fail.
@@ -113,5 +113,75 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - low
      - INL, DNL and the agreement are taken on the differential output, in which the bow cancels to first order because the two sides always carry 255 units between them. The agreement procedures, run by hand on the staircase records of the four corners of the CI run of 8a6fb34, read 0.0009 to 0.0031 LSB.
      - model_agreement at every corner
+   * - R21
+     - The benches extract the array with capacitance only, so no bench saw its avdd drop. Extracted with resistance, the first drawing's mesh sat about 6 mV below its one pin at the foot of the left strap (0.3 µm Metal2 straps, 0.26 µm Metal1 mesh), and the mean unit current at tt fell from 2.7503 to 2.6927 µA (one operating point of bias and array on each extraction), 2.1 % of full scale, while ``full_scale`` read +0.03 to +0.12 %.
+     - high
+     - Both avdd straps are fed at both ends from a ring inside the array, with the one avdd pin at the bias's tap. The straps widen to 9.5 µm over the dummy columns and the ring is 7 µm of TopMetal1. The mean unit current now sits 0.08 to 0.11 % below the replica over the corners (``signoff sim signoff/unit_array.toml array_supply`` at each corner on branch supply before its merge).
+     - ``supply_ratio`` and ``systematic_inl`` in ``signoff/unit_array.toml`` (``array_supply`` bench, array extracted with resistance), ``tests/supply.test``
+   * - R22
+     - The model draws its instances from the mean and σ of the measured unit currents, so INL, DNL and SFDR see random mismatch only. A bowl of 1 % across the array would add about 0.37 LSB of INL, and no row would see it.
+     - medium
+     - An own row takes the endpoint INL of the nominal array's 255 unit currents in code order, extracted with resistance, at every corner, at most 0.02 LSB. The README says which part of the linearity each row covers.
+     - ``systematic_inl`` and ``supply_ratio`` in ``signoff/unit_array.toml``, ``tests/supply.test`` (planted linear and quadratic gradients)
+   * - R23
+     - The wire estimates leave out the drain routes and the drawn row width. The drains ``d0`` to ``d254`` carry no load between the array's pins and the cells, the ``cell`` bench has none on ``d``, and ``model_row.sp`` keeps 15 fF against 6 to 67 fF extracted before any route. The rows were taken as 130 µm wide against 206 µm drawn, so each output bus carries about 311 fF, not 200 fF.
+     - medium
+     - Drain loads from the extraction plus the route in the top level, the ``cell`` bench and the model's row deck, and every wire estimate at the drawn pitch. In progress.
+     - ``step`` and ``glitch`` benches, whose settling, kick and carry rows then see the drain loads and the heavier bus, and the ``cell`` bench, whose retiming rows see a loaded drain. The model's τ follows through the row deck.
+   * - R24
+     - The ``cell`` bench loads its outputs with ideal 713 Ω resistors, while the kit's rsil gives 645 Ω at ss_cold and 1010 Ω at ss_hot.
+     - low
+     - The ``cell`` bench loads its outputs with the ``load`` block. In progress.
+     - ``cell`` bench, whose retiming and pulse rows then see the load at each corner
+   * - R25
+     - The power row leaves out the decoder. Its XSPICE bridges draw from ideal levels, so ``sine.power_mw`` holds avdd and the cells' dvdd only.
+     - low
+     - The decoder's power is taken from the routed decoder with the sine's activity, and the datasheet adds it to the sine's figure, each with its source. In progress.
+     - ``flow`` bench, which adds the decoder's power as a figure, and the datasheet
+   * - R26
+     - The main job was hard to run for a new user. ``make sine`` printed nothing for its 35 CPU-minutes, and an interrupt left ngspice running. Every local target failed after an edit of a generator, because ``make netlists`` ended in ``git diff --exit-code``. The set-up command had no name, and the README's set-up section came last.
+     - medium
+     - ``make sine`` prints the simulated cycles once a minute (``tools/progress.tcl``), and an interrupt reaches signoff, which ends its simulations. ``make netlists`` only writes the netlists again, and the check of the committed copies is ``make generated``, which ``make test`` runs only when ``CI=true``. The README opens with set-up and use, naming ``bash .ci/run`` and ``make test``.
+     - ``make sine``, ``make generated`` in CI only, the README's Setup and use section
+   * - R27
+     - CI took 75 to 94 minutes on 8 cores and 333 to 424 CPU-minutes, close to the landing limit. ``crossings`` ran first and held CI for about 24 minutes on one whole-macro ``step``, the staircases of about 43 minutes each were the critical path, and the planted faults added 869 s after them.
+     - high
+     - The configurations run side by side, each on its own share of the cores. The staircase runs as four segments and the sine as two. The macro decks hold the row clocks high through the operating point instead of setting every latch. The ``cell`` bench's mismatch samples run two captures, and the seven-unit bias fault fails ``unit_current`` on an operating point instead of rerunning ``step``. CI must stay within 40 minutes on 8 cores with no more CPU than before (see R31).
+     - per-bench cost table in the README, CI's wall time and CPU-minutes
+   * - R28
+     - A full-scale row on the array extracted with resistance could not catch the drop. Against ±4 % it first fails at 9.6 mV (ss_cold) to 12.4 mV (ss_hot) of drop. Magic extracts with typical metal at 27 C, while the kit's metal rises 1.275 times at 105 C and about 1.56 times with slow metal, so 9.5 mV extracted is 14 to 15 mV in silicon, -4.7 % of full scale, while the macro's ``full_scale`` reads +0.04 %. Extra pins of one net also merge into one point in the extraction.
+     - high
+     - A replica unit with its source at the avdd pin sits on ``vbp`` and ``vcp`` in the same operating point, and the mean unit current over the replica's is at least -0.25 %, which is 0.64 mV extracted. The feeds and the ring are drawn inside the array, so the extraction sees the chip's feed.
+     - ``supply_ratio`` and ``systematic_inl`` in ``signoff/unit_array.toml``, ``tests/supply.test``
+   * - R29
+     - A planted fault in a leaf stops reaching simulation once the leaf is drawn. ``bias_seven_units`` removes a device from ``spice/bias.spice``, but with a layout key every bench simulates the bias's extraction, which still holds eight units.
+     - high
+     - The bias's unit count moves into a file read by both its netlist and its layout, and the fault patches it with a build step that draws the bias again. Every fault in a drawn leaf works the same way.
+     - the fault entries of each leaf as it is drawn. Open, because no leaf but the array is drawn yet.
+   * - R30
+     - ``signoff/crossings.toml`` lists every leaf but holds a layout key for ``unit_array`` alone, so the rows of least margin (pulse margin 1.97, and 1.90 under mismatch, retiming 2.39 ns) would stay on schematics while the four corners, with more margin, see the drawn leaves.
+     - medium
+     - Every configuration that lists a leaf gets its layout key in the same change that draws it.
+     - the configurations, as each leaf is drawn. Open.
+   * - R31
+     - The remedies listed could not meet the CPU budget. The macro work alone is about 407 cycles and 15 operating points, 276 to 293 CPU-minutes at 37 to 40 s a cycle, and 150 CPU-minutes would need about 14 s a cycle. Each segment adds about 184 s, so a 15-minute cap would need six segments a record and 77 more CPU-minutes, and three configurations at once would give 24 runs on 8 cores with wall-clock time-outs.
+     - high
+     - The landing is guarded by wall time: within 40 minutes on 8 cores with ``-j`` shares, and no more CPU than before. Segments are sized from the slower measured run, and a cost table shows every bench. The 16 s cycle stays a goal that only fewer time points a cycle can reach.
+     - per-bench cost table in the README, CI's wall time and CPU-minutes
+   * - R32
+     - The planned row on the difference of the two load resistors could not fail. rsil has no gradient term and both sides extract alike, while each extra segment end adds about 2.25 Ω at 2 µm, so eight segments add 31.5 Ω (4.4 %) that a difference does not see.
+     - low
+     - Each side is held against 713 Ω within 0.5 % at tt, and the two sides within 0.1 % of each other.
+     - the load's own row, when the load is drawn. Open.
+   * - R33
+     - In the assembled macro the drain routes cross the row clocks about 1,900 times, and about 1.4 aF at each crossing would kick the output by 0.5 LSB at code 0.
+     - medium
+     - The drain routes are shielded from the row clocks, and one column's route is extracted early in the assembly.
+     - the ``kick`` row on the assembled macro. Open until the assembly.
+   * - R34
+     - The full-scale step starts the wrong way. At the 0 to 255 capture at tt the differential output swings about 80 LSB negative for under 1 ns and avdd draws a peak of about 62.6 mA, because 255 switch gates fall fast and couple through their overlap capacitance. The 255 to 0 step overshoots about 80 LSB above full scale. Settling still meets its row, but no figure records the swing that the next stage and the supply network see.
+     - medium
+     - The ``step`` bench records the pre-shoot and the peak supply currents at every corner, the datasheet gives the decoupling, and the gate edges or the swing are reduced where every row keeps its margin. In progress.
+     - ``step`` bench, which adds the pre-shoot and the peak supply currents as figures, and the datasheet
 
 A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.
