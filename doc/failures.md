@@ -88,3 +88,10 @@ Figures in this section come from the model with parameters measured on the sche
 Figures in this section come from the array extracted with resistance (`signoff sim signoff/unit_array.toml array_supply --corner C -j 1` on this branch before merge).
 
 - **The first supply drawing lost 2.1 % of full scale.** The whole 0.70 mA came in through one pin at the foot of the left 0.3 µm Metal2 strap and one Via1 cut a row into the mesh. The mean unit current sat 2.08 % below the replica at the tap at tt (1.75 to 2.33 % over the corners), while the spread across the array was only about 0.1 mV, so the endpoint INL stayed at 0.0003 LSB. Solving the extracted avdd network alone put about 5.8 mV of the 6.1 mV in the strap and its cuts next to the pin. The straps now widen to 9.5 µm over the dummy columns with a row of Via1 cuts along each edge link, and they are fed at both ends from a 7 µm TopMetal1 ring with a single avdd pin at its tap, mid-height on the left edge. This gives -0.08 to -0.11 % over the corners.
+
+## Operating point of the macro
+
+Figures in this section come from hand runs of the `step` deck at tt, with the extracted array (capacitance only) and every other block's schematic.
+
+- **The latch `.ic` lines still set the cost of the operating point.** ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so even one `.ic` node a latch, 255 in all, kept the operating point of a whole-macro run at about 100 s. The top level now holds the 16 row clocks high through the operating point instead, so every latch is open and takes code 0 as at a capture, and the operating point takes about 36 s. The full-scale error, settling and kick at tt held to three digits.
+- **Dropping the latch `.ic` altogether moved the figures.** With no `.ic` on the latches and the row clocks left alone, the latches started at their metastable point and resolved at the first capture. That moved `vbp` by 0.036 mV at the first figure cycle and the step's kick at code 0 from 0.0020 to 0.032 LSB at tt, so it was not kept.
