@@ -86,10 +86,12 @@ measurements:
 	tclsh tests/all.tcl
 
 # The whole sign-off run of every configuration; only a last line of SIGNOFF PASS
-# signs off. The configurations run side by side, each on its own share of the
-# cores, because signoff otherwise gives every run all of them and its time-outs
-# are wall-clock. Every configuration in signoff/ must have a share.
-SHARES := surestair:5 crossings:2 unit_array:1
+# signs off. The configurations run side by side, each on its own share of runs,
+# because signoff otherwise gives every run all the cores. surestair gets more runs
+# than the machine has cores, so that its long records start at once instead of
+# queueing behind short runs in row order; the bench time-outs are sized for that.
+# Every configuration in signoff/ must have a share.
+SHARES := surestair:14 crossings:2 unit_array:1
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 signoff: all

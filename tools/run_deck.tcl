@@ -83,18 +83,20 @@ proc deck::write {bench folder {substitutions {}}} {
 }
 
 # Starts ngspice on a deck in its folder and returns the pipe. ngspice in batch mode
-# ignores an interrupt, so a shell passes it on as a terminate.
+# ignores an interrupt, so a shell passes it on as a terminate. The shell writes the
+# run's CPU time beside the deck (the second line of its times).
 proc deck::start {path} {
     set folder [file dirname $path]
     set log [file rootname $path].log
-    set script {stdbuf -o0 ngspice -b "$1" > "$2" 2>&1 & child=$!; trap 'kill -TERM $child 2>/dev/null; exit 130' INT TERM HUP; wait $child}
+    set cpu [file rootname $path].cpu
+    set script {stdbuf -o0 ngspice -b "$1" > "$2" 2>&1 & child=$!; trap 'kill -TERM $child 2>/dev/null; exit 130' INT TERM HUP; wait $child; status=$?; times > "$3"; exit $status}
     set environment {}
     if {[file exists [file join $folder .spiceinit]]} {
         set environment [list env SPICE_USERINIT_DIR=$folder]
     }
     set previous [pwd]
     cd $folder
-    set pipe [open [list | {*}$environment sh -c $script sh $path $log 2>@1] r]
+    set pipe [open [list | {*}$environment sh -c $script sh $path $log $cpu 2>@1] r]
     cd $previous
     fconfigure $pipe -blocking 0
     return $pipe

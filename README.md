@@ -198,7 +198,7 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 | `array_supply` (`signoff/unit_array.toml`) | deck, bias, the array extracted with resistance and a replica unit at the avdd pin, one `.op` with the drains held at 1.15 V | `ratio_pct`, `inl_lsb` (see Layout) |
 | `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
-The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` runs as four segments and the sine as two, side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
+The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` and the sine each run as two segments side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
 
@@ -338,7 +338,7 @@ The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and sys
 The table and the CI times above come from before these changes to CI's work:
 
 - The three configurations run side by side, each on its own share of the cores (see Setup and use), instead of one after another with every core each.
-- The staircase of `linearity` runs as four segments and the sine as two, side by side (see Benches). Every segment adds its own operating point and lead-in cycles, so the CPU time of these benches rises a little while their wall time falls.
+- The staircase of `linearity` and the sine each run as two segments side by side (see Benches). Every segment adds its own operating point and lead-in cycles, so the CPU time of these benches rises a little while their wall time falls.
 - The operating point of every macro run holds the row clocks high instead of setting each latch, as above.
 - The mismatch samples of the `cell` bench (`pulse_margin_mismatch`, `latch_flips_mismatch`) run two captures instead of five (`at = {cycles = 2}`), which still show a write each way in every watched cell.
 - The planted fault `bias_seven_units` is aimed at the own row `unit_current`, the mean unit current of the `mismatch` bench's operating point against 2.75 µA within the mirrors' 1 % budget (2.7225 to 2.7775 µA), so it no longer reruns the `step` bench at four corners.
