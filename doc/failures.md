@@ -95,3 +95,8 @@ Figures in this section come from hand runs of the `step` deck at tt, with the e
 
 - **The latch `.ic` lines still set the cost of the operating point.** ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so even one `.ic` node a latch, 255 in all, kept the operating point of a whole-macro run at about 100 s. The top level now holds the 16 row clocks high through the operating point instead, so every latch is open and takes code 0 as at a capture, and the operating point takes about 36 s. The full-scale error, settling and kick at tt held to three digits.
 - **Dropping the latch `.ic` altogether moved the figures.** With no `.ic` on the latches and the row clocks left alone, the latches started at their metastable point and resolved at the first capture. That moved `vbp` by 0.036 mV at the first figure cycle and the step's kick at code 0 from 0.0020 to 0.032 LSB at tt, so it was not kept.
+
+## Segments of the long records
+
+- **Four staircase segments read high or low at their first codes.** Every segment starts at code 0, because the decoder holds code 0 through the two lead-in cycles, so its first figure code arrives as one large step. With four segments the first codes read +0.0030 LSB at code 194 and -0.0021 LSB at code 65, and the error decayed over about three cycles. It follows 2k - 255 as the capture kick does. The staircase error at tt rose from 0.00095 to 0.0030 LSB and the model agreement from 0.0011 to 0.0027 LSB (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0`, schematic blocks with the extracted array). Two segments put the only boundary at code 130, near mid-scale, and gave 0.00095 and 0.0011 LSB again. The sine's boundary, at its sample 25, sits at code 120. Two segments also cost two operating points and lead-ins less at each corner.
+- **The time points of a cycle sit at its edges, whether or not a bit changes.** In the `step` deck at tt a cycle takes about 205 accepted time points: 51 in the 10 ns after the rising edge, 112 in the 12 ns after the falling edge and 42 in the rest, where the 2 ns print step sets the pace. A capture that changes no bit still takes about 100 points at 20 to 50 ps while the capture pulse rises and falls in 16 rows and 255 write stacks, and the rising edge takes about 50 while the clock driver resets its replica. These follow the circuit's own edges, not the sources' breakpoints. `set xtrtol` at 4 and at 7 cut the transient iterations by 9 % and 29 % and moved settling from 9.34 ns to 9.24 and 9.05 ns, so neither is kept (hand runs of the `step` deck with the row clocks held high).
