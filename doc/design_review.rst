@@ -146,7 +146,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R27
      - CI took 75 to 94 minutes on 8 cores and 333 to 424 CPU-minutes, close to the landing limit. ``crossings`` ran first and held CI for about 24 minutes on one whole-macro ``step``, the staircases of about 43 minutes each were the critical path, and the planted faults added 869 s after them.
      - high
-     - The configurations run side by side, each on its own share of the cores. The staircase runs as four segments and the sine as two. The macro decks hold the row clocks high through the operating point instead of setting every latch. The ``cell`` bench's mismatch samples run two captures, and the seven-unit bias fault fails ``unit_current`` on an operating point instead of rerunning ``step``. CI must stay within 40 minutes on 8 cores with no more CPU than before (see R31).
+     - The configurations run side by side, each on its own share of the cores. The staircase and the sine each run as two segments. The macro decks hold the row clocks high through the operating point instead of setting every latch. The ``cell`` bench's mismatch samples run two captures, and the seven-unit bias fault fails ``unit_current`` on an operating point instead of rerunning ``step``. CI must stay within 40 minutes on 8 cores with no more CPU than before (see R31).
      - per-bench cost table in the README, CI's wall time and CPU-minutes
    * - R28
      - A full-scale row on the array extracted with resistance could not catch the drop. Against ±4 % it first fails at 9.6 mV (ss_cold) to 12.4 mV (ss_hot) of drop. Magic extracts with typical metal at 27 C, while the kit's metal rises 1.275 times at 105 C and about 1.56 times with slow metal, so 9.5 mV extracted is 14 to 15 mV in silicon, -4.7 % of full scale, while the macro's ``full_scale`` reads +0.04 %. Extra pins of one net also merge into one point in the extraction.
