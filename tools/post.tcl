@@ -271,3 +271,34 @@ if {[info script] eq $::argv0} {
         exit 1
     }
 }
+
+# MODES
+
+source [file join [file dirname [file normalize [info script]]] .. benches modes.tcl]
+
+proc post::window_mean {record name window} {
+    return [measure::average [measure::column $record time] [measure::column $record $name] {*}$window]
+}
+
+proc post::modes {record} {
+    dict for {level window} $modes::level_windows {
+        figure outp_${level}_v [window_mean $record v(outp) $window]
+        figure outn_${level}_v [window_mean $record v(outn) $window]
+    }
+
+    # Supply currents exclude the reference, which enters at iref.
+    dict for {mode window} $modes::supply_windows {
+        figure avdd_${mode}_ua [expr {1e6 * [window_mean $record avdd_current $window]}]
+        figure dvdd_${mode}_ua [expr {1e6 * [window_mean $record dvdd_current $window]}]
+        figure iref_${mode}_ua [expr {1e6 * [window_mean $record iref_current $window]}]
+    }
+    figure iref_v [window_mean $record v(iref) [dict get $modes::supply_windows normal]]
+
+    # Where the pd currents go
+    set pd [dict get $modes::supply_windows pd]
+    figure pd_diode_ua [expr {1e6 * [window_mean $record diode $pd]}]
+    figure pd_copies_ua [expr {1e6 * [window_mean $record copies $pd]}]
+    figure pd_delay_line_ua [expr {1e6 * [window_mean $record delay_line $pd]}]
+    figure pd_cell_avdd_na [expr {1e9 * [window_mean $record cell_avdd $pd]}]
+    figure pd_cell_dvdd_na [expr {1e9 * [window_mean $record cell_dvdd $pd]}]
+}

@@ -97,7 +97,7 @@ proc deck::run {bench {substitutions {}}} {
 
 proc deck::main {arguments} {
     set bench [lindex $arguments 0]
-    if {$bench ni {step glitch sine}} {
+    if {$bench ni {step glitch sine modes}} {
         error "usage: tclsh tools/run_deck.tcl step|glitch|sine"
     }
     dict for {name value} [post::run $bench [measure::read_record [run $bench]]] {

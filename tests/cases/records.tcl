@@ -175,3 +175,43 @@ proc records::sine_record {path errors power_mean} {
     }
     return [write $path {time v(outp) v(outn) v(clk) power} $rows]
 }
+
+# Modes record: currents that hold a level in each mode. The clocked ones (avdd, dvdd and
+# the delay line) carry a 10 ns pulse after every falling clock edge, so their mean over a
+# period is the level plus a tenth of the pulse.
+# Levels are dicts from mode to {avdd dvdd iref diode copies delay_line cell_avdd cell_dvdd},
+# and outputs are {outp outn} at code 0, code 255 and after the release.
+proc records::modes_record {path levels outputs pulse {stop 3.21e-6}} {
+    set rows {}
+    for {set i 0} {$i * 0.5e-9 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 0.5e-9}]
+        if {$t < 350e-9} {
+            set mode normal
+            lassign [dict get $outputs code0] outp outn
+        } elseif {$t < 550e-9} {
+            set mode normal
+            lassign [dict get $outputs code255] outp outn
+        } elseif {$t < 760e-9} {
+            set mode en_low
+            lassign [dict get $outputs code0] outp outn
+        } elseif {$t < 2.8e-6} {
+            set mode [expr {$t < 1.06e-6 ? "pd" : "waking"}]
+            lassign {0.0 0.0} outp outn
+        } else {
+            set mode released
+            lassign [dict get $outputs released] outp outn
+        }
+        set phase [expr {fmod($t, 100e-9)}]
+        set extra [expr {$phase >= 50e-9 && $phase < 60e-9 ? $pulse : 0.0}]
+        set row [list $t $outp $outn 1.5]
+        if {$mode eq "waking"} {
+            lappend row {*}[lrepeat 8 1e-3]
+        } else {
+            foreach value [dict get $levels $mode] clocked {1 1 0 0 0 1 0 0} {
+                lappend row [expr {$clocked ? $value + $extra : $value}]
+            }
+        }
+        lappend rows $row
+    }
+    return [write $path {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current diode copies delay_line cell_avdd cell_dvdd} $rows]
+}
