@@ -27,12 +27,76 @@ Surestair is an 8-bit fully unary current-steering DAC hard macro on IHP SG13G2.
 | Clock | 10 MHz, 50 % duty cycle |
 | External load | 1 pF on each output |
 
+## Pin ranges
+
+The recommended ranges are those over which the figures of this datasheet hold. The kit gives no absolute maximum rating. The SG13G2 Process Specification (Rev. 1.2, section 2, Process Control Parameters) gives for each MOS class the gate voltage at which it is specified and its drain breakdown voltage, and the headers of the kit's ngspice MOS model libraries give a maximum drain-source voltage for each class. We list those for the devices that each pin reaches, as the limits that must not be exceeded.
+
+| Pin | Recommended range | Devices on the pin | Rating of that device class in the kit |
+|---|---|---|---|
+| `avdd` | 2.97 to 3.63 V | thick-oxide (hv) MOS, MIM, rsil | V_GS up to 3.3 V at 27 C (sections 2.4 and 2.5, HV-NMOS at L ≥ 0.6 µm, HV-PMOS at L ≥ 0.5 µm), BV_DSS at least 5.3 V (same sections), maximum drain-source voltage 3.3 V (hv model library) |
+| `dvdd` | 1.08 to 1.32 V | thin-oxide (lv) MOS | V_GS up to 1.65 V at 125 C (sections 2.1 and 2.2), BV_DSS at least 2.0 V (NMOS) and 2.2 V (PMOS), maximum drain-source voltage 1.5 V (lv model library) |
+| `code[7:0]`, `en` | 0 V and dvdd, full swing | lv gates of the decoder | as dvdd |
+| `clk` | 0 V and dvdd, full swing, 10 MHz, 50 % duty cycle | lv gates of the decoder and the clock driver, one hv NMOS gate in the clock driver's replica | as dvdd |
+| `pd` | 0 V and dvdd, full swing | lv gates of the decoder and the clock driver, lv inverter and hv NMOS gates of the bias's level shifter | as dvdd |
+| `iref` | 22 µA sunk, pin at 1.66 V (ff_hot) to 2.02 V (ss_cold) | hv NMOS diode and cascode diode | as avdd |
+| `outp`, `outn` | driven by the macro, 0 to 0.71 V (ss_hot), 1 pF load each | hv PMOS switch drains, rsil loads | as avdd |
+
+The specification's avdd range reaches 3.63 V, 0.33 V above the 3.3 V at which the kit specifies its hv devices. The latches, switch drivers and switch gates of the cells and the bias's level shifter swing from vss to avdd, so their gates see the full 3.63 V at ff_hot. Sections 2.4 and 2.5 state that 3.3 V maximum for L ≥ 0.6 µm (HV-NMOS) and L ≥ 0.5 µm (HV-PMOS), and several devices whose gates swing to avdd are shorter: hv NMOS at 0.45 µm (the cells' keepers and driver pull-downs, the bias's pd inverter and cut switches, the replica's keepers) and hv PMOS at 0.4 and 0.45 µm (the switch pair, the pre-drivers, the bias's pull-ups and pd inverter). The kit states no rating for those lengths at any avdd. The models hold no reliability limit, so the figures at 3.63 V show function only. dvdd at 1.32 V stays within the lv rating.
+
+The logic inputs drive the decoder, which the benches co-simulate from its RTL with input bridges that switch at dvdd/2, so no input threshold of the routed decoder is given here. The reference source must keep its own headroom above the `iref` pin voltage, which is given for each corner under Supply currents.
+
 ## Modes
 
 - **Normal.** The decoder registers `code` on the rising edge, and the cells take the thermometer bits in the capture pulse after the next falling edge. Code k steers k units to `outp` and 255 − k to `outn`, so the differential output is (2k − 255) · 2.75 µA · 713 Ω, from −0.5 V to +0.5 V with typical loads.
 - **`en` low.** The code register clears at the next rising edge, so all current flows to `outn` (code 0). Bias and clock keep running.
 - **`pd` high.** The code clears at once, the capture pulse stops, the gate lines are pulled to avdd and the mirror copies are cut. `iref` stays a low-impedance sink, and the outputs carry leakage only.
 - **`pd` release.** The code register leaves its clear after two rising edges, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs over the four corners, schematic with the extracted array, in the CI run below).
+
+## Supply currents and output range
+
+The `modes` bench runs the whole macro through four modes in one transient: normal operation at code 255, `en` low, `pd` high (with `en` high again and code 255 at the inputs, so pd alone holds the macro down), and normal operation again 2.04 µs after pd is released. Each current is the mean over one whole clock period at 10 MHz with 1 pF on each output, so the clocked currents are counted in full. The avdd figures leave out the 22 µA reference, which enters at `iref` and is listed on its own. The pd figures are taken 190 to 290 ns after pd rises.
+
+Every figure in this section comes from `signoff sim signoff/surestair.toml modes --corner CORNER -j 1` at each of the four corners, on this branch before merge (commit 262b53c), with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
+
+| Supply | Mode | Min | Typ (tt) | Max |
+|---|---|---|---|---|
+| avdd (µA) | normal, code 255 | 735.4 (ss_cold) | 736.8 | 739.3 (ff_hot) |
+| avdd (µA) | en low | 735.4 (ss_cold) | 736.8 | 739.3 (ff_hot) |
+| avdd (µA) | pd, 190 to 290 ns after it rises | 0.225 (ss_cold) | 0.374 | 0.724 (ff_hot) |
+| avdd (µA) | 2.04 µs after pd release | 735.4 (ss_cold) | 736.7 | 739.2 (ff_hot) |
+| dvdd, cells, clock driver and bias (µA) | normal, code 255 | 48.3 (ss_cold) | 58.1 | 72.0 (ff_hot) |
+| dvdd, cells, clock driver and bias (µA) | en low | 48.3 (ss_cold) | 58.1 | 70.9 (ff_hot) |
+| dvdd, cells, clock driver and bias (µA) | pd | 3.85 (ss_cold) | 4.40 | 6.49 (ff_hot) |
+| dvdd, cells, clock driver and bias (µA) | 2.04 µs after pd release | 48.3 (ss_cold) | 58.1 | 72.0 (ff_hot) |
+| dvdd, decoder | normal | not in this bench | | |
+| iref (µA) | every mode, pd included | 22.01 (ss_cold) | 22.01 | 22.02 (ff_hot) |
+| iref pin voltage (V) | every mode | 1.656 (ff_hot) | 1.849 | 2.017 (ss_cold) |
+| avdd minus iref pin voltage (V) | every mode | 0.953 (ss_cold) | 1.451 | 1.974 (ff_hot) |
+| Power, avdd and dvdd, reference and decoder left out (mW) | normal | 2.24 (ss_cold) | 2.50 | 2.78 (ff_hot) |
+| Power, avdd and dvdd, reference and decoder left out (µW) | pd | 4.83 (ss_cold) | 6.51 | 11.2 (ff_hot) |
+
+2.04 µs after the release every current and level is back within 0.03 % of normal operation, at ss_hot too, where the wake is slowest.
+
+The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder with the sine's activity, a figure of the `flow` bench, and goes into the decoder's row when that figure is recorded.
+
+In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA) and its cascode-gate branch (11 µA). The remaining 1 to 4 µA is charge drawn every cycle by the clocked latches of the cells and of the clock driver's replica (not separated). The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation to within 1.5 % (dvdd at ff_hot). The periods in which all 255 cells change state draw more from avdd (1020 µA averaged over the period of the step from code 0 to 255 at tt), which the supply's decoupling must carry.
+
+Three currents in pd are above leakage:
+
+- **`iref`, 22 µA.** The reference keeps flowing into the bias's input diode (22.01 µA in the diode at tt, 1.4 pA in the cut mirror copies), which stays in place so that `iref` remains a low-impedance sink. To save it, the reference itself must be turned off with pd.
+- **dvdd, 3.85 to 6.49 µA.** pd gates the capture pulse after the clock driver's delay line, so clk keeps charging its RC ramp and trips the sense inverter every cycle (3.94 to 5.49 µA in the delay-line inverter, the sense inverter and its follower). Stopping clk during pd should remove it, which has not been simulated. clk must run again before release, because pd is released through two flops on clk.
+- **avdd, a decaying tail.** The pull-ups finish charging the 3 pF and 1 pF decoupling of the gate lines in subthreshold, so the avdd current falls as about 1/t: 0.75 µA 120 to 140 ns after pd and 0.30 µA 280 to 300 ns after it at tt (20 ns means from the tt record). It is the decoupling's charge and not a DC current, and the figure in the table is an upper bound on the DC current. The DC part is leakage (one cell's latch pull-up carries 0.004 nA at ss_cold to 0.61 nA at ff_hot, at most 0.16 µA over the 255 cells).
+
+The output levels are the settled single-ended voltages at codes 0 and 255 (80 to 98 ns after the falling clock edge that captures the code). The side that carries no current sits at the leakage of its switches into its load, at most 13 µV at ff_hot.
+
+| Corner | outp at code 255 (V) | outn at code 0 (V) | Side without current, at most (µV) | Differential full scale (Vpp) |
+|---|---|---|---|---|
+| tt | 0.5004 | 0.5004 | 0.13 | 1.0007 |
+| ss_cold | 0.4521 | 0.4521 | 0.0002 | 0.9042 |
+| ss_hot | 0.7086 | 0.7086 | 1.3 | 1.4172 |
+| ff_hot | 0.5360 | 0.5360 | 12.8 | 1.0719 |
+
+The range follows the rsil corner and temperature. It is widest at ss_hot, where the loads are highest.
 
 ## Performance
 

@@ -82,3 +82,10 @@ Figures in this section come from the model with parameters measured on the sche
 - **A mismatch sample against the nominal staircase read 1.12 LSB.** The first agreement check took the model's currents from a seeded run, whose bias mismatch moves every unit by about 0.9 %, and compared it with the nominal staircase. Plain runs compare the nominal array with the nominal staircase, which reads 0.0011 LSB at tt.
 - **The differential tail gave half the output pole.** See finding R19 of the design review. The fit on the side that loses the current gives 0.74 ns at tt against 0.39 ns from the difference.
 - **The planted size reaches every figure of the array.** With the unit source at 0.3/0.4 µm, σ(ΔI/I) reads 4.2 to 4.4 %, the unit current 5.8 µA, and the 99th percentiles 1.06 to 1.16 LSB of INL and 0.176 to 0.180 LSB of DNL (two seeded runs at tt of a patched copy), so dnl fails as the fault needs. The layout at that size fails the kit's DRC (found when the array was first drawn), which the fault does not reach because `surestair` is of kind models and runs no DRC.
+
+## Power-down
+
+Figures in this section come from the `modes` bench at tt (`signoff sim signoff/surestair.toml modes --corner tt`, schematic blocks with the extracted array).
+
+- **The delay line keeps running in pd.** dvdd still draws 4.40 µA in pd, against 58.1 µA in normal operation. pd gates the capture pulse after the clock driver's delay line, so clk keeps charging the RC ramp and trips the sense inverter every cycle (4.47 µA in the delay-line inverter, the sense inverter and its follower). The fix is to gate the delay line's input with pd as well, which is not made yet. Until then, stopping clk during pd is expected to remove the current (not simulated).
+- **The pd current on avdd does not settle within the run.** The pull-ups finish charging the gate lines' decoupling in subthreshold, so the avdd current falls as about 1/t, from 0.75 µA 120 to 140 ns after pd to 0.30 µA 280 to 300 ns after it (20 ns means), and the figure is the mean over one period ending 290 ns after pd. It is the charge of the decoupling and not a DC current.
