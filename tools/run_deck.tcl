@@ -179,8 +179,8 @@ proc deck::wait {runs} {
 
 proc deck::main {arguments} {
     set bench [lindex $arguments 0]
-    if {$bench ni {step glitch sine}} {
-        error "usage: tclsh tools/run_deck.tcl step|glitch|sine"
+    if {$bench ni {step glitch sine modes}} {
+        error "usage: tclsh tools/run_deck.tcl step|glitch|sine|modes"
     }
     if {[schedule::segment_count $bench] > 1} {
         set records [lmap record [wait [start_segments $bench]] {measure::read_record $record}]

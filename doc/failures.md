@@ -100,3 +100,9 @@ Figures in this section come from hand runs of the `step` deck at tt, with the e
 
 - **Four staircase segments read high or low at their first codes.** Every segment starts at code 0, because the decoder holds code 0 through the two lead-in cycles, so its first figure code arrives as one large step. With four segments the first codes read +0.0030 LSB at code 194 and -0.0021 LSB at code 65, and the error decayed over about three cycles. It follows 2k - 255 as the capture kick does. The staircase error at tt rose from 0.00095 to 0.0030 LSB and the model agreement from 0.0011 to 0.0027 LSB (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0`, schematic blocks with the extracted array). Two segments put the only boundary at code 130, near mid-scale, and gave 0.00095 and 0.0011 LSB again. The sine's boundary, at its sample 25, sits at code 120. Two segments also cost two operating points and lead-ins less at each corner.
 - **The time points of a cycle sit at its edges, whether or not a bit changes.** In the `step` deck at tt a cycle takes about 205 accepted time points: 51 in the 10 ns after the rising edge, 112 in the 12 ns after the falling edge and 42 in the rest, where the 2 ns print step sets the pace. A capture that changes no bit still takes about 100 points at 20 to 50 ps while the capture pulse rises and falls in 16 rows and 255 write stacks, and the rising edge takes about 50 while the clock driver resets its replica. These follow the circuit's own edges, not the sources' breakpoints. `set xtrtol` at 4 and at 7 cut the transient iterations by 9 % and 29 % and moved settling from 9.34 ns to 9.24 and 9.05 ns, so neither is kept (hand runs of the `step` deck with the row clocks held high).
+## Power-down
+
+Figures in this section come from the `modes` bench at tt (`signoff sim signoff/surestair.toml modes --corner tt`, schematic blocks with the extracted array).
+
+- **The delay line keeps running in pd.** dvdd still draws 4.40 µA in pd, against 58.1 µA in normal operation. pd gates the capture pulse after the clock driver's delay line, so clk keeps charging the RC ramp and trips the sense inverter every cycle (4.47 µA in the delay-line inverter, the sense inverter and its follower). The fix is to gate the delay line's input with pd as well, which is not made yet. Until then, stopping clk during pd is expected to remove the current (not simulated).
+- **The pd current on avdd does not settle within the run.** The pull-ups finish charging the gate lines' decoupling in subthreshold, so the avdd current falls as about 1/t, from 0.75 µA 120 to 140 ns after pd to 0.30 µA 280 to 300 ns after it (20 ns means), and the figure is the mean over one period ending 290 ns after pd. It is the charge of the decoupling and not a DC current.
