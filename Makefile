@@ -6,7 +6,7 @@ COSIM_LIB := $(COSIM_DIR)/decoder_cosim.so
 COSIM_PORTS := therm_a therm_b therm_c therm_d therm_e therm_f therm_g therm_h
 GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_array.spice benches/harness.spice \
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
-	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice
+	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice benches/modes_codes.spice
 
 .PHONY: all netlists generated cosim layout picture crossings plots decoder flow measurements signoff test sine step clean
 
@@ -19,6 +19,7 @@ netlists:
 	tclsh spice/unit_array.tcl
 	tclsh spice/surestair.tcl
 	tclsh benches/stimulus.tcl
+	tclsh benches/modes.tcl
 	tclsh benches/drain_sources.tcl
 	tclsh benches/unit_replica.tcl
 	tclsh benches/decoder_cosim.tcl
