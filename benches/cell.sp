@@ -39,22 +39,23 @@ cload_ck12 ck12 0 {16*cell_ck}
 cload_ck13 ck13 0 {16*cell_ck}
 cload_ck14 ck14 0 {16*cell_ck}
 cload_ck15 ck15 0 {15*cell_ck}
-cw_ck0 ck0 0 70f   ; row wire, estimate
-cw_ck1 ck1 0 70f   ; row wire, estimate
-cw_ck2 ck2 0 70f   ; row wire, estimate
-cw_ck3 ck3 0 70f   ; row wire, estimate
-cw_ck4 ck4 0 70f   ; row wire, estimate
-cw_ck5 ck5 0 70f   ; row wire, estimate
-cw_ck6 ck6 0 70f   ; row wire, estimate
-cw_ck7 ck7 0 70f   ; row wire, estimate
-cw_ck8 ck8 0 70f   ; row wire, estimate
-cw_ck9 ck9 0 70f   ; row wire, estimate
-cw_ck10 ck10 0 70f   ; row wire, estimate
-cw_ck11 ck11 0 70f   ; row wire, estimate
-cw_ck12 ck12 0 70f   ; row wire, estimate
-cw_ck13 ck13 0 70f   ; row wire, estimate
-cw_ck14 ck14 0 70f   ; row wire, estimate
-cw_ck15 ck15 0 70f   ; row wire, estimate
+* Row clock wire, an estimate: up to 300 um from the driver and 206 um along the row at 0.15 fF/um
+cw_ck0 ck0 0 76f
+cw_ck1 ck1 0 76f
+cw_ck2 ck2 0 76f
+cw_ck3 ck3 0 76f
+cw_ck4 ck4 0 76f
+cw_ck5 ck5 0 76f
+cw_ck6 ck6 0 76f
+cw_ck7 ck7 0 76f
+cw_ck8 ck8 0 76f
+cw_ck9 ck9 0 76f
+cw_ck10 ck10 0 76f
+cw_ck11 ck11 0 76f
+cw_ck12 ck12 0 76f
+cw_ck13 ck13 0 76f
+cw_ck14 ck14 0 76f
+cw_ck15 ck15 0 76f
 
 * WATCHED CELLS
 * Cell 0 turns on and cell 1 turns off at every capture, and cell 2 holds while its input
@@ -115,26 +116,27 @@ iunit_d12 source d12 2.75u
 iunit_d13 source d13 2.75u
 iunit_d14 source d14 2.75u
 iunit_d15 source d15 2.75u
-cw_d0 d0 0 15f   ; drain wire, estimate
-cw_d1 d1 0 15f   ; drain wire, estimate
-cw_d2 d2 0 15f   ; drain wire, estimate
-cw_d3 d3 0 15f   ; drain wire, estimate
-cw_d4 d4 0 15f   ; drain wire, estimate
-cw_d5 d5 0 15f   ; drain wire, estimate
-cw_d6 d6 0 15f   ; drain wire, estimate
-cw_d7 d7 0 15f   ; drain wire, estimate
-cw_d8 d8 0 15f   ; drain wire, estimate
-cw_d9 d9 0 15f   ; drain wire, estimate
-cw_d10 d10 0 15f   ; drain wire, estimate
-cw_d11 d11 0 15f   ; drain wire, estimate
-cw_d12 d12 0 15f   ; drain wire, estimate
-cw_d13 d13 0 15f   ; drain wire, estimate
-cw_d14 d14 0 15f   ; drain wire, estimate
-cw_d15 d15 0 15f   ; drain wire, estimate
+* Drain wire, an estimate until the rows are drawn: the heaviest extracted array wire
+* (67 fF) and the longest route to a cell (32.3 fF, row 15), so this row stands for every row.
+cw_d0 d0 0 99f
+cw_d1 d1 0 99f
+cw_d2 d2 0 99f
+cw_d3 d3 0 99f
+cw_d4 d4 0 99f
+cw_d5 d5 0 99f
+cw_d6 d6 0 99f
+cw_d7 d7 0 99f
+cw_d8 d8 0 99f
+cw_d9 d9 0 99f
+cw_d10 d10 0 99f
+cw_d11 d11 0 99f
+cw_d12 d12 0 99f
+cw_d13 d13 0 99f
+cw_d14 d14 0 99f
+cw_d15 d15 0 99f
 
 * OUTPUT LOADS
-rload_p outp 0 713
-rload_n outn 0 713
+xload outp outn 0 load
 cnext_p outp 0 1p
 cnext_n outn 0 1p
 
