@@ -128,6 +128,59 @@ test kick-short-record {a record that ends inside a kick window fails} -body {
     post::quiet_kicks $time [lmap t $time {expr 0.0}] {10e-9 50e-9} {0 0} {0.0 0.0} 1e-3
 } -returnCodes error -match glob -result {*outside the record*}
 
+# PRE-SHOOT AND SUPPLY
+
+set bench_lsb [expr {2 * 2.75e-6 * 713.0}]
+
+test preshoot-known {each large step's swing the wrong way, in the bench's LSB} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{3 0 -80} {5 0 40}}]]
+    set result [post::run step $record]
+    lmap name {preshoot_rise_lsb preshoot_fall_lsb preshoot_lsb} {format %.3f [dict get $result $name]}
+} -result [lmap size {80 40 80} {format %.3f [expr {$size * $records::lsb / $bench_lsb}]}]
+
+test preshoot-fall-larger {the larger pre-shoot wins when it is the falling step's} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{3 0 -20} {5 0 60}}]]
+    format %.3f [dict get [post::run step $record] preshoot_lsb]
+} -result [format %.3f [expr {60 * $records::lsb / $bench_lsb}]]
+
+test preshoot-direction {bumps along the step's own direction are no pre-shoot} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 \
+        {{3 0 80} {5 0 -40}}]]
+    set result [post::run step $record]
+    lmap name {preshoot_rise_lsb preshoot_fall_lsb} {format %.3f [dict get $result $name]}
+} -result {0.000 0.000}
+
+test preshoot-falling {a falling step that first rises by 0.3 reads 0.3} -body {
+    set time [records::times 40e-9]
+    set values [lmap t $time {expr {1.0 + [records::triangles $t {{10e-9 2e-9 0.3e-9}}] - ($t > 12e-9 ? 1.0 : 0.0)}}]
+    measure::preshoot $time $values 5e-9 30e-9 1.0 0.0
+} -match near -result {0.3 1e-9}
+
+test preshoot-no-step {equal levels give no direction to judge against} -body {
+    set time [records::times 40e-9]
+    measure::preshoot $time [lmap t $time {expr 0.0}] 5e-9 30e-9 1.0 1.0
+} -returnCodes error -match glob -result {*no step*}
+
+test supply-peaks {peak draws in mA, with a larger spike in the lead-in left out} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} \
+        {{avdd 0 0.5e-9 90.0} {avdd 3 0.5e-9 62.6} {avdd 5 0.5e-9 30.0} {dvdd 0 0.5e-9 20.0} {dvdd 4 0.5e-9 4.5}}]]
+    set result [post::run step $record]
+    lmap name {avdd_peak_ma dvdd_peak_ma} {format %.3f [dict get $result $name]}
+} -result {63.400 4.550}
+
+test supply-charge {the avdd charge of a step is the spike's area above the quiet draw} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} \
+        {{avdd 3 0.5e-9 62.6} {avdd 5 0.5e-9 30.0} {avdd 4 0.5e-9 80.0}}]]
+    format %.3f [dict get [post::run step $record] avdd_charge_pc]
+} -result 31.300
+
+test supply-missing {a step record without the supply currents fails} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9]]
+    post::run step [dict remove $record vdvdd#branch]
+} -returnCodes error -match glob -result {*no vector vdvdd#branch*}
+
 # GLITCH
 
 test tau-known {the tail of an RC step gives its time constant} -body {

@@ -379,3 +379,26 @@ proc measure::sigma_pct {currents} {
     }
     return [expr {100.0 * sqrt($sum / ($count - 1)) / abs($average)}]
 }
+
+# STEP EXCURSIONS
+
+# Largest excursion of v beyond the old level against the step from old to new, over
+# [from, to]; zero when v never goes the wrong way.
+proc measure::preshoot {time values from to old new} {
+    if {$new == $old} {
+        error "no step from $old to $new to judge a pre-shoot against"
+    }
+    set sign [expr {$new > $old ? 1.0 : -1.0}]
+    lassign [window $time $values $from $to] times points
+    set largest 0.0
+    foreach v $points {
+        set largest [expr {max($largest, $sign * ($old - $v))}]
+    }
+    return $largest
+}
+
+# Largest value over [from, to].
+proc measure::peak {time values from to} {
+    lassign [window $time $values $from $to] times points
+    return [tcl::mathfunc::max {*}$points]
+}

@@ -135,6 +135,37 @@ proc post::step {record} {
     }
     figure kick_lsb [expr {max([dict get $kicks 0], [dict get $kicks 255])}]
 
+    # Pre-shoot of the large steps
+    set span 20e-9
+    set preshoots {}
+    foreach {index name} [list $rise preshoot_rise_lsb $fall preshoot_fall_lsb] {
+        set edge [lindex $falls $index]
+        set old [lindex $levels $index-1]
+        set new [lindex $levels $index]
+        lappend preshoots [expr {[measure::preshoot $time $difference $edge [expr {$edge + $span}] $old $new] / abs($lsb)}]
+        figure $name [lindex $preshoots end]
+    }
+    figure preshoot_lsb [tcl::mathfunc::max {*}$preshoots]
+
+    # Supply draw from the first figure cycle on. The sources report the current into
+    # their positive node, so a supply's draw is its negative.
+    set from [expr {[lindex $falls $schedule::leadin] - $schedule::period / 2.0}]
+    set to [lindex $time end]
+    foreach {supply name} {vavdd avdd vdvdd dvdd} {
+        set draw($name) [lmap current [measure::column $record $supply#branch] {expr {-$current}}]
+        figure ${name}_peak_ma [expr {1e3 * [measure::peak $time $draw($name) $from $to]}]
+    }
+
+    # Charge that avdd delivers over 10 ns after each large step's capture edge, above its
+    # quiet draw in the 8 ns before the edge
+    set charges {}
+    foreach index [list $rise $fall] {
+        set edge [lindex $falls $index]
+        set quiet [measure::average $time $draw(avdd) [expr {$edge - 10e-9}] [expr {$edge - 2e-9}]]
+        lappend charges [expr {[measure::integral $time $draw(avdd) $edge [expr {$edge + 10e-9}]] - $quiet * 10e-9}]
+    }
+    figure avdd_charge_pc [expr {1e12 * [tcl::mathfunc::max {*}$charges]}]
+
     set vbp [settled $record [measure::column $record v(xbench.xdut.vbp)] $falls]
     figure vbp_leadin_mv [expr {1e3 * abs([lindex $vbp $low] - [lindex $vbp $last])}]
     figure lsb_mv [expr {$lsb * 1e3}]

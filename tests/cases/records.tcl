@@ -73,8 +73,10 @@ proc records::times {stop} {
 
 # Full-scale step record: outp gains gain_p, outn gains gain_n, edges delayed by the given delays.
 # Each bump is {cycle offset size}, a 4 ns triangle on outp that starts `offset` after the
-# cycle's falling edge and peaks at `size` differential LSB.
-proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9} {bumps {}}} {
+# cycle's falling edge and peaks at `size` differential LSB. The supplies draw a steady
+# 0.8 mA (avdd) and 0.05 mA (dvdd), and each spike is {supply cycle offset peak_ma}, a 1 ns
+# triangle of extra draw that starts `offset` after the cycle's falling edge.
+proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9} {bumps {}} {spikes {}}} {
     variable lsb
     set unit [expr {2.75e-6 * 713.0}]
     set codes [schedule::codes step]
@@ -95,12 +97,18 @@ proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9}
         lassign $bump cycle offset size
         lappend pulses [list [expr {[fall $cycle] + $offset}] 4e-9 [expr {$size * $lsb * 2e-9}]]
     }
+    set draws {avdd {} dvdd {}}
+    foreach spike $spikes {
+        lassign $spike supply cycle offset peak
+        dict lappend draws $supply [list [expr {[fall $cycle] + $offset}] 1e-9 [expr {$peak * 1e-3 * 0.5e-9}]]
+    }
     set rows {}
     foreach t [times [schedule::stop_time step]] {
         lappend rows [list $t [expr {[response $t $steps_p] + [triangles $t $pulses]}] [expr {255 * $unit * $gain_n + [response $t $steps_n]}] \
-            [clock $t] [expr {701.25e-6 * 713.0}] [expr {701.25e-6 * 713.0}] 2.0]
+            [clock $t] [expr {701.25e-6 * 713.0}] [expr {701.25e-6 * 713.0}] 2.0 \
+            [expr {-0.8e-3 - [triangles $t [dict get $draws avdd]]}] [expr {-0.05e-3 - [triangles $t [dict get $draws dvdd]]}]]
     }
-    return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp)} $rows]
+    return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch} $rows]
 }
 
 # Glitch record: one-LSB steps with triangles of the given areas after the crossing, carries with their own areas,
