@@ -152,3 +152,60 @@ proc flowreport::layout_violations {text} {
     }
     return $counts
 }
+
+# POWER
+# Returns the total power in watts from the Total line of OpenSTA's
+# report_power, which must appear once, with four numbers and the share.
+proc flowreport::total_power {text} {
+    set number {[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?}
+    set matches [regexp -all -inline -line "^Total\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+\[\\d.\]+%\\s*\$" $text]
+    if {[llength $matches] != 5} {
+        error "expected one Total line of report_power, found [expr {[llength $matches] / 5}]"
+    }
+    lassign $matches -> internal switching leakage total
+    if {abs($internal + $switching + $leakage - $total) > 0.02 * abs($total) + 1e-12} {
+        error "report_power's total $total W is not the sum of its parts"
+    }
+    return [expr {double($total)}]
+}
+
+# Returns the pins that report_activity_annotation counts as annotated from the
+# VCD and as unannotated, as a dictionary. A record read under the wrong scope
+# annotates nothing, and the power would then come from default activities.
+proc flowreport::annotation {text} {
+    dict create \
+        vcd [only_value $text {^vcd\s+(\d+)\s*$} "vcd annotation"] \
+        unannotated [only_value $text {^unannotated\s+(\d+)\s*$} "unannotated pin"]
+}
+
+# CELL MODELS
+# Icarus cannot read the kit's specify blocks (ifnone with an edge-sensitive
+# path), and without them the flops' delayed_ inputs are never driven. The
+# blocks are removed and each delayed_X is assigned from its pin X, which
+# gives a zero-delay model of every cell.
+proc flowreport::zero_delay_models {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*specify\s*$} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside} {
+            if {[regexp {^\s*endspecify\s*$} $line]} {
+                set inside 0
+            }
+            continue
+        }
+        lappend lines $line
+        if {[regexp {^\s*wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;} $line -> names]} {
+            foreach name [split [string map {" " ""} $names] ,] {
+                lappend lines "\tassign $name = [string range $name 8 end];"
+            }
+        }
+    }
+    if {$inside} {
+        error "cell models end inside a specify block"
+    }
+    return [join $lines \n]
+}

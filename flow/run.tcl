@@ -21,7 +21,7 @@ set makefile [file join $env(FLOW_HOME) Makefile]
 if {![file isfile $makefile]} {
     fail "no flow Makefile at $makefile"
 }
-foreach tool {make openroad yosys klayout} {
+foreach tool {make openroad yosys klayout iverilog vvp sta} {
     if {[auto_execok $tool] eq ""} {
         fail "$tool not found"
     }
@@ -75,6 +75,68 @@ if {[catch {
     fail $message
 }
 
+# POWER
+# The routed netlist runs one period of the sine bench's codes in Icarus with the kit's
+# cell models at zero delay, so every net's toggles are counted and glitches are not.
+# OpenSTA weighs that activity with the typical library and the routed parasitics.
+set results [file join $work results $design]
+if {[catch {
+    source [file join $root benches schedule.tcl]
+    set channel [open [file join $work sine_codes.mem] w]
+    foreach code [schedule::sine_codes] {
+        puts $channel [format %02x $code]
+    }
+    close $channel
+
+    set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
+    set channel [open [file join $work cell_models.v] w]
+    puts $channel [flowreport::zero_delay_models [flowreport::read_text [file join $platform verilog sg13g2_stdcell.v]]]
+    close $channel
+
+    set netlist [file join $results 6_final.v]
+    flowreport::read_text $netlist
+    set previous [pwd]
+    cd $work
+    set failed [catch {
+        exec iverilog -g2012 -o sine_activity.vvp -s sine_activity_tb \
+            [file join $root flow sine_activity_tb.sv] $netlist cell_models.v >& activity.log
+        exec vvp -n sine_activity.vvp >>& activity.log
+    } message]
+    cd $previous
+    if {$failed} {
+        error "the activity run failed: $message (see [file join $work activity.log])"
+    }
+    flowreport::read_text [file join $work sine_activity.vcd]
+
+    set script [file join $work power.tcl]
+    set channel [open $script w]
+    puts $channel [join [list \
+        "read_liberty [file join $platform lib sg13g2_stdcell_typ_1p20V_25C.lib]" \
+        "read_verilog $netlist" \
+        "link_design decoder" \
+        "read_sdc [file join $results 6_final.sdc]" \
+        "read_spef [file join $results 6_final.spef]" \
+        "read_vcd -scope sine_activity_tb/dut [file join $work sine_activity.vcd]" \
+        "report_activity_annotation" \
+        "report_power -digits 6"] \n]
+    close $channel
+    set power_log [file join $work power.log]
+    if {[catch {exec sta -no_init -exit $script >& $power_log}]} {
+        error "OpenSTA failed, see $power_log"
+    }
+    set power_text [flowreport::read_text $power_log]
+    if {[regexp -line {^Error:.*$} $power_text line]} {
+        error "OpenSTA: $line"
+    }
+    set annotation [flowreport::annotation $power_text]
+    if {[dict get $annotation vcd] == 0 || [dict get $annotation unannotated] > [dict get $annotation vcd] / 10} {
+        error "the activity record annotates [dict get $annotation vcd] pins and leaves [dict get $annotation unannotated]"
+    }
+    set power [flowreport::total_power $power_text]
+} message]} {
+    fail $message
+}
+
 foreach corner $corners {
     puts stderr [format "flow bench: %s corner, setup slack %.4f ns, hold slack %.4f ns" $corner \
         [dict get $slack $corner setup] [dict get $slack $corner hold]]
@@ -86,3 +148,4 @@ puts "density_items = [dict get $layout density]"
 puts "violations = $violations"
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
+puts [format "power_uw = %.4f" [expr {$power * 1e6}]]

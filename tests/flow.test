@@ -104,4 +104,41 @@ test density-rules {only the density and coverage rules are set apart} -body {
     set density
 } -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0}
 
+# POWER
+
+test power-total {the total is read from the Total line, in watts} -body {
+    format %.6e [flowreport::total_power [case power.rpt]]
+} -result 2.426527e-05
+
+test power-truncated {a report without its Total line fails} -body {
+    flowreport::total_power [case power_truncated.rpt]
+} -returnCodes error -match glob -result {*one Total line*found 0*}
+
+test power-unbalanced {a total that is not the sum of its parts fails} -body {
+    flowreport::total_power [case power_unbalanced.rpt]
+} -returnCodes error -match glob -result {*not the sum*}
+
+test power-annotation {annotated and unannotated pin counts} -body {
+    flowreport::annotation [case power.rpt]
+} -result {vcd 2861 unannotated 12}
+
+test power-annotation-missing {a report without the unannotated count fails} -body {
+    flowreport::annotation [case power_unannotated_missing.rpt]
+} -returnCodes error -match glob -result {*unannotated pin*}
+
+# CELL MODELS
+
+test models-zero-delay {specify blocks go and each delayed input follows its pin} -body {
+    set text [flowreport::zero_delay_models [case cell_models.v]]
+    list [regexp {specify|setuphold} $text] [regexp -all -line {^\s*assign (delayed_\w+) = (\w+);$} $text]
+} -result {0 3}
+
+test models-zero-delay-pins {delayed_RESET_B follows RESET_B} -body {
+    regexp -line {^\s*assign delayed_RESET_B = RESET_B;$} [flowreport::zero_delay_models [case cell_models.v]]
+} -result 1
+
+test models-truncated {models that end inside a specify block fail} -body {
+    flowreport::zero_delay_models [case cell_models_truncated.v]
+} -returnCodes error -match glob -result {*inside a specify block*}
+
 cleanupTests
