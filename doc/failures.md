@@ -82,3 +82,11 @@ Figures in this section come from the model with parameters measured on the sche
 - **A mismatch sample against the nominal staircase read 1.12 LSB.** The first agreement check took the model's currents from a seeded run, whose bias mismatch moves every unit by about 0.9 %, and compared it with the nominal staircase. Plain runs compare the nominal array with the nominal staircase, which reads 0.0011 LSB at tt.
 - **The differential tail gave half the output pole.** See finding R19 of the design review. The fit on the side that loses the current gives 0.74 ns at tt against 0.39 ns from the difference.
 - **The planted size reaches every figure of the array.** With the unit source at 0.3/0.4 µm, σ(ΔI/I) reads 4.2 to 4.4 %, the unit current 5.8 µA, and the 99th percentiles 1.06 to 1.16 LSB of INL and 0.176 to 0.180 LSB of DNL (two seeded runs at tt of a patched copy), so dnl fails as the fault needs. The layout at that size fails the kit's DRC (found when the array was first drawn), which the fault does not reach because `surestair` is of kind models and runs no DRC.
+
+## Step excursions
+
+- **The full-scale step starts the wrong way.** At the 0 to 255 capture the 255 switch gates fall together, and their gate overlap couples the edge into the side that is about to take the current. The differential output first swings 79.9 LSB the wrong way for under 1 ns at tt (87.5 LSB with avdd at 3.63 V), and the 255 to 0 step does the same upward. avdd draws a spike of 58.2 mA about 0.1 ns wide as the 255 switch drivers switch together (64.5 mA at 3.63 V), 28.1 pC above its quiet draw in the 10 ns after the edge, and dvdd draws 15.4 mA while the capture pulse writes the latches (`signoff sim signoff/surestair.toml step --corner tt` on this branch before merge, extracted array, other blocks from their schematics). Settling still meets its row. Not fixed: the `step` bench now prints the pre-shoot and the peak supply currents, so a change to the gate edges or swing can be judged against them. The fast falling edge is what makes the gates cross low (see Switch drivers and replica pulse), so a slower one must be checked against retiming and glitch at every corner.
+
+## Decoder power
+
+- **Icarus cannot read the kit's cell models.** Icarus stops on the specify blocks of `sg13g2_stdcell.v` ("ifnone with an edge-sensitive path is not supported"), and the flops' `delayed_` inputs are driven only by `$setuphold` inside those blocks, so removing the blocks alone leaves every flop at x. The flow bench writes a copy with the specify blocks removed and each `delayed_X` assigned from its pin `X`, a zero-delay model, and checks through OpenSTA's `report_activity_annotation` that the record annotates the routed netlist's pins (2354 annotated, none left, in `signoff sim signoff/surestair.toml flow` on this branch before merge). Glitches of the thermometer logic are not counted.
