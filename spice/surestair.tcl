@@ -9,7 +9,7 @@ source [file join $here .. tools netlist.tcl]
 namespace import netlist::*
 
 # DRAIN ROUTES
-set row_height 20.0
+set row_height 20.0   ;# estimate until the cell is drawn
 set column_pitch 12.9
 set route_ff_per_um 0.1
 
@@ -47,7 +47,7 @@ lappend out "* Row clocks: up to 300 um from the clock driver plus 206 um along 
 for {set r 0} {$r < $rows} {incr r} {
     lappend out "cw_ck$r ck$r vss 76f"
 }
-lappend out "* Drain routes from the array's pins to the cells, at 0.1 fF/um. The extracted array\n* carries its own wire on each dk. Cell k sits in row k/16 under its pin, row 0 nearest the\n* array, in rows estimated at 20 um high. A route drops (row + 0.5) x 20 um and jogs at\n* most one 12.9 um column pitch."
+lappend out "* Drain routes from the array's pins to the cells, at 0.1 fF/um. The extracted array\n* carries its own wire on each dk. Cell k sits in row k/16 under its pin, row 0 nearest\n* the array, in rows estimated at 20 um high for a 20-device cell in a 12.9 um column.\n* A route drops (row + 0.5) x 20 um and jogs at most one 12.9 um column pitch."
 for {set k 0} {$k < $units} {incr k} {
     lappend out "cw_d$k d$k vss [route_capacitance [expr {$k / $rows}]]f"
 }
