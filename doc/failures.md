@@ -86,7 +86,7 @@ Figures in this section come from the model with parameters measured on the sche
 ## Step excursions
 
 - **The full-scale step starts the wrong way.** At the 0 to 255 capture the 255 switch gates fall together, and their gate overlap couples the edge into the side that is about to take the current. The differential output first swings 79.9 LSB the wrong way for under 1 ns at tt (87.5 LSB with avdd at 3.63 V), and the 255 to 0 step does the same upward. avdd draws a spike of 58.2 mA about 0.1 ns wide as the 255 switch drivers switch together (64.5 mA at 3.63 V), 28.1 pC above its quiet draw in the 10 ns after the edge, and dvdd draws 15.4 mA while the capture pulse writes the latches (`signoff sim signoff/surestair.toml step --corner tt` on this branch before merge, extracted array, other blocks from their schematics). Settling still meets its row. Not fixed: the `step` bench now prints the pre-shoot and the peak supply currents, so a change to the gate edges or swing can be judged against them. The fast falling edge is what makes the gates cross low (see Switch drivers and replica pulse), so a slower one must be checked against retiming and glitch at every corner.
-- **A slower falling gate edge did not reduce the pre-shoot.** With the pull-down of each switch driver halved to 0.5/0.45 µm, the `step` bench at tt read 79.0 LSB of pre-shoot against 79.9, a peak avdd current of 47.4 mA against 58.2 mA and 26.8 pC against 28.1 pC, with settling of 9.79 ns, and the `cell` bench at ss_hot_fastpass read a retiming delay of 2.20 ns and a pulse margin of 1.97 (`signoff sim` of each, one corner each, this branch with the patched cell, schematic cells). The pre-shoot is set by the charge that the gate swing couples, not by the edge rate, so a smaller gate swing is the next thing to try. The 1 µm pull-down stays, because glitch, sine and the other corners were not rerun.
+- **A slower falling gate edge did not reduce the pre-shoot.** With the pull-down of each switch driver halved to 0.5/0.45 µm, the `step` bench at tt read 79.0 LSB of pre-shoot against 79.9, a peak avdd current of 47.4 mA against 58.2 mA and 26.8 pC against 28.1 pC, with settling of 9.79 ns, and the `cell` bench at ss_hot_fastpass read a retiming delay of 2.20 ns and a pulse margin of 1.97 (`signoff sim` of each, one corner each, this branch with the patched cell, schematic cells). The pre-shoot seems to follow the charge that the gate swing couples rather than the edge rate, so a smaller gate swing is the next thing to try. The 1 µm pull-down stays, because glitch, sine and the other corners were not rerun.
 
 ## Decoder power
 
