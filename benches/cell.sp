@@ -142,7 +142,11 @@ cw_d14 d14 0 99f
 cw_d15 d15 0 99f
 
 * OUTPUT LOADS
-xload outp outn 0 load
+* Plain 713 ohm resistors, not the load block: with the kit's rsil here every time point
+* took about 37 Newton iterations instead of 2.3, twelve times the run, while the
+* watched delays, writes and pulse margin moved by less than 0.5 %.
+rload_p outp 0 713
+rload_n outn 0 713
 cnext_p outp 0 1p
 cnext_n outn 0 1p
 

@@ -114,3 +114,7 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 ## Decoder power
 
 - **Icarus cannot read the kit's cell models.** Icarus stops on the specify blocks of `sg13g2_stdcell.v` ("ifnone with an edge-sensitive path is not supported"), and the flops' `delayed_` inputs are driven only by `$setuphold` inside those blocks, so removing the blocks alone leaves every flop at x. The flow bench writes a copy with the specify blocks removed and each `delayed_X` assigned from its pin `X`, a zero-delay model, and checks through OpenSTA's `report_activity_annotation` that the record annotates the routed netlist's pins (2354 annotated, none left, in `signoff sim signoff/surestair.toml flow` on this branch before merge). Glitches of the thermometer logic are not counted.
+
+## Cell bench load
+
+- **The kit's rsil load slowed the cell bench twelvefold.** With the `load` block on its outputs instead of two 713 Ω resistors, one capture of the `cell` deck at tt took 148 s instead of 12 s: 94,427 transient iterations for 2548 time points, about 37 a point, against 3877 for 1686. Current into both outputs, as the other cells of a mid-scale code would give, changed nothing, nor did a 20 ps print step. The row bench of the model carries the same block and runs in about 17 s, so it is the cell deck's operating range, not the block, that the r3_cmc model dislikes; the cause was not found. The watched figures moved little: delay 1.1955 against 1.1954 ns, write 0.8179 against 0.8179 ns, pulse margin 4.392 against 4.386 (hand runs of one capture of the `cell` deck written by `signoff sim signoff/surestair.toml cell --corner tt`, schematic). The bench keeps the resistors, and the load block stays an open item.
