@@ -68,7 +68,7 @@ Every figure in this section comes from `signoff sim signoff/surestair.toml mode
 | dvdd, cells, clock driver and bias (µA) | en low | 48.3 (ss_cold) | 58.1 | 70.9 (ff_hot) |
 | dvdd, cells, clock driver and bias (µA) | pd | 3.85 (ss_cold) | 4.40 | 6.49 (ff_hot) |
 | dvdd, cells, clock driver and bias (µA) | 2.04 µs after pd release | 48.3 (ss_cold) | 58.1 | 72.0 (ff_hot) |
-| dvdd, decoder | normal | not in this bench | | |
+| Power of the decoder, routed, sine's activity (µW) | normal | | 24.5 | |
 | iref (µA) | every mode, pd included | 22.01 (ss_cold) | 22.01 | 22.02 (ff_hot) |
 | iref pin voltage (V) | every mode | 1.656 (ff_hot) | 1.849 | 2.017 (ss_cold) |
 | avdd minus iref pin voltage (V) | every mode | 0.953 (ss_cold) | 1.451 | 1.974 (ff_hot) |
@@ -77,7 +77,7 @@ Every figure in this section comes from `signoff sim signoff/surestair.toml mode
 
 2.04 µs after the release every current and level is back within 0.03 % of normal operation, at ss_hot too, where the wake is slowest.
 
-The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder with the sine's activity, a figure of the `flow` bench, and goes into the decoder's row when that figure is recorded.
+The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW: 12.6 µW internal, 11.9 µW switching, 0.09 µW leakage; `signoff sim signoff/surestair.toml flow` on the branch of this change before merge). Glitches of the thermometer logic are not counted. With the sine's 2.62 mW on avdd and the cells' dvdd (CI run of 77709d6, schematic with the extracted array), the macro draws about 2.65 mW at tt.
 
 In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA) and its cascode-gate branch (11 µA). The remaining 1 to 4 µA is charge drawn every cycle by the clocked latches of the cells and of the clock driver's replica (not separated). The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation to within 1.5 % (dvdd at ff_hot). The periods in which all 255 cells change state draw more from avdd (1020 µA averaged over the period of the step from code 0 to 255 at tt), which the supply's decoupling must carry.
 
@@ -97,6 +97,19 @@ The output levels are the settled single-ended voltages at codes 0 and 255 (80 t
 | ff_hot | 0.5360 | 0.5360 | 12.8 | 1.0719 |
 
 The range follows the rsil corner and temperature. It is widest at ss_hot, where the loads are highest.
+
+### Supply transients and decoupling
+
+When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch gates fall together and their overlap capacitance couples the edge into the side that is about to take the current. The differential output first moves against the step for under 1 ns, and in the same instant avdd draws a spike about 0.1 ns wide while the 255 switch drivers switch, and dvdd a spike while the capture pulse writes the latches. Settling still meets its row, but the next stage sees the pre-shoot, and no package supply can deliver the spikes, so decoupling must sit next to the macro on chip: at least 1.1 nF from avdd to vss holds the droop of the worst charge below 33 mV (1 %), and at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %).
+
+| Figure | tt | tt, avdd 3.63 V | ss_hot | ss_hot, avdd 3.63 V |
+|---|---|---|---|---|
+| Pre-shoot of the full-scale steps (LSB) | 79.9 | 87.7 | 46.8 | 56.8 |
+| Peak avdd current (mA) | 58.2 | 64.5 | 31.0 | 37.9 |
+| avdd charge above the quiet draw, 10 ns after the capture (pC) | 28.1 | 32.6 | 24.0 | 34.3 |
+| Peak dvdd current (mA) | 15.4 | 15.4 | 9.56 | |
+
+These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`; `signoff sim signoff/surestair.toml step --corner C` on the branch of this change before merge, schematic blocks with the extracted array). dvdd draws about 7.8 pC at tt, taken by hand from the same record. A slower falling gate edge (switch-driver pull-down halved) cut the avdd peak at tt from 58.2 to 47.4 mA but the pre-shoot only from 79.9 to 79.0 LSB, so it was not kept.
 
 ## Performance
 
