@@ -126,17 +126,17 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R23
      - The wire estimates leave out the drain routes and the drawn row width. The drains ``d0`` to ``d254`` carry no load between the array's pins and the cells, the ``cell`` bench has none on ``d``, and ``model_row.sp`` keeps 15 fF against 6 to 67 fF extracted before any route. The rows were taken as 130 µm wide against 206 µm drawn, so each output bus carries about 311 fF, not 200 fF.
      - medium
-     - Drain loads from the extraction plus the route in the top level, the ``cell`` bench and the model's row deck, and every wire estimate at the drawn pitch. In progress.
+     - The top level puts a route of 2.3 to 32.3 fF on every ``dk`` (0.1 fF/µm over the drop to the cell's row at an estimated 20 µm a row, and one column jog), on top of the array's own extracted wire. The output bus is 311 fF a side and each row clock 76 fF, for rows of 206 µm. The ``cell`` bench puts 99 fF on each drain (the heaviest array wire and the longest route) and the model's row deck 54 fF (the mean of both) with the 311 fF bus.
      - ``step`` and ``glitch`` benches, whose settling, kick and carry rows then see the drain loads and the heavier bus, and the ``cell`` bench, whose retiming rows see a loaded drain. The model's τ follows through the row deck.
    * - R24
      - The ``cell`` bench loads its outputs with ideal 713 Ω resistors, while the kit's rsil gives 645 Ω at ss_cold and 1010 Ω at ss_hot.
      - low
-     - The ``cell`` bench loads its outputs with the ``load`` block. In progress.
-     - ``cell`` bench, whose retiming and pulse rows then see the load at each corner
+     - The ``cell`` bench was given the ``load`` block, but there the kit's rsil made every time point take about 37 Newton iterations instead of 2.3, twelve times the run, while the watched delays, writes and pulse margin moved by less than 0.5 % at tt. The bench keeps its resistors. Open.
+     - ``cell_load`` in ``signoff/pending``, with the trial in ``doc/failures.md``
    * - R25
      - The power row leaves out the decoder. Its XSPICE bridges draw from ideal levels, so ``sine.power_mw`` holds avdd and the cells' dvdd only.
      - low
-     - The decoder's power is taken from the routed decoder with the sine's activity, and the datasheet adds it to the sine's figure, each with its source. In progress.
+     - The ``flow`` bench runs one period of the sine's codes through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics: 24.5 µW. The datasheet adds it to the sine's figure, each with its source.
      - ``flow`` bench, which adds the decoder's power as a figure, and the datasheet
    * - R26
      - The main job was hard to run for a new user. ``make sine`` printed nothing for its 35 CPU-minutes, and an interrupt left ngspice running. Every local target failed after an edit of a generator, because ``make netlists`` ended in ``git diff --exit-code``. The set-up command had no name, and the README's set-up section came last.
@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R34
      - The full-scale step starts the wrong way. At the 0 to 255 capture at tt the differential output swings about 80 LSB negative for under 1 ns and avdd draws a peak of about 62.6 mA, because 255 switch gates fall fast and couple through their overlap capacitance. The 255 to 0 step overshoots about 80 LSB above full scale. Settling still meets its row, but no figure records the swing that the next stage and the supply network see.
      - medium
-     - The ``step`` bench records the pre-shoot and the peak supply currents at every corner, the datasheet gives the decoupling, and the gate edges or the swing are reduced where every row keeps its margin. In progress.
+     - The ``step`` bench prints the pre-shoot, the peak avdd and dvdd currents and the avdd charge at every corner, and the datasheet gives the decoupling that they need. A slower falling gate edge (switch-driver pull-down halved) cut the avdd peak at tt from 58.2 to 47.4 mA but the pre-shoot only from 79.9 to 79.0 LSB, so it was not kept. A smaller gate swing is not tried yet.
      - ``step`` bench, which adds the pre-shoot and the peak supply currents as figures, and the datasheet
 
 A further finding changed the plan without being a fault of it. A slip outside the array cannot move the model's INL or DNL, so the model's planted fault sits in ``unit_array``, where cheap operating points catch it.
