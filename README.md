@@ -24,7 +24,7 @@ The project needs these on the machine:
 
 `bash .ci/run` sets up and tests in one go. It installs Debian's packages for any simulator or tool of the list that is missing, stops with a message when `signoff` is not installed or `$PDK_ROOT` or `$FLOW_HOME` does not hold the kit or the flow, and then runs `make test`. It never installs signoff, which comes with the machine.
 
-The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of the 8 cores (`SHARES` in the Makefile, 5 for `surestair`, 2 for `crossings` and 1 for `unit_array`, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores and its time-outs are wall-clock. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
+The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of runs (`SHARES` in the Makefile, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores: 14 for `surestair`, 2 for `crossings` and 1 for `unit_array`. `surestair` gets more runs than the machine has cores, so that its long records start at once instead of queueing behind short runs in the order of its rows, and the machine shares its cores among them. The time-outs of the benches are wall-clock, so they are sized for that sharing. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
 
 `make netlists` only writes the generated netlists again. The check that every committed copy equals what its script writes is `make generated`, which `make test` runs first only when `CI=true`, so a generator can be edited and tried locally before its output is committed. The generated files must be committed with their generator, or CI fails.
 
