@@ -2,17 +2,19 @@
 # Cost of every bench of one or more signoff runs, from their run folders:
 # tclsh tools/cost.tcl build/signoff/surestair [FOLDER ...]
 #
-# A run folder is one that holds signoff's log of a deck (run.log) or of a command
-# (command.log). Its wall time runs from its oldest file to its newest. The CPU time
+# A run folder is one under spec/BENCH that holds signoff's log of a deck (run.log) or
+# of a command (command.log). Its wall time runs from its oldest file to its newest. The CPU time
 # is that of the ngspice runs that tools/run_deck.tcl started, from the .cpu files
 # that its shell leaves beside each deck; deck benches, which signoff runs itself,
 # have none.
 
 namespace eval cost {}
 
+# Run folders sit two levels below a folder named spec: spec/BENCH/POINT.
 proc cost::run_folders {folder} {
     set found {}
-    if {[file exists [file join $folder run.log]] || [file exists [file join $folder command.log]]} {
+    if {([file exists [file join $folder run.log]] || [file exists [file join $folder command.log]])
+            && [file tail [file dirname [file dirname $folder]]] eq "spec"} {
         lappend found $folder
     }
     foreach child [lsort [glob -nocomplain -directory $folder -type d *]] {
