@@ -30,9 +30,9 @@ The test command is `make test`. It writes the generated netlists again, builds 
 
 | Command | What it does | CPU cost |
 |---|---|---|
-| `make test` | everything above, as CI runs it | 333 CPU-minutes and 74 min 43 s of wall time on 8 cores in the CI run of 77709d6, with the configurations one after another, the long records unsplit and an `.ic` on every latch |
-| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute, and an interrupt (Ctrl-C) reaches signoff, which ends its simulations | 2030 s at tt in the CI run of 77709d6, then one record of 52.6 cycles. It now runs as two segments side by side, on two cores |
-| `make step` | the whole macro's step at tt | 316 s at tt in the CI run of 77709d6 |
+| `make test` | everything above, as CI runs it | 325 CPU-minutes and 44 min 25 s of wall time on 8 cores (`.ci/run` of 08c9b5f under `/usr/bin/time -v`), against 333 CPU-minutes and 74 min 43 s in the CI run of 77709d6 |
+| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute, and an interrupt (Ctrl-C) reaches signoff, which ends its simulations 2283 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 08c9b5f), and about 18 minutes of wall time in a hand run at tt that shared the machine with other runs |
+| `make step` | the whole macro's step at tt | 314 CPU-seconds at tt, and as much again for the point at avdd 3.63 V that its crossing rows add (hand run of 08c9b5f's step, `/usr/bin/time -v`) |
 | `make decoder` | the decoder benches alone, in Icarus | |
 | `make flow` | the decoder through the stock flow, in `build/flow` | 2.6 CPU-minutes and 2 min 14 s of wall time (`signoff sim signoff/surestair.toml flow` on commit 9cc4eee) |
 | `make crossings` | each block's shortest bench once at every crossing of `signoff/crossings.toml`, outside CI, with its record in `doc/crossings.md` | |
@@ -47,57 +47,60 @@ The test command is `make test`. It writes the generated netlists again, builds 
 | `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` | one bench at one corner | see Simulation cost |
 | `signoff extract signoff/unit_array.toml unit_array` | matches the array's layout against its schematic while drawing | seconds |
 
-Every whole-macro run starts with an operating point, which takes about 36 s (hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 30 to 37 s of one core at tt. These are the run times of `step` (316 s for 7.6 cycles) and `sine` (2030 s for 52.6 cycles) in the CI run of 77709d6, each less the 86 s that the operating point took in a hand run of the `step` deck of that time. The table of Simulation cost gives every bench.
+Every whole-macro run starts by reading its netlist (about 22 s) and an operating point (about 36 s, hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 34 to 41 s of one core: 2283 CPU-seconds for the sine's 55.2 cycles and about 1300 for each staircase segment of 34.6 cycles in the CI run of 08c9b5f, less their starts. The table of Simulation cost gives every bench.
 
 ## Results
 
-Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean clone, which runs `make test` and so `signoff run` on each configuration in `signoff/`). The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS for `surestair` (28 of 28 rows and 3 of 3 planted faults), `unit_array` and `crossings`. Only SIGNOFF PASS is signed off. Two figures of our own stay open in `signoff/pending`: the cost of a simulated cycle and the capture pulse at one crossing.
+Every figure below comes from the CI run of commit 08c9b5f (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`). The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS for `surestair` (29 of 29 rows and 3 of 3 planted faults), `unit_array` (6 passed) and `crossings` (7 of 7 rows). Only SIGNOFF PASS is signed off. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.569 | 0.632 | 0.491 | 0.509 | met |
 | full_scale (%) | ±4 | 0.077 | 0.025 | 0.040 | 0.124 | met |
-| settling (ns) | ≤ 20 | 9.34 | 9.31 | 14.2 | 9.63 | met |
-| glitch_63_64 | ≤ 2 | 0.986 | 0.983 | 0.981 | 0.983 | met |
-| glitch_127_128 | ≤ 2 | 0.973 | 0.969 | 0.981 | 0.972 | met |
-| power (mW) | ≤ 5.5 | 2.62 | | | | met |
+| settling (ns) | ≤ 20 | 9.82 | 9.73 | 15.2 | 10.0 | met |
+| glitch_63_64 | ≤ 2 | 0.966 | 0.975 | 0.962 | 0.967 | met |
+| glitch_127_128 | ≤ 2 | 0.990 | 0.998 | 0.997 | 0.988 | met |
+| power (mW) | ≤ 5.5 | 2.63 | | | | met |
 | function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | met |
-| function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.00079 | 0.0012 | 0.0011 | met |
+| function_corners, staircase (LSB) | ≤ 0.5 | 0.00096 | 0.00080 | 0.0012 | 0.0011 | met |
 | inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.151 | 0.167 | 0.130 | 0.135 | met (model) |
 | dnl, as inl (LSB) | ≤ 0.1 | 0.0233 | 0.0258 | 0.0201 | 0.0208 | met (model) |
 | sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.70 | 64.70 | met (model) |
 | model_agreement, staircase (LSB) | ≤ 0.15 | 0.0011 | 0.0009 | 0.0020 | 0.0031 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | met (routed decoder, see Decoder flow) |
-| kick (own row, LSB) | ≤ 0.5 | 0.0020 | 0.0012 | 0.0016 | 0.0029 | met |
-| wake (own row, µs) | ≤ 5 | 1.48 | 1.36 | 1.76 | 1.63 | met |
-| launch_excursion (own row, LSB) | ≤ 0.5 | 0.0012 | 0.0011 | 0.0012 | 0.0013 | met |
-| retiming_rise, retiming_fall (own rows, ns) | ≤ 3 | 1.19 | 1.82 | 2.06 | 0.94 | met |
-| capture_pulse, shortest and longest (own rows, ns) | 3 to 5 | 3.58 | 3.94 | 4.60 | 3.67 | met |
-| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 4.39 | 3.27 | 2.97 | 5.08 | met |
+| unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.753 | met |
+| kick (own row, LSB) | ≤ 0.5 | 0.0021 | 0.0012 | 0.0017 | 0.0030 | met |
+| wake (own row, µs) | ≤ 5 | 1.49 | 1.36 | 1.76 | 1.64 | met |
+| launch_excursion (own row, LSB) | ≤ 0.5 | 0.0011 | 0.0011 | 0.0012 | 0.0012 | met |
+| retiming_rise, retiming_fall (own rows, ns) | ≤ 3 | 1.20 | 1.85 | 2.09 | 0.95 | met |
+| capture_pulse, shortest and longest (own rows, ns) | 3 to 5 | 3.59 | 3.95 | 4.60 | 3.67 | met |
+| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 4.38 | 3.27 | 2.96 | 5.08 | met |
 | latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | met |
 
-The kick is the largest excursion of the differential output within 20 ns of a capture that changes no bit, at code 0 and at code 255. The first cut kicked +5 and -7 LSB at code 0, and its carry ratios read 1.82 to 1.90 at 63 to 64 because the kick made up most of every one-LSB impulse. With the switch drivers the median one-LSB impulse is 5.3 to 11.7 pV·s and both carries sit within 3 % of it.
+Against the CI run of 77709d6, the drain routes and the heavier output bus raised settling by 0.4 to 1.0 ns (14.2 to 15.2 ns at ss_hot) and moved the carry ratios by up to 0.03. Every other row held to its third digit.
 
-At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.089 %, settling of 9.12 ns, a retiming delay of 2.09 ns, a pulse margin of 2.85 and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+The kick is the largest excursion of the differential output within 20 ns of a capture that changes no bit, at code 0 and at code 255. The first cut kicked +5 and -7 LSB at code 0, and its carry ratios read 1.82 to 1.90 at 63 to 64 because the kick made up most of every one-LSB impulse. With the switch drivers the median one-LSB impulse is 5.5 to 11.7 pV·s and both carries sit within 4 % of it.
+
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.089 %, settling of 9.46 ns, a retiming delay of 2.10 ns, a pulse margin of 2.84 and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
 The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model (see Model). The datasheet, `doc/datasheet.md`, gives every row with its worst corner, margin and source, the model's parameters at each corner, and the main curves.
 
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass.
+`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of 08c9b5f, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route).
 
 | Crossing | Process, avdd, dvdd, temperature, passives | Retiming (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
 |---|---|---|---|---|---|---|
-| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.09 | 3.92 | 1.38 | 2.85 | 1 |
-| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.09 | 2.94 | 1.38 | 2.14 | 1 |
+| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10 | 3.93 | 1.38 | 2.84 | 1 |
+| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10 | 2.95 | 1.38 | 2.13 | 1 |
 | ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39 | 3.43 | 1.74 | 1.97 | 1 |
-| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.33 | 3.60 | 1.02 | 3.54 | 1 |
-| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.75 | 4.13 | 0.47 | 8.80 | 1 |
-| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.95 | 5.21 | 0.72 | 7.22 | 1 |
-| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.98 | 3.66 | 0.74 | 4.97 | 1 |
+| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34 | 3.61 | 1.02 | 3.54 | 1 |
+| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76 | 4.13 | 0.47 | 8.79 | 1 |
+| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.97 | 5.22 | 0.72 | 7.21 | 1 |
+| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99 | 3.66 | 0.74 | 4.95 | 1 |
 
-With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, five captures a sample in that run), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass). The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0015 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.21 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass), as with five captures a sample in the CI run of 77709d6. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0013 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
 
 `make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
@@ -133,7 +136,7 @@ The unit array is the drawn core. `layout/unit_array.tcl` draws it in Magic from
 
 The placement table maps logical rows and columns to physical ones centre-out with alternating sides (logical 0 at physical 8, 1 at 7, 2 at 9 and so on), so a linear gradient becomes an error of alternating sign. Logical unit k = 16·row + column is port `dk`. The spare unit 255 sits at the bottom-left corner of the array, with its source gate and drain tied to avdd.
 
-From the CI run of commit 77709d6 (`signoff run signoff/unit_array.toml`), verdict SIGNOFF PASS with drc, lvs, pex, the rows and the planted fault (extracted layout):
+From the CI run of commit 08c9b5f (`signoff run signoff/unit_array.toml`), verdict SIGNOFF PASS with drc, lvs, pex, the rows and the planted fault (extracted layout, with resistance):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -161,7 +164,7 @@ The first drawing took avdd through one pin at the foot of the left 0.3 µm Meta
 | ss_hot | -1.7547 | 0.000268 | -0.0825 | 0.000231 |
 | ff_hot | -1.8369 | 0.000281 | -0.0864 | 0.000241 |
 
-On the redrawn array `signoff run signoff/unit_array.toml` gave SIGNOFF PASS (6 passed) on the same branch, and its resistance extraction took 95 s. Two points need care. Magic's extraction makes the Metal1 mesh stiffer than hand sheet values do (about 0.17 Ω from centre to edge against 1.4 Ω), so the margin of `supply_ratio` in silicon is thinner than the extraction shows. The ring puts TopMetal1 inside the macro, and the power plan of the chip that holds it must allow for that.
+The CI run of 08c9b5f gave the same redrawn figures to the digits shown (SIGNOFF PASS, 6 passed), and its resistance extraction took 503 s of wall time while the other configurations shared the machine (95 s alone). Two points need care. Magic's extraction makes the Metal1 mesh stiffer than hand sheet values do (about 0.17 Ω from centre to edge against 1.4 Ω), so the margin of `supply_ratio` in silicon is thinner than the extraction shows. The ring puts TopMetal1 inside the macro, and the power plan of the chip that holds it must allow for that.
 
 ## Blocks
 
@@ -323,25 +326,34 @@ The step figures at tt with and without the row clocks, from hand runs of the `s
 
 Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets and a deck without the latch `.ic` leave every latch metastable, and the rest gained 4 % or less.
 
-Run times in the CI run of commit 77709d6, with up to eight runs sharing the 8 cores, one thread each (from the run folders' file times):
+### Cost of CI
 
-| Bench | Cycles | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| `step` | 7.6 | 316 s | 340 s (343 s at avdd 3.63 V) | 303 s | 279 s |
-| `glitch` | 10.6 | 441 s | 455 s | 413 s | 399 s |
-| `sine` | 52.6 | 2030 s | | | |
-| `linearity`, plain (parameter decks and staircase) | 66.6 | 2614 s | 2591 s | 2441 s | 2559 s |
-| `linearity`, seeded (parameter decks and 500 model instances) | | 42 s | 42 s | 45 s | 43 s |
+CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, with the configurations one after another, the long records unsplit, an `.ic` on every latch, five captures in each mismatch sample of the `cell` bench and the seven-unit bias fault on the `step` bench. At commit 08c9b5f, `.ci/run` on a clean clone with an empty HOME took 44 min 25 s and 325 CPU-minutes (user 19,433 s and system 90 s, `/usr/bin/time -v`), with every row, corner and sample count as before, the drain routes and wire estimates of the top level, and the supply rows of the array.
 
-The whole CI run took 74 min 43 s of wall time and 333 CPU-minutes (user and system time of `.ci/run`, from `/usr/bin/time -v`), against the aim of 30 minutes and the budget of 150 CPU-minutes. The CI run of the next commit, 8cc4fa8, which changed only documents and the plot script, gave the same figures in 93 min 43 s and 424 CPU-minutes, every run about a quarter slower on the same machine. Both are missed, and a 2-core machine would need about 170 minutes, past the 120 minutes that a landing allows. The staircases at the four corners are the critical path, and the planted faults add 869 s of wall time after them. A cheaper cell, with fewer devices than the 20 that the two-stage switch drivers need, is the next remedy.
+| Bench | Runs | Cycles a run | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| `linearity`, plain: two staircase segments, the row deck and the operating points of the units | 4 | 2 × 34.6 | 10,205 | 10,886 |
+| `linearity`, seeded: the row deck and the units, then 500 model instances | 8 | | 42 to 45 a run, all of it | about 24 a run in ngspice |
+| `sine`, two segments | 1 | 2 × 27.6 | 2030 | 2283 |
+| `glitch` | 4 | 10.6 | 1708 | 1816 |
+| `step`, four corners and ss_cold at avdd 3.63 V | 5 | 7.6 | 1581 | 1563 |
+| `step`, rerun at four corners by the fault `bias_seven_units` | 4 before, 0 after | 7.6 | about 1200 | 0 |
+| `step` at ss_cold_fastpass (`crossings`) | 1 | 7.6 | | 370 |
+| `linearity`, seeded, rerun by the fault `unit_source_default_size` | 8 | | | 167 in ngspice |
 
-The table and the CI times above come from before these changes to CI's work:
+The CPU of the staircase, sine, glitch and step runs is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The before column is the run folders' wall time in the CI run of 77709d6, in which at most eight runs shared the 8 cores. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `array_supply`) leave no CPU time. Their summed wall time in the run of 08c9b5f, with every run sharing the machine, was 2467 s for the 52 `cell` runs (47 of them in `crossings`, 40 of those with two captures), 636 s for the 28 `mismatch` runs, 223 s for `wake` and 149 s for `array_supply`. The flow bench took 469 s of wall time and the array's resistance extraction 503 s.
 
-- The three configurations run side by side, each on its own share of the cores (see Setup and use), instead of one after another with every core each.
-- The staircase of `linearity` and the sine each run as two segments side by side (see Benches). Every segment adds its own operating point and lead-in cycles, so the CPU time of these benches rises a little while their wall time falls.
+The segments and the row-clock operating point add about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move is small. 325 CPU-minutes over 8 cores is already 40.7 minutes, so no schedule brings CI within 40 minutes until a cycle costs less, and the wall time stays open in `signoff/pending` with the cycle's cost. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
+
+What changed, each kept only where the figures at tt held to three digits (doc/failures.md gives the runs):
+
+- The three configurations run side by side, each with its own share of runs (see Setup and use), instead of one after another with every core each.
+- The staircase of `linearity` and the sine each run as two segments side by side (see Benches). Each segment starts at code 0, so its first code arrives as one large step and reads slightly off for a few cycles, in proportion to 2k - 255. The boundaries at codes 130 and 120 sit near mid-scale, where that is nearly zero, and four segments, with boundaries at codes 65 and 194, moved the staircase error at tt from 0.00095 to 0.0030 LSB.
 - The operating point of every macro run holds the row clocks high instead of setting each latch, as above.
 - The mismatch samples of the `cell` bench (`pulse_margin_mismatch`, `latch_flips_mismatch`) run two captures instead of five (`at = {cycles = 2}`), which still show a write each way in every watched cell.
 - The planted fault `bias_seven_units` is aimed at the own row `unit_current`, the mean unit current of the `mismatch` bench's operating point against 2.75 µA within the mirrors' 1 % budget (2.7225 to 2.7775 µA), so it no longer reruns the `step` bench at four corners.
+
+A cycle's time points sit at its edges whether or not a bit changes: in the `step` deck at tt, about 51 accepted points in the 10 ns after the rising edge, 112 in the 12 ns after the falling edge and 42 in the other 78 ns, of about 205. A capture that changes no bit still takes about 100 points at 20 to 50 ps while the capture pulse rises and falls in 16 rows and 255 write stacks. These follow the circuit's own edges, and a looser `xtrtol` moved settling, so no cut of them was kept.
 
 ## Datasheet plots
 
