@@ -100,20 +100,20 @@ The range follows the rsil corner and temperature. It is widest at ss_hot, where
 
 ### Supply transients and decoupling
 
-When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch gates fall together and their overlap capacitance couples the edge into the side that is about to take the current. The differential output first moves against the step for under 1 ns, and in the same instant avdd draws a spike about 0.1 ns wide while the 255 switch drivers switch, and dvdd a spike while the capture pulse writes the latches. Settling still meets its row, but the next stage sees the pre-shoot, and no package supply can deliver the spikes, so decoupling must sit next to the macro on chip: at least 1.1 nF from avdd to vss holds the droop of the worst charge below 33 mV (1 %), and at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %).
+When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch gates fall together and their overlap capacitance couples the edge into the side that is about to take the current. The differential output first moves against the step for under 1 ns, and in the same instant avdd draws a spike about 0.1 ns wide while the 255 switch drivers switch, and dvdd a spike while the capture pulse writes the latches. Settling still meets its row, but the next stage sees the pre-shoot, and no package supply can deliver the spikes, so decoupling must sit next to the macro on chip: at least 1.2 nF from avdd to vss holds the droop of the largest charge (36.9 pC at ff_hot) below 33 mV (1 %), and at least 0.65 nF from dvdd to vss holds the droop of its tt charge below 12 mV (1 %), with more at ff_hot.
 
-| Figure | tt | tt, avdd 3.63 V | ss_hot | ss_hot, avdd 3.63 V |
-|---|---|---|---|---|
-| Pre-shoot of the full-scale steps (LSB) | 79.9 | 87.7 | 46.8 | 56.8 |
-| Peak avdd current (mA) | 58.2 | 64.5 | 31.0 | 37.9 |
-| avdd charge above the quiet draw, 10 ns after the capture (pC) | 28.1 | 32.6 | 24.0 | 34.3 |
-| Peak dvdd current (mA) | 15.4 | 15.4 | 9.56 | |
+| Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, avdd 3.63 V | ss_cold_fastpass |
+|---|---|---|---|---|---|---|
+| Pre-shoot of the full-scale steps (LSB) | 79.9 | 75.6 | 46.8 | 85.4 | 91.7 | 119.5 |
+| Peak avdd current (mA) | 58.2 | 43.2 | 31.0 | 67.2 | 52.4 | 52.4 |
+| avdd charge above the quiet draw, 10 ns after the capture (pC) | 28.1 | 21.8 | 24.0 | 36.9 | 31.6 | 31.4 |
+| Peak dvdd current (mA) | 15.4 | 9.57 | 9.56 | 23.3 | 9.57 | 9.53 |
 
-These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`; `signoff sim signoff/surestair.toml step --corner C` on the branch of this change before merge, schematic blocks with the extracted array). dvdd draws about 7.8 pC at tt, taken by hand from the same record. A slower falling gate edge (switch-driver pull-down halved) cut the avdd peak at tt from 58.2 to 47.4 mA but the pre-shoot only from 79.9 to 79.0 LSB, so it was not kept.
+These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`) in the CI run of 08c9b5f, schematic blocks with the extracted array; ss_cold_fastpass is the crossing of `signoff/crossings.toml` (ss, 3.63 V, 1.08 V, -40 C, fast passives), where the fast output pole gives the largest pre-shoot. dvdd draws about 7.8 pC at tt, taken by hand from a record of the same bench; its charge at ff_hot, where its peak is half as high again, was not taken. A slower falling gate edge (switch-driver pull-down halved) cut the avdd peak at tt from 58.2 to 47.4 mA but the pre-shoot only from 79.9 to 79.0 LSB, so it was not kept.
 
 ## Performance
 
-Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean clone, `spec/table.md` and `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
+Every figure below comes from the CI run of commit 08c9b5f (`.ci/run` on a clean clone, `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic, with the top level's estimates of the drain routes and wires, and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
@@ -121,10 +121,10 @@ Every figure below comes from the CI run of commit 77709d6 (`.ci/run` on a clean
 | INL, 99th percentile of 500 instances | ≤ 0.5 LSB | 0.167 LSB | ss_cold, sample 2 of 2 | 0.333 LSB | model |
 | DNL, 99th percentile of 500 instances | ≤ 0.1 LSB | 0.0258 LSB | ss_cold, sample 2 of 2 | 0.074 LSB | model |
 | Full-scale error against 255 × Iref/8 | ±4 % | +0.124 % | ff_hot | 3.88 % | schematic with the extracted array |
-| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 14.2 ns | ss_hot | 5.8 ns | schematic with the extracted array |
-| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.986 | tt | 1.01 | schematic with the extracted array |
-| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 0.981 | ss_hot | 1.02 | schematic with the extracted array |
-| Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.62 mW | tt | 2.88 mW | schematic with the extracted array |
+| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 15.2 ns | ss_hot | 4.8 ns | schematic with the extracted array |
+| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.975 | ss_cold | 1.03 | schematic with the extracted array |
+| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 0.998 | ss_cold | 1.00 | schematic with the extracted array |
+| Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.63 mW | tt | 2.87 mW | schematic with the extracted array |
 | SFDR near fs/50 (stretch), first percentile of 500 instances | ≥ 48 dBc | 64.7 dBc | ss_cold | 16.7 dB | model |
 | 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0023 LSB | tt | 0.498 LSB | schematic with the extracted array |
 | 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0012 LSB | ss_hot | 0.499 LSB | schematic with the extracted array |
@@ -144,17 +144,22 @@ Our own rows hold what the specification's rows rest on, at the same corners unl
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Wake, pd release until vbp is within 0.5 mV | ≤ 5 µs | 1.76 µs | ss_hot | schematic with the extracted array |
-| Kick of a capture that changes no bit, codes 0 and 255 | ≤ 0.5 LSB | 0.0029 LSB | ff_hot | schematic with the extracted array |
-| Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.0013 LSB | ff_hot | schematic with the extracted array |
-| Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.06 ns (2.39 ns at the crossings) | ss_hot (ss_hot_fastpass) | schematic |
-| Capture pulse, shortest and longest | 3 to 5 ns | 3.58 to 4.60 ns | tt to ss_hot | schematic |
-| Capture pulse over the latch's write time | ≥ 1.5 | 2.97 (1.90 at the crossings, 20 mismatch samples) | ss_hot (ss_hot_fastpass) | schematic |
+| Kick of a capture that changes no bit, codes 0 and 255 | ≤ 0.5 LSB | 0.0030 LSB | ff_hot | schematic with the extracted array |
+| Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.0012 LSB | ff_hot | schematic with the extracted array |
+| Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.09 ns (2.39 ns at the crossings) | ss_hot (ss_hot_fastpass) | schematic |
+| Capture pulse, shortest and longest | 3 to 5 ns | 3.59 to 4.60 ns | tt to ss_hot | schematic |
+| Capture pulse over the latch's write time | ≥ 1.5 | 2.96 (1.90 at the crossings, 20 mismatch samples of two captures) | ss_hot (ss_hot_fastpass) | schematic |
 | Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | schematic |
-| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.089 %, 9.12 ns | ss_cold | schematic with the extracted array |
+| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.089 %, 9.46 ns | ss_cold | schematic with the extracted array |
+| Mean unit current against Iref/8 | 2.7225 to 2.7775 µA | 2.753 µA | ff_hot | schematic with the extracted array |
+| Mean unit current over a replica at the avdd pin, minus one | ≥ -0.25 % | -0.110 % | ss_cold | array extracted with resistance |
+| Endpoint INL of the nominal unit currents in code order | ≤ 0.02 LSB | 0.00031 LSB | ss_cold | array extracted with resistance |
 | N+ area to substrate tie (LU.b) | ≤ 20 µm | no N+ outside the well | | drawn array |
 | Wide-line spacing of Metal1 to Metal5 and TopMetal2 | 0 violations | 0 | | drawn array |
 
-At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.21 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 7.2 (`make crossings`). No row holds that window at the crossings.
+At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.22 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 7.2. No row holds that window at the crossings.
+
+The INL, DNL and SFDR rows come from model instances that carry the measured random mismatch only. The supply and gate-line drops of the drawn array are systematic, and the two rows on the array extracted with resistance bound them apart: the mean unit current sits 0.08 to 0.11 % below a replica at the avdd pin, and the endpoint INL of the nominal unit currents in code order is at most 0.00031 LSB.
 
 ## Model
 
