@@ -175,10 +175,10 @@ over the units k steered to that side, reached as a single pole of time constant
 | Unit conductance g_k at the drain, mean (nS) | 0.0197 | 0.0225 | 0.0306 | 0.0254 |
 | Common node (V) | 1.330 | 1.357 | 1.283 | 1.284 |
 | Load R_p (Ω) | 713.0 | 644.6 | 1010.1 | 763.3 |
-| τ (ns) | 0.886 | 0.801 | 1.260 | 0.949 |
-| Latency (ns) | 3.14 | 3.69 | 4.94 | 3.06 |
+| τ (ns) | 0.965 | 0.873 | 1.372 | 1.033 |
+| Latency (ns) | 3.37 | 3.90 | 5.20 | 3.32 |
 
-The conductance is taken at the unit's drain, without the switch that cascodes the unit in the macro, so it overstates the bow of each single-ended output. The differential output carries 255 units between its two sides at every code, which cancels that bow to first order. τ and the latency come from one row of 16 cells with the bus estimate and 1 pF on each side. The drains of the other 239 cells are left out, so the model settles somewhat faster than the transistors, whose settling the step bench holds. The model has no wake time after pd.
+The conductance is taken at the unit's drain, without the switch that cascodes the unit in the macro, so it overstates the bow of each single-ended output. The differential output carries 255 units between its two sides at every code, which cancels that bow to first order. τ and the latency come from one row of 16 cells with the bus estimate of 311 fF, 54 fF on each drain (the mean extracted array wire and the mean route) and 1 pF on each side; the heavier estimates raised τ by about 9 % against the CI run of 77709d6. The drains of the other 239 cells are left out, so the model settles somewhat faster than the transistors, whose settling the step bench holds. The model has no wake time after pd.
 
 ## Curves
 
