@@ -192,16 +192,17 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 | `wake` | deck, bias and array, pd release | `wake_us` |
 | `unit_op` | deck, bias and array | the unit's operating point |
 | `cell` | deck, clock driver, row 0 with 16 real cells (three watched), other rows lumped | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns` (shortest), `pulse_longest_ns`, `write_ns` (ck edge at half dvdd to the slowest watched latch's crossing), `pulse_margin` (`pulse_ns` over `write_ns`), `flipped` |
-| `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255) |
+| `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255), and with no row `preshoot_lsb` (the largest swing against a full-scale step after its capture), `avdd_peak_ma`, `dvdd_peak_ma` and `avdd_charge_pc` |
 | `glitch` | whole macro, codes 62 to 65 and 126 to 129: four one-LSB steps, one large step and the carries 63 to 64 and 127 to 128 with the hazard | `ratio_63_64`, `ratio_127_128`, `excursion_lsb` |
 | `sine` | whole macro, 50 samples of a full-scale sine at fs/50 | `error_lsb`, `power_mw` |
 | `linearity` | command, the model's parameter decks, then the whole macro's 64-code staircase (plain runs) or 500 model instances (seeded runs) | plain: `error_lsb`, `agreement_lsb`; seeded: `inl_p99_lsb`, `dnl_p99_lsb`, `sfdr_dbc`; both: the model's parameters (see Model) |
 | `decoder` | command, Icarus, the decoder with the model beside it | `failures`, `reset_unknowns` |
-| `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns` (see Decoder flow) |
+| `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns`, and with no row `power_uw`, the routed decoder's power at typical with the sine's activity (see Decoder flow) |
+| `modes` | whole macro through normal operation at code 255, `en` low, `pd` high and release, no row | the mean avdd, dvdd and iref currents in each mode and the output levels at codes 0 and 255 (see the datasheet) |
 | `array_supply` (`signoff/unit_array.toml`) | deck, bias, the array extracted with resistance and a replica unit at the avdd pin, one `.op` with the drains held at 1.15 V | `ratio_pct`, `inl_lsb` (see Layout) |
 | `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
 
-The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` and the sine each run as two segments side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
+The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` and the sine each run as two segments side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). Each ngspice run of these decks starts under a shell that passes an interrupt on to it, because ngspice in batch mode ignores one, and writes the run's CPU time beside the deck. The segments run with signoff's ngspice start-up file less its `norefvalue`, so they report their simulated time, which `tools/progress.tcl` reads for `make sine`. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
 Settling is taken from the falling clock edge that updates the output to the next clock edge, half a period later. The glitch impulse is the area of the output's difference from a single-pole reference step, which starts at the median gate-crossing delay of the run's one-LSB steps and follows the time constant fitted to its large step.
 
@@ -241,13 +242,16 @@ The decoder goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 (`$
 
 The SDC is `flow/decoder.sdc`. Its period is set as `clk_period`, because the platform takes the synthesis target from a line of that name, and a period given through another variable reads as 0 ps. `flow/corner_slack.tcl` runs at the end of the flow's final report, with the routed design and its extracted parasitics loaded, and writes the worst setup and hold slack of each corner to `6_corner_slack.rpt`. The flow's own final report gives the worst setup slack over all corners only, and the script fails if the two differ by more than the report's rounding.
 
-The bench prints three figures:
+The bench prints four figures:
 
 | Figure | What it is |
 |---|---|
 | `violations` | the detailed router's count after its last iteration, the antenna check after routing, the final report's slew, capacitance, fanout, setup and hold violation counts, and the items of the flow's KLayout deck (`sg13g2_minimal`) on the final GDS outside its density rules |
 | `setup_slack_ns` | worst setup or recovery slack over the slow and fast corners, with the derate |
 | `hold_slack_ns` | worst hold or removal slack over the slow and fast corners, with the derate |
+| `power_uw` | the routed decoder's power at the typical corner, with the activity of one period of the sine bench's codes at 10 MHz |
+
+The decoder's power is read from a gate-level run of the routed netlist (`flow/sine_activity_tb.sv` in Icarus), whose VCD OpenSTA reads with the typical library and the routed parasitics. Icarus cannot read the specify blocks of the kit's cell models, so the bench writes a copy of them with zero delay, and it fails unless the record annotates the routed netlist's pins. Glitches of the thermometer logic are not counted. The CI run of 08c9b5f gave 24.5 µW (12.6 µW internal, 11.9 µW switching, 0.09 µW leakage), which the datasheet adds to the sine's figure.
 
 The deck's fifteen rules of global density and of coverage in 800 µm windows (AFil, GFil, Mn.j/k, MnFil.h/k, TMn.c/d) flag the 140 µm block, 13 of them even after the flow's metal fill, and the fill of the chip that holds the macro meets them. They are counted apart and printed as `density_items`, which gates nothing. FLOW_HOME unset, a tool missing, a failed make, a missing report and a line that cannot be read all exit with 1 and print no figure. The parsing procedures are in `flow/reports.tcl`, tested in `tests/flow.test` on reports in `tests/cases/flow/`.
 
