@@ -163,7 +163,7 @@ test preshoot-no-step {equal levels give no direction to judge against} -body {
     measure::preshoot $time [lmap t $time {expr 0.0}] 5e-9 30e-9 1.0 1.0
 } -returnCodes error -match glob -result {*no step*}
 
-test supply-peaks {peak draws in mA, with a larger spike in the lead-in left out} -body {
+test supply-peaks {peak draws in mA, with a larger spike in a lead-in cycle left out} -body {
     set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} \
         {{avdd 0 0.5e-9 90.0} {avdd 3 0.5e-9 62.6} {avdd 5 0.5e-9 30.0} {dvdd 0 0.5e-9 20.0} {dvdd 4 0.5e-9 4.5}}]]
     set result [post::run step $record]
@@ -295,7 +295,7 @@ test segments-cover {the segments of each long record join into its figure codes
     }
 } -result {1 1}
 
-test segment-codes-lead-in {a segment repeats its first code over the lead-in} -body {
+test segment-codes-lead-in {a segment repeats its first code over its lead-in cycles} -body {
     set codes [schedule::codes staircase 1]
     list [lrange $codes 0 2] [schedule::stop_time staircase 1]
 } -result [list [lrepeat 3 [lindex [schedule::staircase_codes] 32]] [expr {(32 + 2 + 0.6) * 100e-9}]]
