@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R21
      - The benches extract the array with capacitance only, so no bench saw its avdd drop. Extracted with resistance, the first drawing's mesh sat about 6 mV below its one pin at the foot of the left strap (0.3 µm Metal2 straps, 0.26 µm Metal1 mesh), and the mean unit current at tt fell from 2.7503 to 2.6927 µA (one operating point of bias and array on each extraction), 2.1 % of full scale, while ``full_scale`` read +0.03 to +0.12 %.
      - high
-     - Both avdd straps are fed at both ends from a ring inside the array, with the one avdd pin at the bias's tap. The straps widen to 9.5 µm over the dummy columns and the ring is 7 µm of TopMetal1. The mean unit current now sits 0.08 to 0.11 % below the replica over the corners (``signoff sim signoff/unit_array.toml array_supply`` at each corner on branch supply before its merge).
+     - Both avdd straps are fed at both ends from a ring inside the array, with the one avdd pin at the bias's tap. The straps widen to 9.5 µm over the dummy columns and the ring is 7 µm of TopMetal1. The mean unit current now sits 0.08 to 0.11 % below the replica over the corners (``signoff sim signoff/unit_array.toml array_supply`` at each corner at commit ae4517d).
      - ``supply_ratio`` and ``systematic_inl`` in ``signoff/unit_array.toml`` (``array_supply`` bench, array extracted with resistance), ``tests/supply.test``
    * - R22
      - The model draws its instances from the mean and σ of the measured unit currents, so INL, DNL and SFDR see random mismatch only. A bowl of 1 % across the array would add about 0.37 LSB of INL, and no row would see it.

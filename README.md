@@ -155,7 +155,7 @@ The array draws 0.70 mA from avdd, and a unit's current moves by about 0.4 % for
 
 The supply limit keeps every source within 1 mV of the pin in silicon. Magic extracts with typical sheet values at 27 C, while the kit's metal is 1.275 times higher at 105 C and about 1.56 times higher with slow metal, so the extracted drop must stay within 0.64 mV, which is -0.25 % at 0.4 % a millivolt. The macro's model instances carry random mismatch only, so `systematic_inl` bounds the systematic part that they leave out. Both procedures have known-answer tests in `tests/supply.test`, which plant a linear and a quadratic gradient in code order. The macro benches keep the capacitance-only extraction, because the drop is static and the resistor network would slow every transient.
 
-The first drawing took avdd through one pin at the foot of the left 0.3 µm Metal2 strap, and the mesh sat about 6 mV below it at tt, 2.1 % off full scale. The array was redrawn: the avdd straps now widen to 9.5 µm over the dummy columns and are fed at both ends from the TopMetal1 ring, and the one avdd pin sits on the ring at the bias's tap. The drain channels, gate lines, placement and pin order did not change, and the outline stays at 52,499 µm² (the bounding box of `build/layout/unit_array.gds` from `make layout` on e724d5b). From `signoff sim signoff/unit_array.toml array_supply --corner C` on branch supply before its merge (array extracted with resistance, bias schematic):
+The first drawing took avdd through one pin at the foot of the left 0.3 µm Metal2 strap, and the mesh sat about 6 mV below it at tt, 2.1 % off full scale. The array was redrawn: the avdd straps now widen to 9.5 µm over the dummy columns and are fed at both ends from the TopMetal1 ring, and the one avdd pin sits on the ring at the bias's tap. The drain channels, gate lines, placement and pin order did not change, and the outline stays at 52,499 µm² (the bounding box of `build/layout/unit_array.gds` from `make layout` on e724d5b). From `signoff sim signoff/unit_array.toml array_supply --corner C` at commit 1281f09 for the first drawing and ae4517d for the redrawn array (array extracted with resistance, bias schematic):
 
 | Corner | supply_ratio, first drawing (%) | systematic_inl, first drawing (LSB) | supply_ratio, redrawn (%) | systematic_inl, redrawn (LSB) |
 |---|---|---|---|---|
@@ -266,7 +266,7 @@ The routed decoder has 10 flip-flops, 359 logic gates, 17 inverters, 357 buffers
 
 ## Layout rules
 
-Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties), so on it the script reads `lub_areas = 0` and `lub_worst_um = 0`. Its wide lines on the checked layers are the 9.5 µm avdd straps (the kit's deck has no wide-line rule for the TopMetal1 ring), and the only wide-line pairs are 4 Mn.e pairs at 0.250 µm, against the rule's 0.24 µm, so `wide_space_violations` reads 0 and both rows are met (`signoff run signoff/unit_array.toml` on branch supply before its merge, redrawn array). The tests show the script on layouts with N+ areas far from their ties and with spaces under the rules.
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties), so on it the script reads `lub_areas = 0` and `lub_worst_um = 0`. Its wide lines on the checked layers are the 9.5 µm avdd straps (the kit's deck has no wide-line rule for the TopMetal1 ring), and the only wide-line pairs are 4 Mn.e pairs at 0.250 µm, against the rule's 0.24 µm, so `wide_space_violations` reads 0 and both rows are met (`signoff run signoff/unit_array.toml` at commit ae4517d, redrawn array). The tests show the script on layouts with N+ areas far from their ties and with spaces under the rules.
 
 The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
 

@@ -56,7 +56,7 @@ The logic inputs drive the decoder, which the benches co-simulate from its RTL w
 
 The `modes` bench runs the whole macro through four modes in one transient: normal operation at code 255, `en` low, `pd` high (with `en` high again and code 255 at the inputs, so pd alone holds the macro down), and normal operation again 2.04 µs after pd is released. Each current is the mean over one whole clock period at 10 MHz with 1 pF on each output, so the clocked currents are counted in full. The avdd figures leave out the 22 µA reference, which enters at `iref` and is listed on its own. The pd figures are taken 190 to 290 ns after pd rises.
 
-Every figure in this section comes from `signoff sim signoff/surestair.toml modes --corner CORNER -j 1` at each of the four corners, on this branch before merge (commit 262b53c), with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
+Every figure in this section comes from `signoff sim signoff/surestair.toml modes --corner CORNER -j 1` at each of the four corners, at commit 262b53c, with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
 
 | Supply | Mode | Min | Typ (tt) | Max |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ Every figure in this section comes from `signoff sim signoff/surestair.toml mode
 
 2.04 µs after the release every current and level is back within 0.03 % of normal operation, at ss_hot too, where the wake is slowest.
 
-The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW: 12.6 µW internal, 11.9 µW switching, 0.09 µW leakage; `signoff sim signoff/surestair.toml flow` on the branch of this change before merge). Glitches of the thermometer logic are not counted. With the sine's 2.62 mW on avdd and the cells' dvdd (CI run of 77709d6, schematic with the extracted array), the macro draws about 2.65 mW at tt.
+The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW: 12.6 µW internal, 11.9 µW switching, 0.09 µW leakage; the `flow` bench in the CI run of 08c9b5f). Glitches of the thermometer logic are not counted. With the sine's 2.62 mW on avdd and the cells' dvdd (CI run of 77709d6, schematic with the extracted array), the macro draws about 2.65 mW at tt.
 
 In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA) and its cascode-gate branch (11 µA). The remaining 1 to 4 µA is charge drawn every cycle by the clocked latches of the cells and of the clock driver's replica (not separated). The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation to within 1.5 % (dvdd at ff_hot). The periods in which all 255 cells change state draw more from avdd (1020 µA averaged over the period of the step from code 0 to 255 at tt), which the supply's decoupling must carry.
 

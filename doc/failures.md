@@ -85,7 +85,7 @@ Figures in this section come from the model with parameters measured on the sche
 
 ## Supply of the array
 
-Figures in this section come from the array extracted with resistance (`signoff sim signoff/unit_array.toml array_supply --corner C -j 1` on this branch before merge).
+Figures in this section come from the array extracted with resistance (`signoff sim signoff/unit_array.toml array_supply --corner C -j 1` at commit 1281f09 for the first drawing and ae4517d for the redrawn array).
 
 - **The first supply drawing lost 2.1 % of full scale.** The whole 0.70 mA came in through one pin at the foot of the left 0.3 µm Metal2 strap and one Via1 cut a row into the mesh. The mean unit current sat 2.08 % below the replica at the tap at tt (1.75 to 2.33 % over the corners), while the spread across the array was only about 0.1 mV, so the endpoint INL stayed at 0.0003 LSB. Solving the extracted avdd network alone put about 5.8 mV of the 6.1 mV in the strap and its cuts next to the pin. The straps now widen to 9.5 µm over the dummy columns with a row of Via1 cuts along each edge link, and they are fed at both ends from a 7 µm TopMetal1 ring with a single avdd pin at its tap, mid-height on the left edge. This gives -0.08 to -0.11 % over the corners.
 
@@ -108,12 +108,12 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 - **The pd current on avdd does not settle within the run.** The pull-ups finish charging the gate lines' decoupling in subthreshold, so the avdd current falls as about 1/t, from 0.75 µA 120 to 140 ns after pd to 0.30 µA 280 to 300 ns after it (20 ns means), and the figure is the mean over one period ending 290 ns after pd. It is the charge of the decoupling and not a DC current.
 ## Step excursions
 
-- **The full-scale step starts the wrong way.** At the 0 to 255 capture the 255 switch gates fall together, and their gate overlap couples the edge into the side that is about to take the current. The differential output first swings 79.9 LSB the wrong way for under 1 ns at tt (87.5 LSB with avdd at 3.63 V), and the 255 to 0 step does the same upward. avdd draws a spike of 58.2 mA about 0.1 ns wide as the 255 switch drivers switch together (64.5 mA at 3.63 V), 28.1 pC above its quiet draw in the 10 ns after the edge, and dvdd draws 15.4 mA while the capture pulse writes the latches (`signoff sim signoff/surestair.toml step --corner tt` on this branch before merge, extracted array, other blocks from their schematics). Settling still meets its row. Not fixed: the `step` bench now prints the pre-shoot and the peak supply currents, so a change to the gate edges or swing can be judged against them. The fast falling edge is what makes the gates cross low (see Switch drivers and replica pulse), so a slower one must be checked against retiming and glitch at every corner.
-- **A slower falling gate edge did not reduce the pre-shoot.** With the pull-down of each switch driver halved to 0.5/0.45 µm, the `step` bench at tt read 79.0 LSB of pre-shoot against 79.9, a peak avdd current of 47.4 mA against 58.2 mA and 26.8 pC against 28.1 pC, with settling of 9.79 ns, and the `cell` bench at ss_hot_fastpass read a retiming delay of 2.20 ns and a pulse margin of 1.97 (`signoff sim` of each, one corner each, this branch with the patched cell, schematic cells). The pre-shoot seems to follow the charge that the gate swing couples rather than the edge rate, so a smaller gate swing is the next thing to try. The 1 µm pull-down stays, because glitch, sine and the other corners were not rerun.
+- **The full-scale step starts the wrong way.** At the 0 to 255 capture the 255 switch gates fall together, and their gate overlap couples the edge into the side that is about to take the current. The differential output first swings 79.9 LSB the wrong way for under 1 ns at tt (87.5 LSB with avdd at 3.63 V), and the 255 to 0 step does the same upward. avdd draws a spike of 58.2 mA about 0.1 ns wide as the 255 switch drivers switch together (64.5 mA at 3.63 V), 28.1 pC above its quiet draw in the 10 ns after the edge, and dvdd draws 15.4 mA while the capture pulse writes the latches (`signoff sim signoff/surestair.toml step --corner tt` at commit 809106c, extracted array, other blocks from their schematics). Settling still meets its row. Not fixed: the `step` bench now prints the pre-shoot and the peak supply currents, so a change to the gate edges or swing can be judged against them. The fast falling edge is what makes the gates cross low (see Switch drivers and replica pulse), so a slower one must be checked against retiming and glitch at every corner.
+- **A slower falling gate edge did not reduce the pre-shoot.** With the pull-down of each switch driver halved to 0.5/0.45 µm, the `step` bench at tt read 79.0 LSB of pre-shoot against 79.9, a peak avdd current of 47.4 mA against 58.2 mA and 26.8 pC against 28.1 pC, with settling of 9.79 ns, and the `cell` bench at ss_hot_fastpass read a retiming delay of 2.20 ns and a pulse margin of 1.97 (`signoff sim` of each, one corner each, commit 86ce6c8 with the patched cell, schematic cells). The pre-shoot seems to follow the charge that the gate swing couples rather than the edge rate, so a smaller gate swing is the next thing to try. The 1 µm pull-down stays, because glitch, sine and the other corners were not rerun.
 
 ## Decoder power
 
-- **Icarus cannot read the kit's cell models.** Icarus stops on the specify blocks of `sg13g2_stdcell.v` ("ifnone with an edge-sensitive path is not supported"), and the flops' `delayed_` inputs are driven only by `$setuphold` inside those blocks, so removing the blocks alone leaves every flop at x. The flow bench writes a copy with the specify blocks removed and each `delayed_X` assigned from its pin `X`, a zero-delay model, and checks through OpenSTA's `report_activity_annotation` that the record annotates the routed netlist's pins (2354 annotated, none left, in `signoff sim signoff/surestair.toml flow` on this branch before merge). Glitches of the thermometer logic are not counted.
+- **Icarus cannot read the kit's cell models.** Icarus stops on the specify blocks of `sg13g2_stdcell.v` ("ifnone with an edge-sensitive path is not supported"), and the flops' `delayed_` inputs are driven only by `$setuphold` inside those blocks, so removing the blocks alone leaves every flop at x. The flow bench writes a copy with the specify blocks removed and each `delayed_X` assigned from its pin `X`, a zero-delay model, and checks through OpenSTA's `report_activity_annotation` that the record annotates the routed netlist's pins (2354 annotated, none left, in `signoff sim signoff/surestair.toml flow` at commit c2d6194). Glitches of the thermometer logic are not counted.
 
 ## Cell bench load
 
