@@ -98,7 +98,6 @@ proc deck::start {path} {
     cd $folder
     set pipe [open [list | {*}$environment sh -c $script sh $path $log $cpu 2>@1] r]
     cd $previous
-    fconfigure $pipe -blocking 0
     return $pipe
 }
 
@@ -114,7 +113,6 @@ proc deck::report_time {folder} {
 
 # Waits for a started run and returns its record.
 proc deck::finish {pipe path} {
-    fconfigure $pipe -blocking 1
     read $pipe
     set log [file rootname $path].log
     if {[catch {close $pipe} message]} {
