@@ -117,14 +117,18 @@ endif
 test: all measurements signoff
 
 # WHOLE MACRO AT TYPICAL
-# The sine prints its progress once a minute until this recipe's shell ends. signoff
-# stays in the foreground, where an interrupt reaches it and it ends its simulations.
+# signoff starts the bench command in a process group of its own, where an interrupt
+# from the terminal never arrives, so signoff runs in the background and the recipe's
+# shell ends every process below it on an interrupt. The sine prints its progress
+# once a minute until the shell ends.
+SUPERVISED = $(1) & run=$$!; trap 'tclsh tools/stop.tcl $$run; exit 130' INT TERM HUP; wait $$run
+
 sine: all
 	tclsh tools/progress.tcl build/signoff/surestair.sim.sine sine $$$$ & \
-	signoff sim signoff/surestair.toml sine --corner tt
+	$(call SUPERVISED,signoff sim signoff/surestair.toml sine --corner tt)
 
 step: all
-	signoff sim signoff/surestair.toml step --corner tt
+	$(call SUPERVISED,signoff sim signoff/surestair.toml step --corner tt)
 
 clean:
 	rm -rf build
