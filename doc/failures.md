@@ -118,3 +118,11 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 ## Cell bench load
 
 - **The kit's rsil load slowed the cell bench twelvefold.** With the `load` block on its outputs instead of two 713 Ω resistors, one capture of the `cell` deck at tt took 148 s instead of 12 s: 94,427 transient iterations for 2548 time points, about 37 a point, against 3877 for 1686. Current into both outputs, as the other cells of a mid-scale code would give, changed nothing, nor did a 20 ps print step. The row bench of the model carries the same block and runs in about 17 s, so it is the cell deck's operating range, not the block, that the r3_cmc model dislikes; the cause was not found. The watched figures moved little: delay 1.1955 against 1.1954 ns, write 0.8179 against 0.8179 ns, pulse margin 4.392 against 4.386 (hand runs of one capture of the `cell` deck written by `signoff sim signoff/surestair.toml cell --corner tt`, schematic). The bench keeps the resistors, and the load block stays an open item.
+
+## Gate oxide
+
+- **Every gate that swings to avdd passed the kit's 3.3 V.** The first run of the `oxide` bench on the cut of commit d8d4582 read 4.22 V at ff_hot, 4.25 V at ss_cold_apart and 4.22 V at ff_hot_slowpass (`signoff sim signoff/surestair.toml oxide --corner ff_hot` and `signoff sim signoff/crossings.toml oxide --corner ss_cold_apart,ff_hot_slowpass`, schematic). 61 hv devices were watched in the bias, the clock driver and one cell, and 45 of them passed 3.3 V from gate to source or drain. The cells' latches, pre-drivers and switch drivers and the replica swing from vss to avdd, so they saw 3.63 to 3.89 V. The bias's level shifter saw the most, because its cross-coupled nodes ring about 0.6 V past the rails at the pd edges. Lengthening devices lowers no voltage.
+
+## Interrupts
+
+- **An interrupt did not stop `make sine`.** signoff starts the bench command in a process group of its own, so a terminal's interrupt reached signoff but not the deck runner or ngspice, and 35 s later all of them still ran while make waited (a run of `make sine` at tt on commit d8d4582). The recipes of `make sine` and `make step` now start signoff in the background and, on an interrupt, end every process below it with `tools/stop.tcl`, deepest first.
