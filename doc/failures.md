@@ -121,7 +121,7 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 
 ## Gate oxide
 
-- **Every gate that swings to avdd passed the kit's 3.3 V.** The first run of the `oxide` bench on the cut of commit d8d4582 read 4.22 V at ff_hot, 4.25 V at ss_cold_apart and 4.22 V at ff_hot_slowpass (`signoff sim signoff/surestair.toml oxide --corner ff_hot` and `signoff sim signoff/crossings.toml oxide --corner ss_cold_apart,ff_hot_slowpass`, schematic). 61 hv devices were watched in the bias, the clock driver and one cell, and 45 of them passed 3.3 V from gate to source or drain. The cells' latches, pre-drivers and switch drivers and the replica swing from vss to avdd, so they saw 3.63 to 3.89 V. The bias's level shifter saw the most, because its cross-coupled nodes ring about 0.6 V past the rails at the pd edges. Lengthening devices lowers no voltage.
+- **Every gate that swings to avdd passed the kit's 3.3 V.** The first run of the `oxide` bench on the cut of commit d8d4582 read 4.22 V at ff_hot, 4.25 V at ss_cold_apart and 4.22 V at ff_hot_slowpass (`signoff sim signoff/surestair.toml oxide --corner ff_hot` and `signoff sim signoff/crossings.toml oxide --corner ss_cold_apart,ff_hot_slowpass`, schematic). 61 hv devices were watched in the bias, the clock driver and one cell, and 34 of them passed 3.3 V from gate to source or drain at ff_hot. The cells' latches, pre-drivers and switch drivers and the replica swing from vss to avdd, so they saw 3.63 to 3.89 V. The bias's level shifter saw the most, because its cross-coupled nodes ring about 0.6 V past the rails at the pd edges. Lengthening devices lowers no voltage.
 
 ## Interrupts
 
