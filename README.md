@@ -31,8 +31,8 @@ The test command is `make test`. It writes the generated netlists again, builds 
 | Command | What it does | CPU cost |
 |---|---|---|
 | `make test` | everything above, as CI runs it | 325 CPU-minutes and 44 min 25 s of wall time on 8 cores (`.ci/run` of 08c9b5f under `/usr/bin/time -v`), against 333 CPU-minutes and 74 min 43 s in the CI run of 77709d6 |
-| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute, and an interrupt (Ctrl-C) reaches signoff, which ends its simulations 2283 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 08c9b5f), and about 18 minutes of wall time in a hand run at tt that shared the machine with other runs |
-| `make step` | the whole macro's step at tt | 314 CPU-seconds at tt, and as much again for the point at avdd 3.63 V that its crossing rows add (hand run of 08c9b5f's step, `/usr/bin/time -v`) |
+| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 2283 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 08c9b5f), and about 18 minutes of wall time in a hand run at tt that shared the machine with other runs |
+| `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 314 CPU-seconds at tt, and as much again for the point at avdd 3.63 V that its crossing rows add (hand run of 08c9b5f's step, `/usr/bin/time -v`) |
 | `make decoder` | the decoder benches alone, in Icarus | |
 | `make flow` | the decoder through the stock flow, in `build/flow` | 2.6 CPU-minutes and 2 min 14 s of wall time (`signoff sim signoff/surestair.toml flow` on commit 9cc4eee) |
 | `make crossings` | each block's shortest bench once at every crossing of `signoff/crossings.toml`, outside CI, with its record in `doc/crossings.md` | |
@@ -46,6 +46,8 @@ The test command is `make test`. It writes the generated netlists again, builds 
 | `make plots` | draws the datasheet's plots into `doc/` from the records of earlier runs, outside CI | no simulation |
 | `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` | one bench at one corner | see Simulation cost |
 | `signoff extract signoff/unit_array.toml unit_array` | matches the array's layout against its schematic while drawing | seconds |
+
+signoff starts each bench command in a process group of its own, so a terminal's interrupt reaches signoff but never the deck runner or ngspice, and signoff did not end them. `make sine` and `make step` therefore start signoff in the background, and their recipe's shell ends signoff and every process below it on an interrupt, deepest first, with `tools/stop.tcl` (a terminate, then a kill after 50 polls of 100 ms). In a run of `make step` at tt on commit 96472cd, an interrupt sent to the job's process group 50 s after the start, as Ctrl-C does, left none of signoff, its two deck runners and their two ngspice runs 4 s later, and make exited with status 130. `tests/stop.test` starts a shell with a child in a session of its own and a grandchild, and checks that all three end.
 
 Every whole-macro run starts by reading its netlist (about 22 s) and an operating point (about 36 s, hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 34 to 41 s of one core: 2283 CPU-seconds for the sine's 55.2 cycles and about 1300 for each staircase segment of 34.6 cycles in the CI run of 08c9b5f, less their starts. The table of Simulation cost gives every bench.
 
