@@ -6,6 +6,9 @@ vdvdd dvdd 0 {dvdd}
 vsource source 0 {vdd}
 vpd pd 0 0
 
+* SWITCH RAIL
+xrail pd vsw avdd dvdd 0 switch_rail
+
 * CLOCK
 vclk clk_source 0 pulse(0 {dvdd} 10n 200p 200p 49.8n 100n)
 rclk clk_source clk 50
@@ -18,8 +21,9 @@ rt t_source t 2k
 * CLOCK DRIVER
 * Row 0 carries 16 real cells. The other rows are lumped, because each row driver has its
 * own output.
+.param rail = {0.55*vdd + 0.5}   ; near vsw at each corner, from the switch_rail bench
 .param cell_ck = 8f   ; ck input of one cell, from the charge of one ck edge in a tt schematic run
-xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd 0 clock_driver
+xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vsw avdd dvdd 0 clock_driver
 cload_ck1 ck1 0 {16*cell_ck}
 cload_ck2 ck2 0 {16*cell_ck}
 cload_ck3 ck3 0 {16*cell_ck}
@@ -54,39 +58,39 @@ cw_ck14 ck14 0 76f
 cw_ck15 ck15 0 76f
 
 * ROW 0
-xcell0 t ck0 d0 outp outn avdd dvdd 0 dac_cell
-xcell1 t ck0 d1 outp outn avdd dvdd 0 dac_cell
-xcell2 t ck0 d2 outp outn avdd dvdd 0 dac_cell
-xcell3 t ck0 d3 outp outn avdd dvdd 0 dac_cell
-xcell4 t ck0 d4 outp outn avdd dvdd 0 dac_cell
-xcell5 t ck0 d5 outp outn avdd dvdd 0 dac_cell
-xcell6 t ck0 d6 outp outn avdd dvdd 0 dac_cell
-xcell7 t ck0 d7 outp outn avdd dvdd 0 dac_cell
-xcell8 t ck0 d8 outp outn avdd dvdd 0 dac_cell
-xcell9 t ck0 d9 outp outn avdd dvdd 0 dac_cell
-xcell10 t ck0 d10 outp outn avdd dvdd 0 dac_cell
-xcell11 t ck0 d11 outp outn avdd dvdd 0 dac_cell
-xcell12 t ck0 d12 outp outn avdd dvdd 0 dac_cell
-xcell13 t ck0 d13 outp outn avdd dvdd 0 dac_cell
-xcell14 t ck0 d14 outp outn avdd dvdd 0 dac_cell
-xcell15 t ck0 d15 outp outn avdd dvdd 0 dac_cell
-.ic v(xcell0.latch_p)={vdd} v(xcell0.latch_n)=0
-.ic v(xcell1.latch_p)={vdd} v(xcell1.latch_n)=0
-.ic v(xcell2.latch_p)={vdd} v(xcell2.latch_n)=0
-.ic v(xcell3.latch_p)={vdd} v(xcell3.latch_n)=0
-.ic v(xcell4.latch_p)={vdd} v(xcell4.latch_n)=0
-.ic v(xcell5.latch_p)={vdd} v(xcell5.latch_n)=0
-.ic v(xcell6.latch_p)={vdd} v(xcell6.latch_n)=0
-.ic v(xcell7.latch_p)={vdd} v(xcell7.latch_n)=0
-.ic v(xcell8.latch_p)={vdd} v(xcell8.latch_n)=0
-.ic v(xcell9.latch_p)={vdd} v(xcell9.latch_n)=0
-.ic v(xcell10.latch_p)={vdd} v(xcell10.latch_n)=0
-.ic v(xcell11.latch_p)={vdd} v(xcell11.latch_n)=0
-.ic v(xcell12.latch_p)={vdd} v(xcell12.latch_n)=0
-.ic v(xcell13.latch_p)={vdd} v(xcell13.latch_n)=0
-.ic v(xcell14.latch_p)={vdd} v(xcell14.latch_n)=0
-.ic v(xcell15.latch_p)={vdd} v(xcell15.latch_n)=0
-.ic v(xdriver.replica_a)=0 v(xdriver.replica_b)={vdd}
+xcell0 t ck0 d0 outp outn vsw avdd dvdd 0 dac_cell
+xcell1 t ck0 d1 outp outn vsw avdd dvdd 0 dac_cell
+xcell2 t ck0 d2 outp outn vsw avdd dvdd 0 dac_cell
+xcell3 t ck0 d3 outp outn vsw avdd dvdd 0 dac_cell
+xcell4 t ck0 d4 outp outn vsw avdd dvdd 0 dac_cell
+xcell5 t ck0 d5 outp outn vsw avdd dvdd 0 dac_cell
+xcell6 t ck0 d6 outp outn vsw avdd dvdd 0 dac_cell
+xcell7 t ck0 d7 outp outn vsw avdd dvdd 0 dac_cell
+xcell8 t ck0 d8 outp outn vsw avdd dvdd 0 dac_cell
+xcell9 t ck0 d9 outp outn vsw avdd dvdd 0 dac_cell
+xcell10 t ck0 d10 outp outn vsw avdd dvdd 0 dac_cell
+xcell11 t ck0 d11 outp outn vsw avdd dvdd 0 dac_cell
+xcell12 t ck0 d12 outp outn vsw avdd dvdd 0 dac_cell
+xcell13 t ck0 d13 outp outn vsw avdd dvdd 0 dac_cell
+xcell14 t ck0 d14 outp outn vsw avdd dvdd 0 dac_cell
+xcell15 t ck0 d15 outp outn vsw avdd dvdd 0 dac_cell
+.ic v(xcell0.latch_p)={rail} v(xcell0.latch_n)=0
+.ic v(xcell1.latch_p)={rail} v(xcell1.latch_n)=0
+.ic v(xcell2.latch_p)={rail} v(xcell2.latch_n)=0
+.ic v(xcell3.latch_p)={rail} v(xcell3.latch_n)=0
+.ic v(xcell4.latch_p)={rail} v(xcell4.latch_n)=0
+.ic v(xcell5.latch_p)={rail} v(xcell5.latch_n)=0
+.ic v(xcell6.latch_p)={rail} v(xcell6.latch_n)=0
+.ic v(xcell7.latch_p)={rail} v(xcell7.latch_n)=0
+.ic v(xcell8.latch_p)={rail} v(xcell8.latch_n)=0
+.ic v(xcell9.latch_p)={rail} v(xcell9.latch_n)=0
+.ic v(xcell10.latch_p)={rail} v(xcell10.latch_n)=0
+.ic v(xcell11.latch_p)={rail} v(xcell11.latch_n)=0
+.ic v(xcell12.latch_p)={rail} v(xcell12.latch_n)=0
+.ic v(xcell13.latch_p)={rail} v(xcell13.latch_n)=0
+.ic v(xcell14.latch_p)={rail} v(xcell14.latch_n)=0
+.ic v(xcell15.latch_p)={rail} v(xcell15.latch_n)=0
+.ic v(xdriver.replica_a)=0 v(xdriver.replica_rise)={rail}
 
 * UNIT SOURCES
 iunit_d0 source d0 2.75u

@@ -18,8 +18,8 @@ ireplican 0 replican dc 701.25u
 set xtrtol=2
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch
+save v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch v(xbench.xdut.vsw)
 tran 2n 760n
-wrdata step.txt v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch
+wrdata step.txt v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch v(xbench.xdut.vsw)
 .endc
 .end

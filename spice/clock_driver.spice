@@ -1,4 +1,4 @@
-.subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd vss
+.subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vsw avdd dvdd vss
 
 * DELAY LINE
 xdelay_p clk_b clk dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1   ; strong, so the resistor and not this device sets the ramp
@@ -23,19 +23,25 @@ xgate_end_n stack_end replica_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; turns
 xgate_keep_p pulse pulse_inv dvdd dvdd sg13_lv_pmos w=0.15u l=1u ng=1   ; weak, loses to every pull-down
 
 * REPLICA CELL
-* The latch and write stack of a cell, with its data input high. Every pulse writes it,
-* and clk high sets it back, so its write time follows the cells' own. Its clock has a
-* row driver of its own, because a replica gate on a row of real cells made KLU take ten
-* Newton iterations a time point in the cell bench.
-xreplica_pull_a replica_a replica_b avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; as the cell
-xreplica_pull_b replica_b replica_a avdd avdd sg13_hv_pmos w=0.3u l=3u ng=1   ; as the cell
-xreplica_keep_a replica_a replica_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
-xreplica_keep_b replica_b replica_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
+* The latch and write stack of a cell on vsw, with its data input high and a write stack
+* of two thirds of the cell's width, so its write takes about 1.5 times a cell's. Every
+* pulse writes it, and clk high sets it back. The pulse ends once replica_a, the node
+* that the write pulls down, has passed the low trip point of an inverter on vsw. The
+* other node rises too slowly on vsw to drive the pulse gate itself. Its clock has a row driver of its own,
+* because a replica gate on a row of real cells made KLU take ten Newton iterations a
+* time point in the cell bench.
+xreplica_pull_a replica_a replica_rise vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; as the cell
+xreplica_pull_rise replica_rise replica_a vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; as the cell
+xreplica_keep_a replica_a replica_rise vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
+xreplica_keep_rise replica_rise replica_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
 xreplica_data replica_a dvdd replica_write vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell, with t high
+xreplica_load replica_a vss cap_cmim w=5u l=5u   ; about 38 fF, so the write reaches the inverter's trip point at about 1.5 times the cell's write time
 xreplica_clock replica_write ck_replica vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell
-xreplica_reset replica_b clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; 50 ns to set it back, and the drain load of the cell's other stack
-xreplica_pre_p replica_pre replica_b avdd avdd sg13_hv_pmos w=0.6u l=0.45u ng=1   ; the load of the cell's switch driver
-xreplica_pre_n replica_pre replica_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; the load of the cell's switch driver
+xreplica_reset replica_rise clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; 50 ns to set it back, and the drain load of the cell's other stack
+xreplica_pre_p replica_pre replica_rise vsw vsw sg13_hv_pmos w=0.6u l=0.45u ng=1   ; the load of the cell's switch driver
+xreplica_pre_n replica_pre replica_rise vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; the load of the cell's switch driver
+xreplica_done_p replica_b replica_a vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1   ; weak against xreplica_done_n, so it trips late in the write
+xreplica_done_n replica_b replica_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * BUFFER CHAIN
 xbuffer1_p pulse_inv pulse dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1   ; fan-out of about four per stage

@@ -27,12 +27,13 @@ lappend out "* BIAS AND ARRAY"
 lappend out "xbias iref pd vbp vcp avdd dvdd vss bias"
 lappend out "xarray[wrapped [list {*}[names d $units] vbp vcp avdd vss]] unit_array"
 lappend out ""
-lappend out "* CLOCK"
-lappend out "xclock[wrapped [list clk pd {*}[names ck $rows] avdd dvdd vss]] clock_driver"
+lappend out "* SWITCH RAIL AND CLOCK"
+lappend out "xrail pd vsw avdd dvdd vss switch_rail"
+lappend out "xclock[wrapped [list clk pd {*}[names ck $rows] vsw avdd dvdd vss]] clock_driver"
 lappend out ""
 lappend out "* CELLS"
 for {set k 0} {$k < $units} {incr k} {
-    lappend out "xcell$k t$k ck[expr {$k / $rows}] d$k outp outn avdd dvdd vss dac_cell"
+    lappend out "xcell$k t$k ck[expr {$k / $rows}] d$k outp outn vsw avdd dvdd vss dac_cell"
 }
 lappend out ""
 lappend out "* LOADS"
@@ -43,6 +44,8 @@ lappend out "* Estimates until the rows are drawn. A row is as wide as the drawn
 lappend out "* Output buses: 16 strips of 206 um under the cell rows plus a 160 um spine, 3.5 mm at 0.09 fF/um."
 lappend out "cw_outp outp vss 311f"
 lappend out "cw_outn outn vss 311f"
+lappend out "* Switch rail: a strip of 206 um along each of the 16 rows, fed from both ends, plus\n* a 160 um spine, 3.5 mm at 0.09 fF/um."
+lappend out "cw_vsw vsw vss 311f"
 lappend out "* Row clocks: up to 300 um from the clock driver plus 206 um along the row, at 0.15 fF/um."
 for {set r 0} {$r < $rows} {incr r} {
     lappend out "cw_ck$r ck$r vss 76f"
@@ -57,11 +60,11 @@ for {set k 0} {$k < $units} {incr k} {
 }
 lappend out ""
 lappend out "* LATCH STATES"
-lappend out "* Every row clock is held high through the operating point, so every latch is open\n* and takes its bit, code 0, as at a capture, and the clock driver pulls the rows low\n* as the transient starts. An .ic on each latch instead costs operating-point time in\n* proportion to the whole circuit's size for every node, and a .nodeset would be dropped\n* when the operating point falls back to gmin stepping. The replica starts written."
+lappend out "* Every row clock is held high through the operating point, so every latch is open\n* and takes its bit, code 0, as at a capture, and the clock driver pulls the rows low\n* as the transient starts. An .ic on each latch instead costs operating-point time in\n* proportion to the whole circuit's size for every node, and a .nodeset would be dropped\n* when the operating point falls back to gmin stepping. The replica starts written, near\n* the rail's level."
 for {set r 0} {$r < $rows} {incr r} {
     lappend out ".ic v(ck$r)={dvdd}"
 }
-lappend out ".ic v(xclock.replica_b)={vdd}"
+lappend out ".ic v(xclock.replica_rise)={0.55*vdd + 0.5}"
 lappend out ".ends surestair"
 
 write [file join $here surestair.spice] $out

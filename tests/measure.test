@@ -181,6 +181,33 @@ test supply-missing {a step record without the supply currents fails} -body {
     post::run step [dict remove $record vdvdd#branch]
 } -returnCodes error -match glob -result {*no vector vdvdd#branch*}
 
+# SWITCH RAIL
+
+test rail-known {the rail's level, its deeper drop and the larger drop left at the next capture} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} {} \
+        {{3 0.30 0.02} {5 0.25 0.05}}]]
+    set result [post::run step $record]
+    lmap name {vsw_v vsw_droop_mv vsw_residual_mv} {format %.3f [dict get $result $name]}
+} -result {2.200 300.000 50.000}
+
+test rail-both-orders {the same figures with the captures' sags swapped} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} {} \
+        {{3 0.25 0.05} {5 0.30 0.02}}]]
+    set result [post::run step $record]
+    lmap name {vsw_v vsw_droop_mv vsw_residual_mv} {format %.3f [dict get $result $name]}
+} -result {2.200 300.000 50.000}
+
+test rail-quiet {a steady rail reads no drop} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9]]
+    set result [post::run step $record]
+    lmap name {vsw_droop_mv vsw_residual_mv} {format %.3f [dict get $result $name]}
+} -result {0.000 0.000}
+
+test rail-missing {a step record without the rail fails} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9]]
+    post::run step [dict remove $record v(xbench.xdut.vsw)]
+} -returnCodes error -match glob -result {*no vector v(xbench.xdut.vsw)*}
+
 # GLITCH
 
 test tau-known {the tail of an RC step gives its time constant} -body {

@@ -186,6 +186,28 @@ proc post::step {record} {
     set vbp [settled $record [measure::column $record v(xbench.xdut.vbp)] $falls]
     figure vbp_leadin_mv [expr {1e3 * abs([lindex $vbp $low] - [lindex $vbp $last])}]
     figure lsb_mv [expr {$lsb * 1e3}]
+
+    # Switch rail at each full-scale capture: the largest drop below the level settled in
+    # the cycle before, and the drop still left in the settled window before the next capture
+    set vsw [measure::column $record v(xbench.xdut.vsw)]
+    set rail [settled $record $vsw $falls]
+    figure vsw_v [lindex $rail $low]
+    set droops {}
+    set residuals {}
+    foreach index [list $rise $fall] {
+        set edge [lindex $falls $index]
+        set before [lindex $rail $index-1]
+        set lowest [lowest $time $vsw $edge [expr {$edge + $schedule::period / 2.0}]]
+        lappend droops [expr {$before - $lowest}]
+        lappend residuals [expr {$before - [lindex $rail $index]}]
+    }
+    figure vsw_droop_mv [expr {1e3 * [tcl::mathfunc::max {*}$droops]}]
+    figure vsw_residual_mv [expr {1e3 * [tcl::mathfunc::max {*}$residuals]}]
+}
+
+proc post::lowest {time values from to} {
+    lassign [measure::window $time $values $from $to] times points
+    return [tcl::mathfunc::min {*}$points]
 }
 
 # GLITCH

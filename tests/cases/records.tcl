@@ -75,8 +75,11 @@ proc records::times {stop} {
 # Each bump is {cycle offset size}, a 4 ns triangle on outp that starts `offset` after the
 # cycle's falling edge and peaks at `size` differential LSB. The supplies draw a steady
 # 0.8 mA (avdd) and 0.05 mA (dvdd), and each spike is {supply cycle offset peak_ma}, a 1 ns
-# triangle of extra draw that starts `offset` after the cycle's falling edge.
-proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9} {bumps {}} {spikes {}}} {
+# triangle of extra draw that starts `offset` after the cycle's falling edge. The switch
+# rail sits at 2.2 V, and each sag is {cycle depth left}: 1 ns after the cycle's falling
+# edge it falls by `depth` volts within 2 ns, climbs back to `left` below 2.2 V by 40 ns
+# and stays there until the next cycle's falling edge.
+proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9} {bumps {}} {spikes {}} {sags {}}} {
     variable lsb
     set unit [expr {2.75e-6 * 713.0}]
     set codes [schedule::codes step]
@@ -106,9 +109,28 @@ proc records::step_record {path gain_p gain_n delay_rise delay_fall {tau 1.6e-9}
     foreach t [times [schedule::stop_time step]] {
         lappend rows [list $t [expr {[response $t $steps_p] + [triangles $t $pulses]}] [expr {255 * $unit * $gain_n + [response $t $steps_n]}] \
             [clock $t] [expr {701.25e-6 * 713.0}] [expr {701.25e-6 * 713.0}] 2.0 \
-            [expr {-0.8e-3 - [triangles $t [dict get $draws avdd]]}] [expr {-0.05e-3 - [triangles $t [dict get $draws dvdd]]}]]
+            [expr {-0.8e-3 - [triangles $t [dict get $draws avdd]]}] [expr {-0.05e-3 - [triangles $t [dict get $draws dvdd]]}] \
+            [expr {2.2 - [sag $t $sags]}]]
     }
-    return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch} $rows]
+    return [write $path {time v(outp) v(outn) v(clk) v(replicap) v(replican) v(xbench.xdut.vbp) vavdd#branch vdvdd#branch v(xbench.xdut.vsw)} $rows]
+}
+
+# Drop of the switch rail below its level at time t, for the sags of step_record.
+proc records::sag {t sags} {
+    foreach sag $sags {
+        lassign $sag cycle depth left
+        set x [expr {$t - [fall $cycle] - 1e-9}]
+        if {$x <= 0 || $t >= [fall [expr {$cycle + 1}]]} {
+            continue
+        }
+        if {$x < 2e-9} {
+            return [expr {$depth * $x / 2e-9}]
+        } elseif {$x < 40e-9} {
+            return [expr {$depth + ($left - $depth) * ($x - 2e-9) / 38e-9}]
+        }
+        return $left
+    }
+    return 0.0
 }
 
 # Glitch record: one-LSB steps with triangles of the given areas after the crossing, carries with their own areas,
