@@ -1,4 +1,4 @@
-Gate oxide stress of the bias, the clock driver and one row of cells through every mode
+Gate oxide stress of the bias, the switch rail, the clock driver and one row of cells through every mode
 .include $ROOT/benches/unit_replica.spice
 
 * SUPPLIES
@@ -32,9 +32,13 @@ xbias iref pd vbp vcp avdd dvdd 0 bias
 cgate_bp vbp avdd 8.4p
 cgate_cp vcp avdd 4.8p
 
+* SWITCH RAIL
+xrail pd vsw avdd dvdd 0 switch_rail
+
 * CLOCK DRIVER
+.param rail = {0.55*vdd + 0.5}   ; near vsw at each corner
 .param cell_ck = 8f   ; ck input of one cell
-xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd 0 clock_driver
+xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vsw avdd dvdd 0 clock_driver
 cload_ck1 ck1 0 {16*cell_ck}
 cload_ck2 ck2 0 {16*cell_ck}
 cload_ck3 ck3 0 {16*cell_ck}
@@ -69,39 +73,39 @@ cw_ck15 ck15 0 76f
 
 * ROW 0
 * Cell 0 is the cell whose devices are watched.
-xcell0 t ck0 d0 outp outn avdd dvdd 0 dac_cell
-xcell1 t ck0 d1 outp outn avdd dvdd 0 dac_cell
-xcell2 t ck0 d2 outp outn avdd dvdd 0 dac_cell
-xcell3 t ck0 d3 outp outn avdd dvdd 0 dac_cell
-xcell4 t ck0 d4 outp outn avdd dvdd 0 dac_cell
-xcell5 t ck0 d5 outp outn avdd dvdd 0 dac_cell
-xcell6 t ck0 d6 outp outn avdd dvdd 0 dac_cell
-xcell7 t ck0 d7 outp outn avdd dvdd 0 dac_cell
-xcell8 t ck0 d8 outp outn avdd dvdd 0 dac_cell
-xcell9 t ck0 d9 outp outn avdd dvdd 0 dac_cell
-xcell10 t ck0 d10 outp outn avdd dvdd 0 dac_cell
-xcell11 t ck0 d11 outp outn avdd dvdd 0 dac_cell
-xcell12 t ck0 d12 outp outn avdd dvdd 0 dac_cell
-xcell13 t ck0 d13 outp outn avdd dvdd 0 dac_cell
-xcell14 t ck0 d14 outp outn avdd dvdd 0 dac_cell
-xcell15 t ck0 d15 outp outn avdd dvdd 0 dac_cell
-.ic v(xcell0.latch_p)={vdd} v(xcell0.latch_n)=0
-.ic v(xcell1.latch_p)={vdd} v(xcell1.latch_n)=0
-.ic v(xcell2.latch_p)={vdd} v(xcell2.latch_n)=0
-.ic v(xcell3.latch_p)={vdd} v(xcell3.latch_n)=0
-.ic v(xcell4.latch_p)={vdd} v(xcell4.latch_n)=0
-.ic v(xcell5.latch_p)={vdd} v(xcell5.latch_n)=0
-.ic v(xcell6.latch_p)={vdd} v(xcell6.latch_n)=0
-.ic v(xcell7.latch_p)={vdd} v(xcell7.latch_n)=0
-.ic v(xcell8.latch_p)={vdd} v(xcell8.latch_n)=0
-.ic v(xcell9.latch_p)={vdd} v(xcell9.latch_n)=0
-.ic v(xcell10.latch_p)={vdd} v(xcell10.latch_n)=0
-.ic v(xcell11.latch_p)={vdd} v(xcell11.latch_n)=0
-.ic v(xcell12.latch_p)={vdd} v(xcell12.latch_n)=0
-.ic v(xcell13.latch_p)={vdd} v(xcell13.latch_n)=0
-.ic v(xcell14.latch_p)={vdd} v(xcell14.latch_n)=0
-.ic v(xcell15.latch_p)={vdd} v(xcell15.latch_n)=0
-.ic v(xdriver.replica_a)=0 v(xdriver.replica_b)={vdd}
+xcell0 t ck0 d0 outp outn vsw avdd dvdd 0 dac_cell
+xcell1 t ck0 d1 outp outn vsw avdd dvdd 0 dac_cell
+xcell2 t ck0 d2 outp outn vsw avdd dvdd 0 dac_cell
+xcell3 t ck0 d3 outp outn vsw avdd dvdd 0 dac_cell
+xcell4 t ck0 d4 outp outn vsw avdd dvdd 0 dac_cell
+xcell5 t ck0 d5 outp outn vsw avdd dvdd 0 dac_cell
+xcell6 t ck0 d6 outp outn vsw avdd dvdd 0 dac_cell
+xcell7 t ck0 d7 outp outn vsw avdd dvdd 0 dac_cell
+xcell8 t ck0 d8 outp outn vsw avdd dvdd 0 dac_cell
+xcell9 t ck0 d9 outp outn vsw avdd dvdd 0 dac_cell
+xcell10 t ck0 d10 outp outn vsw avdd dvdd 0 dac_cell
+xcell11 t ck0 d11 outp outn vsw avdd dvdd 0 dac_cell
+xcell12 t ck0 d12 outp outn vsw avdd dvdd 0 dac_cell
+xcell13 t ck0 d13 outp outn vsw avdd dvdd 0 dac_cell
+xcell14 t ck0 d14 outp outn vsw avdd dvdd 0 dac_cell
+xcell15 t ck0 d15 outp outn vsw avdd dvdd 0 dac_cell
+.ic v(xcell0.latch_p)={rail} v(xcell0.latch_n)=0
+.ic v(xcell1.latch_p)={rail} v(xcell1.latch_n)=0
+.ic v(xcell2.latch_p)={rail} v(xcell2.latch_n)=0
+.ic v(xcell3.latch_p)={rail} v(xcell3.latch_n)=0
+.ic v(xcell4.latch_p)={rail} v(xcell4.latch_n)=0
+.ic v(xcell5.latch_p)={rail} v(xcell5.latch_n)=0
+.ic v(xcell6.latch_p)={rail} v(xcell6.latch_n)=0
+.ic v(xcell7.latch_p)={rail} v(xcell7.latch_n)=0
+.ic v(xcell8.latch_p)={rail} v(xcell8.latch_n)=0
+.ic v(xcell9.latch_p)={rail} v(xcell9.latch_n)=0
+.ic v(xcell10.latch_p)={rail} v(xcell10.latch_n)=0
+.ic v(xcell11.latch_p)={rail} v(xcell11.latch_n)=0
+.ic v(xcell12.latch_p)={rail} v(xcell12.latch_n)=0
+.ic v(xcell13.latch_p)={rail} v(xcell13.latch_n)=0
+.ic v(xcell14.latch_p)={rail} v(xcell14.latch_n)=0
+.ic v(xcell15.latch_p)={rail} v(xcell15.latch_n)=0
+.ic v(xdriver.replica_a)=0 v(xdriver.replica_rise)={rail}
 
 * UNIT SOURCES
 xunit0 d0 vbp vcp avdd unit_replica
