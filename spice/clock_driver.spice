@@ -1,8 +1,15 @@
 .subckt clock_driver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 avdd dvdd vss
 
 * DELAY LINE
+* The input is NAND(clk, not pd), so pd holds the ramp charged and the sense inverter
+* still. After release no pulse can fire until clk has been high once, and the ramp
+* charges through one PMOS as before.
+xpd_p pd_b pd dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; minimum
+xpd_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum
 xdelay_p clk_b clk dvdd dvdd sg13_lv_pmos w=4u l=0.13u ng=1   ; strong, so the resistor and not this device sets the ramp
-xdelay_n clk_b clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; resets the ramp within the high half period
+xdelay_hold_p clk_b pd_b dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; holds the ramp charged in pd only, so no speed needed
+xdelay_n clk_b clk delay_stack vss sg13_lv_nmos w=1u l=0.13u ng=1   ; resets the ramp within the high half period, and next to the output so that the stack node stays off the ramp
+xdelay_hold_n delay_stack pd_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; as xdelay_n
 xdelay_r clk_b ramp vss rppd w=0.5u l=19u b=0   ; rppd, because rsil changes by a factor of 1.57 from -40 to 105 C and the window is 3 to 5 ns
 xdelay_c ramp vss cap_cmim w=14u l=14u   ; with the resistor, sets the pulse width
 xsense_p late ramp dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2   ; trips near dvdd - |Vtp|, earlier at the slow corners where the RC is long
