@@ -1,4 +1,4 @@
-Surestair supply currents and output levels in normal operation, en low, pd and after release
+Surestair supply currents and output levels in normal operation, en low and pd, and the first capture after release
 .include $ROOT/spice/surestair.spice
 .include $ROOT/benches/decoder_cosim.spice
 .include $ROOT/benches/harness.spice
@@ -14,17 +14,19 @@ set wr_vecnames
 
 * Currents of the branches that can still conduct in pd: the input diode and the
 * mirror copies of the bias, the delay line of the clock driver (clk keeps running),
-* and the latch pull-up and input inverter of one cell.
-save v(outp) v(outn) v(iref) vavdd#branch vdvdd#branch @iin[c] @rshunt[i]
+* and the latch pull-up and input inverter of one cell. Row clock 0 shows the capture
+* pulses around the release.
+save v(outp) v(outn) v(iref) v(dvdd) v(xbench.xdut.ck0) vavdd#branch vdvdd#branch @iin[c] @rshunt[i]
 + @n.xbench.xdut.xbias.xmn_in.nsg13_hv_nmos[ids]
 + @n.xbench.xdut.xbias.xmn_ref.nsg13_hv_nmos[ids]
 + @n.xbench.xdut.xbias.xmn_cas.nsg13_hv_nmos[ids]
 + @n.xbench.xdut.xclock.xdelay_p.nsg13_lv_pmos[ids]
++ @n.xbench.xdut.xclock.xdelay_hold_p.nsg13_lv_pmos[ids]
 + @n.xbench.xdut.xclock.xsense_p.nsg13_lv_pmos[ids]
 + @n.xbench.xdut.xclock.xlate_p.nsg13_lv_pmos[ids]
 + @n.xbench.xdut.xcell0.xpull_p.nsg13_hv_pmos[ids]
 + @n.xbench.xdut.xcell0.xinv_p.nsg13_lv_pmos[ids]
-tran 2n 3210n
+tran 2n 1165n
 
 * The bench's reference source hangs from avdd, so its current is taken out of the
 * avdd figure and reported on its own.
@@ -33,9 +35,10 @@ let avdd_current = -vavdd#branch - iref_current
 let dvdd_current = -vdvdd#branch
 let diode = abs(@n.xbench.xdut.xbias.xmn_in.nsg13_hv_nmos[ids])
 let copies = abs(@n.xbench.xdut.xbias.xmn_ref.nsg13_hv_nmos[ids]) + abs(@n.xbench.xdut.xbias.xmn_cas.nsg13_hv_nmos[ids])
-let delay_line = abs(@n.xbench.xdut.xclock.xdelay_p.nsg13_lv_pmos[ids]) + abs(@n.xbench.xdut.xclock.xsense_p.nsg13_lv_pmos[ids]) + abs(@n.xbench.xdut.xclock.xlate_p.nsg13_lv_pmos[ids])
+let delay_line = abs(@n.xbench.xdut.xclock.xdelay_p.nsg13_lv_pmos[ids]) + abs(@n.xbench.xdut.xclock.xdelay_hold_p.nsg13_lv_pmos[ids]) + abs(@n.xbench.xdut.xclock.xsense_p.nsg13_lv_pmos[ids]) + abs(@n.xbench.xdut.xclock.xlate_p.nsg13_lv_pmos[ids])
 let cell_avdd = abs(@n.xbench.xdut.xcell0.xpull_p.nsg13_hv_pmos[ids])
 let cell_dvdd = abs(@n.xbench.xdut.xcell0.xinv_p.nsg13_lv_pmos[ids])
-wrdata modes.txt v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current diode copies delay_line cell_avdd cell_dvdd
+let row_clock = v(xbench.xdut.ck0) / v(dvdd)
+wrdata modes.txt v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current diode copies delay_line cell_avdd cell_dvdd row_clock
 .endc
 .end

@@ -10,19 +10,25 @@ namespace eval modes {
     variable full_scale_at 260e-9   ;# registered at 300 ns, taken by the cells at 350 ns
     variable en_low_at 460e-9       ;# register cleared at 500 ns, cells at code 0 from 550 ns
     variable pd_high_at 760e-9      ;# en returns high here, so pd alone holds the macro down
-    variable pd_low_at 1060e-9
-    variable stop 3210e-9
+    variable pd_low_at 1060e-9      ;# with clk low, so the next capture is due at 1150 ns
+    variable stop 1165e-9
     variable supply_windows {
         normal   {400e-9 500e-9}
         en_low   {600e-9 700e-9}
         pd       {950e-9 1050e-9}
-        released {3100e-9 3200e-9}
     }
     variable level_windows {
-        code0    {330e-9 348e-9}
         code255  {430e-9 448e-9}
-        released {3130e-9 3148e-9}
+        code0    {630e-9 648e-9}
     }
+}
+
+# The first falling clock edge after clk has been high once since pd was released. No
+# capture pulse may start before it.
+proc modes::first_capture {} {
+    variable period
+    variable pd_low_at
+    return [expr {(ceil($pd_low_at / $period - 1e-9) + 0.5) * $period}]
 }
 
 proc modes::nanoseconds {seconds} {
