@@ -76,39 +76,31 @@ if {[catch {
 }
 
 # POWER
-# The routed netlist runs one period of the sine bench's codes in Icarus with the kit's
-# cell models at zero delay, so every net's toggles are counted and glitches are not.
-# OpenSTA weighs that activity with the typical library and the routed parasitics.
+# The routed netlist runs a testbench in Icarus with the kit's cell models at zero delay,
+# so every net's toggles are counted and glitches are not. OpenSTA weighs that activity
+# with the typical library and the routed parasitics. The sine testbench runs one period
+# of the sine bench's codes, and the pd testbench holds pd high with the clock running.
 set results [file join $work results $design]
-if {[catch {
-    source [file join $root benches schedule.tcl]
-    set channel [open [file join $work sine_codes.mem] w]
-    foreach code [schedule::sine_codes] {
-        puts $channel [format %02x $code]
-    }
-    close $channel
+set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
+set netlist [file join $results 6_final.v]
 
-    set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
-    set channel [open [file join $work cell_models.v] w]
-    puts $channel [flowreport::zero_delay_models [flowreport::read_text [file join $platform verilog sg13g2_stdcell.v]]]
-    close $channel
-
-    set netlist [file join $results 6_final.v]
-    flowreport::read_text $netlist
+proc activity_power {name} {
+    global root work results platform netlist
+    set bench ${name}_activity
     set previous [pwd]
     cd $work
     set failed [catch {
-        exec iverilog -g2012 -o sine_activity.vvp -s sine_activity_tb \
-            [file join $root flow sine_activity_tb.sv] $netlist cell_models.v >& activity.log
-        exec vvp -n sine_activity.vvp >>& activity.log
+        exec iverilog -g2012 -o $bench.vvp -s ${bench}_tb \
+            [file join $root flow ${bench}_tb.sv] $netlist cell_models.v >& $bench.log
+        exec vvp -n $bench.vvp >>& $bench.log
     } message]
     cd $previous
     if {$failed} {
-        error "the activity run failed: $message (see [file join $work activity.log])"
+        error "the $name activity run failed: $message (see [file join $work $bench.log])"
     }
-    flowreport::read_text [file join $work sine_activity.vcd]
+    flowreport::read_text [file join $work $bench.vcd]
 
-    set script [file join $work power.tcl]
+    set script [file join $work ${name}_power.tcl]
     set channel [open $script w]
     puts $channel [join [list \
         "read_liberty [file join $platform lib sg13g2_stdcell_typ_1p20V_25C.lib]" \
@@ -116,11 +108,11 @@ if {[catch {
         "link_design decoder" \
         "read_sdc [file join $results 6_final.sdc]" \
         "read_spef [file join $results 6_final.spef]" \
-        "read_vcd -scope sine_activity_tb/dut [file join $work sine_activity.vcd]" \
+        "read_vcd -scope ${bench}_tb/dut [file join $work $bench.vcd]" \
         "report_activity_annotation" \
         "report_power -digits 6"] \n]
     close $channel
-    set power_log [file join $work power.log]
+    set power_log [file join $work ${name}_power.log]
     if {[catch {exec sta -no_init -exit $script >& $power_log}]} {
         error "OpenSTA failed, see $power_log"
     }
@@ -130,9 +122,26 @@ if {[catch {
     }
     set annotation [flowreport::annotation $power_text]
     if {[dict get $annotation vcd] == 0 || [dict get $annotation unannotated] > [dict get $annotation vcd] / 10} {
-        error "the activity record annotates [dict get $annotation vcd] pins and leaves [dict get $annotation unannotated]"
+        error "the $name activity record annotates [dict get $annotation vcd] pins and leaves [dict get $annotation unannotated]"
     }
-    set power [flowreport::total_power $power_text]
+    return [flowreport::total_power $power_text]
+}
+
+if {[catch {
+    source [file join $root benches schedule.tcl]
+    set channel [open [file join $work sine_codes.mem] w]
+    foreach code [schedule::sine_codes] {
+        puts $channel [format %02x $code]
+    }
+    close $channel
+
+    set channel [open [file join $work cell_models.v] w]
+    puts $channel [flowreport::zero_delay_models [flowreport::read_text [file join $platform verilog sg13g2_stdcell.v]]]
+    close $channel
+
+    flowreport::read_text $netlist
+    set power [activity_power sine]
+    set pd_power [activity_power pd]
 } message]} {
     fail $message
 }
@@ -149,3 +158,4 @@ puts "violations = $violations"
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts [format "power_uw = %.4f" [expr {$power * 1e6}]]
+puts [format "pd_power_uw = %.4f" [expr {$pd_power * 1e6}]]

@@ -334,28 +334,43 @@ set mode_levels {
     normal   {800e-6 60e-6 22.05e-6 22e-6 33e-6 4e-6 0.0 0.0}
     en_low   {790e-6 55e-6 22.04e-6 22e-6 33e-6 4e-6 0.0 0.0}
     pd       {0.2e-6 3e-6 22.03e-6 21.9e-6 1e-9 2.5e-6 2e-9 3e-9}
-    released {801e-6 61e-6 22.02e-6 22e-6 33e-6 4e-6 0.0 0.0}
 }
-set mode_outputs {code0 {0.002 0.5} code255 {0.5 0.002} released {0.498 0.004}}
+set mode_outputs {code0 {0.002 0.5} code255 {0.5 0.002}}
 
-test modes-bench-known {mean currents of each mode over a whole period, and the settled outputs} -body {
+test modes-bench-known {mean currents of each mode over a whole period, the settled outputs and the first pulse after release} -body {
     set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6]]
     set result [post::run modes $record]
-    lmap name {avdd_normal_ua avdd_en_low_ua avdd_pd_ua avdd_released_ua dvdd_normal_ua dvdd_pd_ua
-        iref_normal_ua iref_pd_ua iref_v pd_diode_ua pd_copies_ua pd_delay_line_ua pd_cell_avdd_na pd_cell_dvdd_na
-        outp_code0_v outn_code0_v outp_code255_v outn_code255_v outp_released_v outn_released_v} {
+    lmap name {normal_avdd_ua en_low_avdd_ua pd_avdd_ua normal_dvdd_ua en_low_dvdd_ua pd_dvdd_ua
+        normal_iref_ua en_low_iref_ua pd_iref_ua iref_v pd_diode_ua pd_copies_ua pd_delay_line_ua pd_cell_avdd_na pd_cell_dvdd_na
+        outp_code0_v outn_code0_v outp_code255_v outn_code255_v pd_pulses release_pulse_ns} {
         format %.4g [dict get $result $name]
     }
-} -result {801 791 1.2 802 61 4 22.05 22.03 1.5 21.9 0.001 3.5 2 3 0.002 0.5 0.5 0.002 0.498 0.004}
+} -result {801 791 1.2 61 56 4 22.05 22.04 22.03 1.5 21.9 0.001 3.5 2 3 0.002 0.5 0.5 0.002 0 4.5}
 
-test modes-short {a record that ends before the released window fails} -body {
-    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 0.0 3.15e-6]]
+test modes-stray-pulses {pulses in pd and before clk has been high after release are counted, the first due one is not} -body {
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.165e-6 3.5e-9 {900e-9 1065e-9}]]
+    set result [post::run modes $record]
+    list [dict get $result pd_pulses] [format %.4g [dict get $result release_pulse_ns]]
+} -result {2 3.5}
+
+test modes-no-pulse-after-release {a record whose pulses do not return after release fails} -body {
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.165e-6 0.0]]
+    post::run modes $record
+} -returnCodes error -match glob -result {*no rise crossing*}
+
+test modes-short {a record that ends before the first capture after release fails} -body {
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.12e-6]]
+    post::run modes $record
+} -returnCodes error -match glob -result {*before the first capture*}
+
+test modes-pd-missing {a record that ends before the pd window fails} -body {
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.0e-6]]
     post::run modes $record
 } -returnCodes error -match glob -result {*outside the record*}
 
 test modes-vector-missing {a record without the probe currents fails} -body {
     set rows {}
-    foreach t {0 1e-6 2e-6 3.3e-6} {
+    foreach t {0 1e-6 1.1e-6 1.2e-6} {
         lappend rows [list $t 0.1 0.1 1.5 1e-3 1e-4 22e-6]
     }
     set record [measure::read_record [records::write [file join $scratch modes.txt] {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current} $rows]]

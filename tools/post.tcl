@@ -322,9 +322,9 @@ proc post::modes {record} {
 
     # Supply currents exclude the reference, which enters at iref.
     dict for {mode window} $modes::supply_windows {
-        figure avdd_${mode}_ua [expr {1e6 * [window_mean $record avdd_current $window]}]
-        figure dvdd_${mode}_ua [expr {1e6 * [window_mean $record dvdd_current $window]}]
-        figure iref_${mode}_ua [expr {1e6 * [window_mean $record iref_current $window]}]
+        figure ${mode}_avdd_ua [expr {1e6 * [window_mean $record avdd_current $window]}]
+        figure ${mode}_dvdd_ua [expr {1e6 * [window_mean $record dvdd_current $window]}]
+        figure ${mode}_iref_ua [expr {1e6 * [window_mean $record iref_current $window]}]
     }
     figure iref_v [window_mean $record v(iref) [dict get $modes::supply_windows normal]]
 
@@ -335,6 +335,24 @@ proc post::modes {record} {
     figure pd_delay_line_ua [expr {1e6 * [window_mean $record delay_line $pd]}]
     figure pd_cell_avdd_na [expr {1e9 * [window_mean $record cell_avdd $pd]}]
     figure pd_cell_dvdd_na [expr {1e9 * [window_mean $record cell_dvdd $pd]}]
+
+    # Capture pulses on row clock 0, at half swing. None may start in pd or after its
+    # release before clk has been high once.
+    set time [measure::column $record time]
+    set clock [measure::column $record row_clock]
+    set first [modes::first_capture]
+    if {[lindex $time end] < $first} {
+        error "the record ends at [lindex $time end] s, before the first capture after release at $first s"
+    }
+    set stray 0
+    foreach edge [measure::edges $time $clock 0.5 rise] {
+        if {$edge >= $modes::pd_high_at && $edge < $first} {
+            incr stray
+        }
+    }
+    figure pd_pulses $stray
+    set rise [measure::crossing $time $clock 0.5 $first rise]
+    figure release_pulse_ns [expr {1e9 * ([measure::crossing $time $clock 0.5 $rise fall] - $rise)}]
 }
 
 # MAIN

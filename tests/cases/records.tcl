@@ -196,8 +196,21 @@ proc records::sine_record {path errors power_mean {segment {}}} {
 # the delay line) carry a 10 ns pulse after every falling clock edge, so their mean over a
 # period is the level plus a tenth of the pulse.
 # Levels are dicts from mode to {avdd dvdd iref diode copies delay_line cell_avdd cell_dvdd},
-# and outputs are {outp outn} at code 0, code 255 and after the release.
-proc records::modes_record {path levels outputs pulse {stop 3.21e-6}} {
+# and outputs are {outp outn} at code 0 and code 255. Row clock 0 pulses for 4 ns from 1 ns
+# after each falling clock edge before pd, for `width` (none if 0) after the first one due
+# after release, and for 2 ns from each time in `early`.
+proc records::modes_record {path levels outputs pulse {stop 1.165e-6} {width 4.5e-9} {early {}}} {
+    set pulses {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend pulses [list [expr {($k * 100 + 51) * 1e-9}] 4e-9]
+    }
+    if {$width > 0} {
+        lappend pulses [list 1151e-9 $width]
+    }
+    foreach start $early {
+        lappend pulses [list $start 2e-9]
+    }
+
     set rows {}
     for {set i 0} {$i * 0.5e-9 <= $stop + 1e-15} {incr i} {
         set t [expr {$i * 0.5e-9}]
@@ -210,12 +223,9 @@ proc records::modes_record {path levels outputs pulse {stop 3.21e-6}} {
         } elseif {$t < 760e-9} {
             set mode en_low
             lassign [dict get $outputs code0] outp outn
-        } elseif {$t < 2.8e-6} {
+        } else {
             set mode [expr {$t < 1.06e-6 ? "pd" : "waking"}]
             lassign {0.0 0.0} outp outn
-        } else {
-            set mode released
-            lassign [dict get $outputs released] outp outn
         }
         set phase [expr {fmod($t, 100e-9)}]
         set extra [expr {$phase >= 50e-9 && $phase < 60e-9 ? $pulse : 0.0}]
@@ -227,7 +237,17 @@ proc records::modes_record {path levels outputs pulse {stop 3.21e-6}} {
                 lappend row [expr {$clocked ? $value + $extra : $value}]
             }
         }
+
+        # 1 ns edges centred on the pulse's ends
+        set clock 0.0
+        foreach item $pulses {
+            lassign $item start length
+            set rising [expr {0.5 + ($t - $start) / 1e-9}]
+            set falling [expr {0.5 - ($t - $start - $length) / 1e-9}]
+            set clock [expr {max($clock, min(1.0, max(0.0, min($rising, $falling))))}]
+        }
+        lappend row $clock
         lappend rows $row
     }
-    return [write $path {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current diode copies delay_line cell_avdd cell_dvdd} $rows]
+    return [write $path {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current diode copies delay_line cell_avdd cell_dvdd row_clock} $rows]
 }
