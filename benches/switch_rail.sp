@@ -15,7 +15,6 @@ xrail pd vsw avdd dvdd 0 switch_rail
 * switch gate and its driver's nodes. The first two captures are 100 ns apart, and from
 * 5 us every cycle is a full-scale capture, which is the largest average load. The cells'
 * leakage is lumped into a resistor.
-iquiet vsw 0 pwl(0 0 4u 0)
 icapture1 vsw 0 pulse(0 5.5m 4u 1n 1n 1n 100u)
 icapture2 vsw 0 pulse(0 5.5m 4.1u 1n 1n 1n 100u)
 iloaded vsw 0 pulse(0 5.5m 5u 1n 1n 1n 100n)
@@ -42,10 +41,12 @@ let start_ns = (started - 2u)*1e9
 * CAPTURE
 meas tran bottom min v(vsw) from=4u to=4.05u
 meas tran before_next avg v(vsw) from=4.095u to=4.1u
+* The drop left just before the next capture, either way, and the largest rise above the
+* level, which a loop with too little phase margin would show.
 meas tran peak max v(vsw) from=4.003u to=4.1u
 let droop_mv = (vsw_v - bottom)*1e3
-let residual_mv = (vsw_v - before_next)*1e3
-let overshoot_mv = (peak - vsw_v)*1e3
+let residual_mv = abs(vsw_v - before_next)*1e3
+let overshoot_mv = max(peak - vsw_v, 0)*1e3
 meas tran quiet_avdd avg i(vavdd) from=3.9u to=3.99u
 let quiet_ua = -quiet_avdd*1e6
 
@@ -55,24 +56,22 @@ meas tran loaded_bottom min v(vsw) from=6.0u to=6.5u
 meas tran loaded_avdd avg i(vavdd) from=6.0u to=6.5u
 let loaded_ua = -loaded_avdd*1e6
 
-meas tran ref_v avg v(xrail.reference) from=3.9u to=3.99u
-meas tran bias_v avg v(xrail.bias) from=3.9u to=3.99u
 * OXIDE
 * Largest gate-to-source and gate-to-drain voltage over the hv devices of the rail, in pd,
 * at start-up and under load.
 let oxide_v = 0
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.bias) - v(xrail.bias_source))), vecmax(abs(v(xrail.bias) - v(xrail.bias)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.bias_switch))), vecmax(abs(v(dvdd) - v(xrail.bias_source)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.pd_b) - 0)), vecmax(abs(v(xrail.pd_b) - v(xrail.bias_switch)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.bias) - v(xrail.tail_source))), vecmax(abs(v(xrail.bias) - v(xrail.common)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.tail_switch))), vecmax(abs(v(dvdd) - v(xrail.tail_source)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.pd_b) - 0)), vecmax(abs(v(xrail.pd_b) - v(xrail.tail_switch)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.reference) - v(xrail.common))), vecmax(abs(v(xrail.reference) - v(xrail.gate)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(vsw) - v(xrail.common))), vecmax(abs(v(vsw) - v(vsw)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.gate) - v(avdd))), vecmax(abs(v(xrail.gate) - v(xrail.gate)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.gate) - v(avdd))), vecmax(abs(v(xrail.gate) - v(xrail.pass_drain)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.pass_drain))), vecmax(abs(v(dvdd) - v(vsw)))))
-let oxide_v = max(oxide_v, max(vecmax(abs(v(pd) - 0)), vecmax(abs(v(pd) - v(vsw)))))
+let oxide_v = max(oxide_v, vecmax(abs(v(xrail.bias) - v(xrail.bias_source))))   ; xbias
+let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.bias_switch))), vecmax(abs(v(dvdd) - v(xrail.bias_source)))))   ; xbias_cascode
+let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.pd_b) - 0)), vecmax(abs(v(xrail.pd_b) - v(xrail.bias_switch)))))   ; xbias_enable
+let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.bias) - v(xrail.tail_source))), vecmax(abs(v(xrail.bias) - v(xrail.common)))))   ; xtail
+let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.tail_switch))), vecmax(abs(v(dvdd) - v(xrail.tail_source)))))   ; xtail_cascode
+let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.pd_b) - 0)), vecmax(abs(v(xrail.pd_b) - v(xrail.tail_switch)))))   ; xtail_enable
+let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.reference) - v(xrail.common))), vecmax(abs(v(xrail.reference) - v(xrail.gate)))))   ; xinput_reference
+let oxide_v = max(oxide_v, vecmax(abs(v(vsw) - v(xrail.common))))   ; xinput_rail
+let oxide_v = max(oxide_v, vecmax(abs(v(xrail.gate) - v(avdd))))   ; xmirror
+let oxide_v = max(oxide_v, max(vecmax(abs(v(xrail.gate) - v(avdd))), vecmax(abs(v(xrail.gate) - v(xrail.pass_drain)))))   ; xpass
+let oxide_v = max(oxide_v, max(vecmax(abs(v(dvdd) - v(xrail.pass_drain))), vecmax(abs(v(dvdd) - v(vsw)))))   ; xpass_cascode
+let oxide_v = max(oxide_v, max(vecmax(abs(v(pd) - 0)), vecmax(abs(v(pd) - v(vsw)))))   ; xclamp
 
 print oxide_v pd_avdd_na vsw_pd_v start_ns vsw_v droop_mv residual_mv overshoot_mv quiet_ua loaded_v loaded_bottom loaded_ua
 .endc

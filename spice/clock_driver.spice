@@ -23,19 +23,19 @@ xgate_end_n stack_end replica_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; turns
 xgate_keep_p pulse pulse_inv dvdd dvdd sg13_lv_pmos w=0.15u l=1u ng=1   ; weak, loses to every pull-down
 
 * REPLICA CELL
-* The latch and write stack of a cell on vsw, with its data input high and a write stack
-* of two thirds of the cell's width, so its write takes about 1.5 times a cell's. Every
-* pulse writes it, and clk high sets it back. The pulse ends once replica_a, the node
-* that the write pulls down, has passed the low trip point of an inverter on vsw. The
-* other node rises too slowly on vsw to drive the pulse gate itself. Its clock has a row driver of its own,
-* because a replica gate on a row of real cells made KLU take ten Newton iterations a
-* time point in the cell bench.
+* The latch and write stack of a cell on vsw, with its data input high and a MIM load on
+* the node that the write pulls down, so the write reaches the trip point of the done
+* inverter at 1.4 to 2.4 times a cell's write time over the corners. Every pulse writes
+* it, and clk high sets it back. The other node rises too slowly on vsw to drive the pulse
+* gate itself, so the inverter, tripping low on replica_a, drives replica_b. Its clock
+* has a row driver of its own, because a replica gate on a row of real cells made KLU
+* take ten Newton iterations a time point in the cell bench.
 xreplica_pull_a replica_a replica_rise vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; as the cell
 xreplica_pull_rise replica_rise replica_a vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; as the cell
 xreplica_keep_a replica_a replica_rise vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
 xreplica_keep_rise replica_rise replica_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
 xreplica_data replica_a dvdd replica_write vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell, with t high
-xreplica_load replica_a vss cap_cmim w=5u l=5u   ; about 38 fF, so the write reaches the inverter's trip point at about 1.5 times the cell's write time
+xreplica_load replica_a vss cap_cmim w=5u l=5u   ; about 38 fF
 xreplica_clock replica_write ck_replica vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell
 xreplica_reset replica_rise clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; 50 ns to set it back, and the drain load of the cell's other stack
 xreplica_pre_p replica_pre replica_rise vsw vsw sg13_hv_pmos w=0.6u l=0.45u ng=1   ; the load of the cell's switch driver

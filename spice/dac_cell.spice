@@ -5,7 +5,7 @@ xinv_p tb t dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; twice the nmos for eq
 xinv_n tb t vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum, one write gate of load
 
 * LATCH
-xpull_p latch_p latch_n vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; weak, so the write stack wins with 1.08 V of gate drive against vsw
+xpull_p latch_p latch_n vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; weak, so the write stack wins with 1.08 V of gate drive, yet half the length it had on avdd for a fast regeneration
 xpull_n latch_n latch_p vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=1   ; matches xpull_p
 xkeep_p latch_p latch_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; holds the low node between pulses
 xkeep_n latch_n latch_p vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; matches xkeep_p

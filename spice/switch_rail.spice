@@ -6,31 +6,33 @@ xpd_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * REFERENCE
 * A divider from avdd onto a diode, so vsw follows avdd and the diode's current biases the
-* tail. In pd the divider is cut at the bottom and rises to avdd, so a cascode on dvdd
-* takes most of the voltage off the enable device.
-xref_top avdd reference vss rhigh w=0.5u l=360u b=0   ; nine units, with xref_bottom sets vsw near 0.55 of avdd above the diode
-xref_bottom reference bias vss rhigh w=0.5u l=440u b=0   ; eleven units
-xbias bias bias bias_source vss sg13_hv_nmos w=1u l=2u ng=1   ; about 1.3 uA
+* tail. In pd the divider is cut below the diode and rises to avdd, so a cascode on dvdd
+* takes that voltage off the enable device.
+xref_top avdd reference vss rhigh w=0.5u l=368u b=0   ; with xref_bottom sets the reference at 0.54 of avdd above the diode
+xref_bottom reference bias vss rhigh w=0.5u l=432u b=0
+xbias bias bias bias_source vss sg13_hv_nmos w=1u l=2u ng=1   ; about 1 uA
 xbias_cascode bias_source dvdd bias_switch vss sg13_hv_nmos w=2u l=0.6u ng=1
 xbias_enable bias_switch pd_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * ERROR AMPLIFIER
 * The feedback device draws its share of the tail from vsw itself, so the tail current is
-* also the rail's minimum load and no device of the pair sees avdd across its oxide in pd.
-xtail common bias tail_source vss sg13_hv_nmos w=16u l=2u ng=1   ; sixteen times xbias, about 20 uA
+* also the rail's least load, and in pd no device of the pair has avdd across its oxide.
+xtail common bias tail_source vss sg13_hv_nmos w=16u l=2u ng=1   ; sixteen times xbias, 9 to 30 uA over the corners
 xtail_cascode tail_source dvdd tail_switch vss sg13_hv_nmos w=32u l=0.6u ng=1
 xtail_enable tail_switch pd_b vss vss sg13_hv_nmos w=32u l=0.6u ng=1
 xinput_reference gate reference common vss sg13_hv_nmos w=10u l=1u ng=1   ; weak inversion for gain at a few uA
 xinput_rail vsw vsw common vss sg13_hv_nmos w=10u l=1u ng=1   ; matches xinput_reference
 
 * PASS DEVICE
-* The pass device mirrors the diode twenty times, so the loop has one high-impedance node,
-* vsw with its decoupling, and needs no compensation. Its cascode on dvdd keeps the pass
-* device's drain off vss in pd.
+* The pass device mirrors the diode forty times, so vsw with its decoupling is the loop's
+* only slow node and needs no compensation. xgain takes the first microamps of
+* xinput_reference before the diode conducts, which gives the loop gain near its quiet
+* point and holds the pass device's gate at avdd in pd. The cascode on dvdd keeps the
+* pass device's drain off vss in pd.
 xmirror gate gate avdd avdd sg13_hv_pmos w=2u l=0.5u ng=1
-xgain avdd gate vss rhigh w=0.5u l=135u b=0   ; takes the first microamps of xinput_reference, so the loop has gain near the quiet point
-xpass pass_drain gate avdd avdd sg13_hv_pmos w=60u l=0.5u ng=6   ; thirty times xmirror, to recover a full-scale capture within a cycle
-xpass_cascode vsw dvdd pass_drain avdd sg13_hv_pmos w=60u l=0.5u ng=6
+xgain avdd gate vss rhigh w=0.5u l=135u b=0   ; about 400 kohm
+xpass pass_drain gate avdd avdd sg13_hv_pmos w=80u l=0.5u ng=8   ; up to about 0.4 mA, to recover a full-scale capture within a cycle
+xpass_cascode vsw dvdd pass_drain avdd sg13_hv_pmos w=80u l=0.5u ng=8
 
 * POWER-DOWN CLAMP
 xclamp vsw pd vss vss sg13_hv_nmos w=2u l=0.6u ng=1

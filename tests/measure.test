@@ -197,6 +197,13 @@ test rail-both-orders {the same figures with the captures' sags swapped} -body {
     lmap name {vsw_v vsw_droop_mv vsw_residual_mv} {format %.3f [dict get $result $name]}
 } -result {2.200 300.000 50.000}
 
+test rail-overshoot {a rail still above its level before the next capture counts as not recovered} -body {
+    set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9 1.6e-9 {} {} \
+        {{3 0.30 -0.04} {5 0.25 0.01}}]]
+    set result [post::run step $record]
+    lmap name {vsw_droop_mv vsw_residual_mv} {format %.3f [dict get $result $name]}
+} -result {300.000 40.000}
+
 test rail-quiet {a steady rail reads no drop} -body {
     set record [measure::read_record [records::step_record [file join $scratch step.txt] 1 1 3e-9 3e-9]]
     set result [post::run step $record]

@@ -8,17 +8,19 @@ set config signoff/crossings.toml
 
 # Bench of each block, and the whole macro's step bench at the corners that hold its rows.
 set benches {
-    cell     {clock_driver and dac_cell}
-    unit_op  {bias and unit_array}
-    wake     {bias and unit_array}
-    mismatch {bias and unit_array}
+    cell        {clock_driver, dac_cell and switch_rail}
+    switch_rail {switch_rail}
+    unit_op     {bias and unit_array}
+    wake        {bias and unit_array}
+    mismatch    {bias and unit_array}
 }
 set shown {
-    cell     {delay_rise_ns delay_fall_ns pulse_ns write_ns pulse_margin flipped}
-    unit_op  {src_vov cas_vov cas_vsd headroom_v vbp_v vcp_v zout_mohm}
-    wake     {wake_us}
-    mismatch {sigma_pct}
-    step     {fs_error_pct settle_ns kick_lsb}
+    cell        {delay_rise_ns delay_fall_ns pulse_ns write_ns pulse_margin replica_ratio replica_ended flipped}
+    switch_rail {vsw_v droop_mv residual_mv overshoot_mv oxide_v pd_avdd_na}
+    unit_op     {src_vov cas_vov cas_vsd headroom_v vbp_v vcp_v zout_mohm}
+    wake        {wake_us}
+    mismatch    {sigma_pct}
+    step        {fs_error_pct settle_ns kick_lsb vsw_v vsw_droop_mv vsw_residual_mv}
 }
 set macro_corners {ss_cold_fastpass}
 

@@ -188,7 +188,8 @@ proc post::step {record} {
     figure lsb_mv [expr {$lsb * 1e3}]
 
     # Switch rail at each full-scale capture: the largest drop below the level settled in
-    # the cycle before, and the drop still left in the settled window before the next capture
+    # the cycle before, and how far the rail still is from that level, either way, in the
+    # settled window before the next capture
     set vsw [measure::column $record v(xbench.xdut.vsw)]
     set rail [settled $record $vsw $falls]
     figure vsw_v [lindex $rail $low]
@@ -199,7 +200,7 @@ proc post::step {record} {
         set before [lindex $rail $index-1]
         set lowest [lowest $time $vsw $edge [expr {$edge + $schedule::period / 2.0}]]
         lappend droops [expr {$before - $lowest}]
-        lappend residuals [expr {$before - [lindex $rail $index]}]
+        lappend residuals [expr {abs($before - [lindex $rail $index])}]
     }
     figure vsw_droop_mv [expr {1e3 * [tcl::mathfunc::max {*}$droops]}]
     figure vsw_residual_mv [expr {1e3 * [tcl::mathfunc::max {*}$residuals]}]
