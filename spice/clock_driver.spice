@@ -25,7 +25,7 @@ xgate_keep_p pulse pulse_inv dvdd dvdd sg13_lv_pmos w=0.15u l=1u ng=1   ; weak, 
 * REPLICA CELL
 * The latch and write stack of a cell on vsw, with its data input high and a MIM load on
 * the node that the write pulls down, so the write reaches the trip point of the done
-* inverter at 1.4 to 2.4 times a cell's write time over the corners. Every pulse writes
+* inverter at 1.3 to 2.7 times a cell's write time over the corners. Every pulse writes
 * it, and clk high sets it back. The other node rises too slowly on vsw to drive the pulse
 * gate itself, so the inverter, tripping low on replica_a, drives replica_b. Its clock
 * has a row driver of its own, because a replica gate on a row of real cells made KLU
