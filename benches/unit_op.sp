@@ -70,6 +70,10 @@ print src_vov src_vsd src_vdsat cas_vov cas_vsd cas_vdsat drain_v unit_ua replic
 print headroom_v stack_v ref_src_vsd ref_cas_vsd ref_cas_vdsat vbp_v vcp_v iref_v bias_power_mw
 
 * OUTPUT IMPEDANCE
+* The slope is a few picoamperes over the sweep, far below reltol=1e-3 of the
+* unit current, so the sweep is solved to 1e-6. At 1e-3 the first point kept
+* the operating point's own solution and read 86 MOhm at ff_hot.
+option reltol=1e-6
 dc vd0 0.9 1.4 0.01
 let zout_mohm = 1e-6 / vecmax(abs(deriv(i(vd0))))
 print zout_mohm

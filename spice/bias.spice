@@ -53,16 +53,17 @@ xmn_inv pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum logic inverter
 xmp_inv pdb pd dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1 ; minimum logic inverter
 
 * LEVEL SHIFTER
-* Both cascode pairs have their gates at dvdd. The NMOS cascodes keep the inputs
-* below dvdd and the PMOS cascodes stop the latch nodes about |Vtp| above dvdd,
-* so no oxide here sees more than avdd - dvdd. ls_top2 is low in normal
-* operation.
+* The NMOS cascodes have their gates at dvdd and keep the inputs below it. The
+* PMOS cascodes have theirs at the clamp level and stop the latch nodes about
+* |Vtp| above it. With dvdd there, ls_top2 fell only to 2.29 V at ss_cold, which
+* left xmp_release nearly off and the wake at 1.89 us. ls_top2 is low in
+* normal operation.
 xmn_ls1 ls_in1 pd vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; wide, driven from 1.08 V at ss_cold
 xmn_ls2 ls_in2 pdb vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; wide, driven from 1.08 V at ss_cold
 xmnc_ls1 ls_mid1 dvdd ls_in1 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as the inputs
 xmnc_ls2 ls_mid2 dvdd ls_in2 vss sg13_hv_nmos w=4u l=0.6u ng=1 ; as the inputs
-xmpc_ls1 ls_mid1 dvdd ls_top1 avdd sg13_hv_pmos w=2u l=0.5u ng=1
-xmpc_ls2 ls_mid2 dvdd ls_top2 avdd sg13_hv_pmos w=2u l=0.5u ng=1
+xmpc_ls1 ls_mid1 clamp ls_top1 avdd sg13_hv_pmos w=2u l=0.5u ng=1
+xmpc_ls2 ls_mid2 clamp ls_top2 avdd sg13_hv_pmos w=2u l=0.5u ng=1
 xmp_ls1 ls_top1 ls_top2 avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ; weak so the NMOS wins
 xmp_ls2 ls_top2 ls_top1 avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ; weak so the NMOS wins
 
