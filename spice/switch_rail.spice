@@ -38,8 +38,8 @@ xpass_cascode vsw dvdd pass_drain avdd sg13_hv_pmos w=80u l=0.5u ng=8
 xclamp vsw pd vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * DECOUPLING
-* MIM rather than MOS gate oxide: the kit's PSP models give no intrinsic gate charge in
-* these ngspice transients, so a MOS capacitor would not show in any bench.
+* MIM rather than MOS gate oxide, so the value does not move with the rail's level and
+* no further hv oxide carries the rail in pd and at start-up.
 xdecouple1 vsw vss cap_cmim w=80u l=80u   ; four of about 9.6 pF, about 280 mV of droop for an 11 pC capture
 xdecouple2 vsw vss cap_cmim w=80u l=80u
 xdecouple3 vsw vss cap_cmim w=80u l=80u
