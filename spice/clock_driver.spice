@@ -59,39 +59,39 @@ xbuffer3_p pulse_b pulse_buf dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4   ; drives
 xbuffer3_n pulse_b pulse_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; half the pmos
 
 * ROW DRIVERS
-xrow_replica_p ck_replica pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; as every row
+xrow_replica_p ck_replica pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; as every row
 xrow_replica_n ck_replica pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; as every row
 xrow_replica_c ck_replica vss cap_cmim w=11u l=11u   ; a row of 16 cells and its wire
-xrow0_p ck0 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow0_p ck0 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow0_n ck0 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow1_p ck1 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow1_p ck1 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow1_n ck1 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow2_p ck2 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow2_p ck2 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow2_n ck2 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow3_p ck3 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow3_p ck3 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow3_n ck3 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow4_p ck4 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow4_p ck4 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow4_n ck4 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow5_p ck5 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow5_p ck5 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow5_n ck5 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow6_p ck6 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow6_p ck6 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow6_n ck6 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow7_p ck7 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow7_p ck7 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow7_n ck7 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow8_p ck8 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow8_p ck8 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow8_n ck8 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow9_p ck9 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow9_p ck9 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow9_n ck9 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow10_p ck10 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow10_p ck10 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow10_n ck10 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow11_p ck11 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow11_p ck11 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow11_n ck11 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow12_p ck12 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow12_p ck12 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow12_n ck12 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow13_p ck13 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow13_p ck13 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow13_n ck13 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow14_p ck14 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow14_p ck14 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow14_n ck14 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
-xrow15_p ck15 pulse_b dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fast rise, because the hv write gate turns on late in the edge
+xrow15_p ck15 pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; fast rise, because the hv write gate turns on late in the edge
 xrow15_n ck15 pulse_b vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; 16 write gates and the row wire
 .ends clock_driver
