@@ -26,7 +26,7 @@ save v(outp) v(outn) v(iref) v(dvdd) v(xbench.xdut.ck0) vavdd#branch vdvdd#branc
 + @n.xbench.xdut.xclock.xlate_p.nsg13_lv_pmos[ids]
 + @n.xbench.xdut.xcell0.xpull_p.nsg13_hv_pmos[ids]
 + @n.xbench.xdut.xcell0.xinv_p.nsg13_lv_pmos[ids]
-tran 2n 1165n
+tran 2n 2165n
 
 * The bench's reference source hangs from avdd, so its current is taken out of the
 * avdd figure and reported on its own.

@@ -10,12 +10,12 @@ namespace eval modes {
     variable full_scale_at 260e-9   ;# registered at 300 ns, taken by the cells at 350 ns
     variable en_low_at 460e-9       ;# register cleared at 500 ns, cells at code 0 from 550 ns
     variable pd_high_at 760e-9      ;# en returns high here, so pd alone holds the macro down
-    variable pd_low_at 1060e-9      ;# with clk low, so the next capture is due at 1150 ns
-    variable stop 1165e-9
+    variable pd_low_at 2060e-9      ;# with clk low, so the next capture is due at 2150 ns
+    variable stop 2165e-9
     variable supply_windows {
         normal   {400e-9 500e-9}
         en_low   {600e-9 700e-9}
-        pd       {950e-9 1050e-9}
+        pd       {1950e-9 2050e-9}
     }
     variable level_windows {
         code255  {430e-9 448e-9}
