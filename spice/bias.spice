@@ -74,7 +74,7 @@ xmp_ls2 ls_top2 ls_top1 avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 ; weak so the NM
 xmp_clamp1 clamp_a clamp_a avdd avdd sg13_hv_pmos w=1u l=2u ng=1
 xmp_clamp2 clamp_b clamp_b clamp_a clamp_a sg13_hv_pmos w=1u l=2u ng=1
 xmp_clamp3 clamp clamp clamp_b clamp_b sg13_hv_pmos w=1u l=2u ng=1
-xmn_clamp clamp nb vss vss sg13_hv_nmos w=0.5u l=16u ng=1 ; about 0.3 uA, a copy of the input diode
+xmn_clamp clamp nb vss vss sg13_hv_nmos w=0.15u l=16u ng=1 ; about 0.1 uA, a copy of the input diode
 xc_clamp clamp avdd cap_cmim w=18u l=18u ; about 0.5 pF, holds the level while pull_gate moves
 
 * PULL-UP DRIVER
