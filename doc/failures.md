@@ -129,3 +129,15 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 ## Interrupts
 
 - **An interrupt did not stop `make sine`.** signoff starts the bench command in a process group of its own, so a terminal's interrupt reached signoff but not the deck runner or ngspice, and 35 s later all of them still ran while make waited (a run of `make sine` at tt on commit d8d4582). The recipes of `make sine` and `make step` now start signoff in the background and, on an interrupt, end every process below it with `tools/stop.tcl`, deepest first.
+
+## Switch rail and replica
+
+Figures in this section come from the `switch_rail`, `cell` and `step` benches on the schematic blocks with the extracted array, on branch commits of the rail's first cut (`signoff sim` of one bench at one corner).
+
+- **A source follower cannot make the rail at low avdd.** An hv NMOS follower with its gate 0.2 V under avdd gave 1.77 V at ss, -40 C and 2.97 V, against about 2.0 V that the off switch and the pre-drivers want, because its threshold rises with the body effect. The rail is a PMOS pass device in a loop.
+- **The first rail loop recovered slowly.** With a plain diode load on the pass mirror, 84 of 284 mV of droop was still missing 100 ns after an 11 pC capture at tt, because recycling the amplifier's tail into `vsw` left its input pair unbalanced at the quiet point. A 400 kΩ rhigh on the pass gate and a pass mirror of 40 times the diode leave 1 to 23 mV over the corners.
+- **A capacitor from `vsw` to the pass gate made recovery worse** (58 against 35 mV at tt), because it pushed the gate back up while `vsw` recovered. It was removed.
+- **The avdd-sized latch pull-ups were too weak on `vsw`.** With 0.3/3 µm pull-ups the write took 1.01 ns at tt against 0.82 ns on avdd, because their overdrive fell from about 2.6 to 1.6 V. At 0.3/1.5 µm the write takes 0.62 ns and still wins at ss with avdd 3.63 V and dvdd 1.08 V in every mismatch sample.
+- **The replica's rising node on `vsw` stretched the pulse.** Driving the pulse gate from it added 0.2 ns at ss_hot (4.80 against 4.60 ns), and an inverter on dvdd drove too weakly. A done inverter on `vsw`, tripping on the falling node, gives 4.54 ns.
+- **A weaker write stack slowed the replica unevenly.** A 1.6 µm data device slowed it 1.4 times at ff_hot but 2.6 times at ss_cold_fastpass, because with 1.08 V on its gate it sits near threshold. A third series device or a larger drain junction did not slow it, because the crossing is set by the pull-up phase. A 38 fF MIM on the falling node is used, which gives 1.35 to 2.71 times a cell's write over the corners and crossings.
+- **A negative recovery figure would meet a lone maximum.** signoff rejects a figure that meets a lone maximum only by being negative, so the recovery figures are magnitudes and the overshoot is clipped at 0.
