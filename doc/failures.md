@@ -141,3 +141,7 @@ Figures in this section come from the `switch_rail`, `cell` and `step` benches o
 - **The replica's rising node on `vsw` stretched the pulse.** Driving the pulse gate from it added 0.2 ns at ss_hot (4.80 against 4.60 ns), and an inverter on dvdd drove too weakly. A done inverter on `vsw`, tripping on the falling node, gives 4.54 ns.
 - **A weaker write stack slowed the replica unevenly.** A 1.6 µm data device slowed it 1.4 times at ff_hot but 2.6 times at ss_cold_fastpass, because with 1.08 V on its gate it sits near threshold. A third series device or a larger drain junction did not slow it, because the crossing is set by the pull-up phase. A 38 fF MIM on the falling node is used, which gives 1.35 to 2.71 times a cell's write over the corners and crossings.
 - **A negative recovery figure would meet a lone maximum.** signoff rejects a figure that meets a lone maximum only by being negative, so the recovery figures are magnitudes and the overshoot is clipped at 0.
+
+## Operating point at ff_hot
+
+- **The macro's operating point at ff_hot needed source stepping and sometimes failed.** With the switch rail in place, direct Newton and both kinds of gmin stepping failed at ff_hot in every macro deck, source stepping passed in three runs and failed in two, and the transient operating point that followed then stopped with "timestep too small" (`signoff sim signoff/surestair.toml modes --corner ff_hot` on the merged rail, bias and clock driver). The rail alone failed source stepping too, and the bias alone needed it. With ideal resistors in place of the rail's rhigh divider and gain resistor, gmin stepping passed, so the r3_cmc resistor model's start (it warns that V(i1,c) passes its vmax) is what stalls Newton. `rshunt=1e12` in the configurations' simulator options lets dynamic gmin stepping finish at once. It adds 1 TΩ from every node to ground, a few picoamperes a node, far below any current that a row judges.
