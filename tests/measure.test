@@ -382,29 +382,29 @@ test modes-bench-known {mean currents of each mode over a whole period, the sett
 } -result {801 791 1.2 61 56 4 22.05 22.04 22.03 1.5 21.9 0.001 3.5 2 3 0.002 0.5 0.5 0.002 0 4.5}
 
 test modes-stray-pulses {pulses in pd and before clk has been high after release are counted, the first due one is not} -body {
-    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.165e-6 3.5e-9 {900e-9 1065e-9}]]
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 {} 3.5e-9 [list 900e-9 [expr {$modes::pd_low_at + 5e-9}]]]]
     set result [post::run modes $record]
     list [dict get $result pd_pulses] [format %.4g [dict get $result release_pulse_ns]]
 } -result {2 3.5}
 
 test modes-no-pulse-after-release {a record whose pulses do not return after release fails} -body {
-    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.165e-6 0.0]]
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 {} 0.0]]
     post::run modes $record
 } -returnCodes error -match glob -result {*no rise crossing*}
 
 test modes-short {a record that ends before the first capture after release fails} -body {
-    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.12e-6]]
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 [expr {[modes::first_capture] - 30e-9}]]]
     post::run modes $record
 } -returnCodes error -match glob -result {*before the first capture*}
 
 test modes-pd-missing {a record that ends before the pd window fails} -body {
-    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 1.0e-6]]
+    set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 [expr {[lindex [dict get $modes::supply_windows pd] 0] - 50e-9}]]]
     post::run modes $record
 } -returnCodes error -match glob -result {*outside the record*}
 
 test modes-vector-missing {a record without the probe currents fails} -body {
     set rows {}
-    foreach t {0 1e-6 1.1e-6 1.2e-6} {
+    foreach t [list 0 1e-6 1.1e-6 $modes::stop] {
         lappend rows [list $t 0.1 0.1 1.5 1e-3 1e-4 22e-6]
     }
     set record [measure::read_record [records::write [file join $scratch modes.txt] {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current} $rows]]

@@ -221,13 +221,18 @@ proc records::sine_record {path errors power_mean {segment {}}} {
 # and outputs are {outp outn} at code 0 and code 255. Row clock 0 pulses for 4 ns from 1 ns
 # after each falling clock edge before pd, for `width` (none if 0) after the first one due
 # after release, and for 2 ns from each time in `early`.
-proc records::modes_record {path levels outputs pulse {stop 1.165e-6} {width 4.5e-9} {early {}}} {
+# The mode times are those of benches/modes.tcl, and the record stops at its end unless
+# `stop` is given.
+proc records::modes_record {path levels outputs pulse {stop {}} {width 4.5e-9} {early {}}} {
+    if {$stop eq ""} {
+        set stop $modes::stop
+    }
     set pulses {}
     for {set k 0} {$k < 8} {incr k} {
         lappend pulses [list [expr {($k * 100 + 51) * 1e-9}] 4e-9]
     }
     if {$width > 0} {
-        lappend pulses [list 1151e-9 $width]
+        lappend pulses [list [expr {[modes::first_capture] + 1e-9}] $width]
     }
     foreach start $early {
         lappend pulses [list $start 2e-9]
@@ -246,7 +251,7 @@ proc records::modes_record {path levels outputs pulse {stop 1.165e-6} {width 4.5
             set mode en_low
             lassign [dict get $outputs code0] outp outn
         } else {
-            set mode [expr {$t < 1.06e-6 ? "pd" : "waking"}]
+            set mode [expr {$t < $modes::pd_low_at ? "pd" : "waking"}]
             lassign {0.0 0.0} outp outn
         }
         set phase [expr {fmod($t, 100e-9)}]
