@@ -142,6 +142,20 @@ Figures in this section come from the `switch_rail`, `cell` and `step` benches o
 - **A weaker write stack slowed the replica unevenly.** A 1.6 µm data device slowed it 1.4 times at ff_hot but 2.6 times at ss_cold_fastpass, because with 1.08 V on its gate it sits near threshold. A third series device or a larger drain junction did not slow it, because the crossing is set by the pull-up phase. A 38 fF MIM on the falling node is used, which gives 1.35 to 2.71 times a cell's write over the corners and crossings.
 - **A negative recovery figure would meet a lone maximum.** signoff rejects a figure that meets a lone maximum only by being negative, so the recovery figures are magnitudes and the overshoot is clipped at 0.
 
+## Bias pd logic and mirror
+
+Figures in this section come from the bias's schematic with the extracted array, in `signoff sim` runs of one bench at one corner and in hand transients of the bias and the array, on the branch commits of the bias's redesign.
+
+- **The copy's node floated when the copy was cut at its source.** In pd `nr` had no path, and at the release the copy's channel charge drove it to 7.3 V at ff_hot, 6.5 V gate to drain on `xmn_ref`. A 2 pF MIM on `nr` holds the rise to about 0.3 V.
+- **Cutting the copy at its gate was no better.** Without the capacitor `nr` still rose to 4.7 V, and with it the full-swing pass gate saw 3.33 V gate to drain at the release, because its gate started at 0 V while it shared charge with nb. The copies are cut at their sources by switches that swing only to dvdd.
+- **A separate well on the level shifter's PMOS cascode pulled its low node down.** With the well tied to the latch node, the well's junction leakage pulled the node below dvdd at 105 C (0.76 V at ss_hot). The wells sit at avdd.
+- **A clamp level based on dvdd starved the pull-ups.** They had under 0.2 V of overdrive at ss_cold, and vbp had only reached 2.05 V 200 ns after pd. The clamp level is three PMOS diodes below avdd.
+- **Pull-up gates on the latch node itself kept the latch from flipping back.** The deeper low level made the latch PMOS strong, and at ss_cold vbp stayed at avdd after the release. A driver stage of its own takes the pull-up gates.
+- **PMOS cascodes gated at dvdd slowed the wake.** The level shifter's node fell only to 2.29 V at ss_cold, which left the release device nearly off, and the wake took 1.89 µs. With the cascodes on the clamp level it takes 1.47 µs.
+- **The output impedance sweep read an artefact at reltol 1e-3.** Its first point kept the operating point's solution with vbp about 10 µV off, so a few picoamperes over the sweep read 86 MΩ at ff_hot. The sweep is solved to 1e-6.
+- **The bias's mirror moved full scale by up to 2.2 % under mismatch.** The input diode and its copy were 32 µm² at a gm/Id of 8.4, which gave a σ of the mean unit current of 0.95 to 1.27 % over eight samples at each corner. At 512 µm² (32/16 µm) and a gm/Id of 4.6 it is 0.30 to 0.40 %, and the worst of the 32 samples is +0.81 % (ss_cold, sample 7). In hand runs at ss_cold the diode and its copy now give 0.15 % and the eight reference sources 0.21 %, which the 8-unit reference fixes.
+- **The pd avdd current did not settle 290 ns after pd.** With the stronger pull-ups, the 2 pF on `nr` and the rail's gate node, the `modes` bench read 1.56 µA beyond iref 190 to 290 ns after pd at ff_hot, where the old window sat, and the tail fell only as about 1/t (3.2 µA 190 ns after pd, 2.4 µA 290 ns after it). The avdd window now sits 1.19 to 1.29 µs after pd, and clk is held low between the dvdd window and it, because the clock's edges set the time points of a pd cycle (28 s of one core a cycle with clk running). At ff_hot it reads 0.376 µA.
+
 ## Operating point at ff_hot
 
 - **The macro's operating point at ff_hot needed source stepping and sometimes failed.** With the switch rail in place, direct Newton and both kinds of gmin stepping failed at ff_hot in every macro deck, source stepping passed in three runs and failed in two, and the transient operating point that followed then stopped with "timestep too small" (`signoff sim signoff/surestair.toml modes --corner ff_hot` on the merged rail, bias and clock driver). The rail alone failed source stepping too, and the bias alone needed it. With ideal resistors in place of the rail's rhigh divider and gain resistor, gmin stepping passed, so the r3_cmc resistor model's start (it warns that V(i1,c) passes its vmax) is what stalls Newton. `rshunt=1e12` in the configurations' simulator options lets dynamic gmin stepping finish at once. It adds 1 TΩ from every node to ground, a few picoamperes a node, far below any current that a row judges.
