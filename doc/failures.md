@@ -107,7 +107,7 @@ Figures in this section come from the `modes` bench at tt (`signoff sim signoff/
 - **The delay line kept running in pd.** dvdd drew 4.40 µA in pd at tt, against 58.1 µA in normal operation, because pd gated the capture pulse after the clock driver's delay line, so clk kept charging the RC ramp and tripped the sense inverter every cycle (4.47 µA in the delay-line inverter, the sense inverter and its follower). The delay line's input is now NAND(clk, not pd), so pd holds the ramp charged, one PMOS stays in its charging path and no pulse can fire before clk has been high once after release. dvdd in pd fell to 0.012 µA at tt, and the capture pulse moved by 2 ps or less at the four corners and at ff_hot_slowpass (`signoff sim signoff/surestair.toml modes --corner tt` and `cell` at each corner, commit f0cbc94 against d8d4582).
 - **The first NAND moved the pulse by 10 ps.** With its pd input next to the output and 2 µm devices, the longest pulse at ss_hot went from 4.5973 to 4.6072 ns, because the stack node charged with the output. The clk device next to the output, with both at 1 µm, gave 4.5991 ns.
 - **A NOR gate fires at release.** NOR(clk, pd), tried by hand on a copy, gave a capture pulse at once when pd was released with clk low (`pd_pulses` = 1 at tt). The NAND form reads 0.
-- **Leakage is left on dvdd in pd at ff_hot.** With the delay line held, dvdd still draws 1.136 µA in pd at ff_hot against the 1 µA row (0.0005 to 0.022 µA at the other corners). A hand operating point of the pd state at ff_hot put 0.71 µA in the off 6 µm PMOS of the 17 row drivers, about 0.1 µA in the sense inverter and buffers, and 0.28 µA in the 255 cells' input inverters.
+- **Leakage is left on dvdd in pd at ff_hot.** With the delay line held, dvdd still draws 1.136 µA in pd at ff_hot against the 1 µA row (0.0005 to 0.022 µA at the other corners). A hand operating point of the pd state at ff_hot put 0.71 µA in the off 6 µm PMOS of the 17 row drivers, about 0.1 µA in the sense inverter and buffers, and 0.28 µA in the 255 cells' input inverters. A 6 µm lv PMOS leaks 41.8 nA at L = 0.13 µm and 22.1 nA at 0.15 µm there, so the row drivers' PMOS are now 7/0.15 µm. dvdd in pd then read 0.873 µA at ff_hot, and the retiming delay at ss_hot rose from 1.96 to 2.01 ns (`modes` and `cell` benches, schematic).
 - **The pd current on avdd does not settle within the run.** The pull-ups finish charging the gate lines' decoupling in subthreshold, so the avdd current falls as about 1/t, from 0.75 µA 120 to 140 ns after pd to 0.30 µA 280 to 300 ns after it (20 ns means), and the figure is the mean over one period ending 290 ns after pd. It is the charge of the decoupling and not a DC current.
 ## Step excursions
 
