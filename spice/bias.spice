@@ -86,6 +86,15 @@ xmnc_drive drive_mid dvdd drive_in vss sg13_hv_nmos w=4u l=0.6u ng=1
 xmpc_drive drive_mid clamp pull_gate avdd sg13_hv_pmos w=4u l=0.5u ng=1
 xmp_release pull_gate ls_top2 avdd avdd sg13_hv_pmos w=8u l=0.5u ng=2 ; driven from the latch's clamped low level
 
+* LOW-LEVEL HOLDS
+* A latch node or pull_gate that a cascode has pulled down to its level is then held
+* by leakage alone, femtoamperes at -40 C. A follower from clamp_b keeps each above
+* about clamp_b - Vtn, under the cascodes' level, so the PMOS gates on them stay
+* within 3.3 V.
+xmn_hold1 avdd clamp_b ls_top1 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; off unless leakage pulls the node down
+xmn_hold2 avdd clamp_b ls_top2 vss sg13_hv_nmos w=0.3u l=1u ng=1 ; as xmn_hold1
+xmn_hold_pull avdd clamp_b pull_gate vss sg13_hv_nmos w=0.3u l=1u ng=1 ; as xmn_hold1
+
 * PD PULL-UPS
 xmp_pu_bp vbp pull_gate avdd avdd sg13_hv_pmos w=32u l=0.5u ng=8 ; vbp decoupling and the array gates
 xmp_pu_cp vcp pull_gate avdd avdd sg13_hv_pmos w=16u l=0.5u ng=4 ; vcp needs less than vbp

@@ -49,8 +49,8 @@ The logic inputs drive the decoder, which the benches co-simulate from its RTL w
 
 - **Normal.** The decoder registers `code` on the rising edge, and the cells take the thermometer bits in the capture pulse after the next falling edge. Code k steers k units to `outp` and 255 − k to `outn`, so the differential output is (2k − 255) · 2.75 µA · 713 Ω, from −0.5 V to +0.5 V with typical loads.
 - **`en` low.** The code register clears at the next rising edge, so all current flows to `outn` (code 0). Bias and clock keep running.
-- **`pd` high.** The code clears at once, the capture pulse stops, the gate lines are pulled to avdd and the mirror copies are cut. `iref` stays a low-impedance sink, and the outputs carry leakage only.
-- **`pd` release.** The code register leaves its clear after two rising edges, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs over the four corners, schematic with the extracted array, in the CI run below).
+- **`pd` high.** The code clears at once, the clock driver's delay line is held with its ramp charged so the capture pulse stops, the switch rail turns off and clamps `vsw` to vss, the gate lines are pulled to avdd and the mirror copies are cut at their sources. `iref` stays a low-impedance sink, and the outputs carry leakage only. The latches lose their state with the rail.
+- **`pd` release.** No capture pulse fires before clk has been high once. The code register leaves its clear after two rising edges, the rail comes up within 0.3 µs and the first captures write every latch with code 0 again, and the bias recharges the gate lines within 5 µs (1.36 to 1.76 µs over the four corners, schematic with the extracted array, in the CI run below).
 
 ## Supply currents and output range
 

@@ -159,3 +159,4 @@ Figures in this section come from the bias's schematic with the extracted array,
 ## Operating point at ff_hot
 
 - **The macro's operating point at ff_hot needed source stepping and sometimes failed.** With the switch rail in place, direct Newton and both kinds of gmin stepping failed at ff_hot in every macro deck, source stepping passed in three runs and failed in two, and the transient operating point that followed then stopped with "timestep too small" (`signoff sim signoff/surestair.toml modes --corner ff_hot` on the merged rail, bias and clock driver). The rail alone failed source stepping too, and the bias alone needed it. With ideal resistors in place of the rail's rhigh divider and gain resistor, gmin stepping passed, so the r3_cmc resistor model's start (it warns that V(i1,c) passes its vmax) is what stalls Newton. `rshunt=1e12` in the configurations' simulator options lets dynamic gmin stepping finish at once. It adds 1 TΩ from every node to ground, a few picoamperes a node, far below any current that a row judges.
+- **The level shifter's low nodes were held by leakage alone.** Once a PMOS cascode has pulled a latch node or `pull_gate` down to its own level it turns off, and the node is left to leakage. With `rshunt=1e12` in the simulator options, 1 TΩ to ground outweighed the femtoamperes at -40 C, so `ls_top2` sat at 1 mV and the PMOS on it saw 3.72 V from gate to source at ss_cold_apart and ss_cold_fastpass (`oxide` bench in an interrupted `.ci/run` of commit a948293), while without it the node sat at 1.81 V, and at 0.73 V with 1e15. An NMOS follower from `clamp_b` on each of the three nodes now holds them above about clamp_b - Vtn (1.19 V at ss, -40 C and 3.63 V), and the bias reads 2.70 V at both crossings.
