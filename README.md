@@ -13,7 +13,7 @@ The decoder registers the code on the rising clock edge and turns it into a row 
 
 The latches and switch drivers of the cells and of the replica run from a switch rail `vsw` of 2.06 to 2.57 V, which `switch_rail` makes from avdd, so that no gate oxide sees more than the kit's 3.3 V when avdd is at 3.63 V. The switch's gate at vss turns it on, with the common node at 1.28 to 1.36 V, and at `vsw` turns it off. The rail is a PMOS pass device in a loop with a one-stage NMOS amplifier, set at 0.54 of avdd above a diode, with 38 pF of MIM decoupling that carries the charge of a full-scale capture. It is off in pd, with `vsw` clamped to vss. The bias's pd logic is cascoded and clamped for the same reason, and the `oxide` bench checks every hv device of the bias, the rail, the clock driver and one cell (see Gate oxide).
 
-This is the second transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
+This is the third transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
 
 ## Setup and use
 
@@ -33,9 +33,9 @@ The test command is `make test`. It writes the generated netlists again, builds 
 
 | Command | What it does | CPU cost |
 |---|---|---|
-| `make test` | everything above, as CI runs it | 325 CPU-minutes and 44 min 25 s of wall time on 8 cores (`.ci/run` of 08c9b5f under `/usr/bin/time -v`), against 333 CPU-minutes and 74 min 43 s in the CI run of 77709d6 |
-| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 2283 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 08c9b5f), and about 18 minutes of wall time in a hand run at tt that shared the machine with other runs |
-| `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 314 CPU-seconds at tt, and as much again for the point at avdd 3.63 V that its crossing rows add (hand run of 08c9b5f's step, `/usr/bin/time -v`) |
+| `make test` | everything above, as CI runs it | 479 CPU-minutes and 65 min 34 s of wall time on 8 cores (`.ci/run` of a930820 under `/usr/bin/time -v`), against 325 CPU-minutes and 44 min 25 s at 08c9b5f |
+| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 3016 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of a930820; 2283 at 08c9b5f), and about 18 minutes of wall time in a hand run at tt at 08c9b5f that shared the machine with other runs |
+| `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 470 CPU-seconds at tt in the CI run of a930820, and as much again for the point at avdd 3.63 V that its crossing rows add (314 before, hand run of 08c9b5f's step, `/usr/bin/time -v`) |
 | `make decoder` | the decoder benches alone, in Icarus | |
 | `make flow` | the decoder through the stock flow, in `build/flow` | 2.6 CPU-minutes and 2 min 14 s of wall time (`signoff sim signoff/surestair.toml flow` on commit 9cc4eee) |
 | `make crossings` | each block's shortest bench once at every crossing of `signoff/crossings.toml`, outside CI, with its record in `doc/crossings.md` | |
@@ -56,58 +56,121 @@ Every whole-macro run starts by reading its netlist (about 22 s) and an operatin
 
 ## Results
 
-Every figure below comes from the CI run of commit 08c9b5f (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`). The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS for `surestair` (29 of 29 rows and 3 of 3 planted faults), `unit_array` (6 passed) and `crossings` (7 of 7 rows). Only SIGNOFF PASS is signed off. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
+Every figure below comes from the CI run of commit a930820 (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF FAIL surestair (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. In that run the rows `rail_oxide` (ss_cold at avdd 3.63 V) and `rail_oxide_crossing` (ss_cold_apart and ss_cold_fastpass) read 3.60 V against 3.3 V. The simulator option `rshunt=1e12`, which ties every node to ground through 1 TΩ, outweighed the leakage of a node that floats in pd and pulled it to 0 V (see doc/failures.md). Commit a81ca24 sets 1e15, at which `signoff sim signoff/crossings.toml switch_rail --corner ss_cold_apart,ss_cold_fastpass` reads 2.82 V, and the `oxide` bench and the operating point at ff_hot behave as before. CI was not run again on it. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.569 | 0.632 | 0.491 | 0.509 | met |
-| full_scale (%) | ±4 | 0.077 | 0.025 | 0.040 | 0.124 | met |
-| settling (ns) | ≤ 20 | 9.82 | 9.73 | 15.2 | 10.0 | met |
-| glitch_63_64 | ≤ 2 | 0.966 | 0.975 | 0.962 | 0.967 | met |
-| glitch_127_128 | ≤ 2 | 0.990 | 0.998 | 0.997 | 0.988 | met |
-| power (mW) | ≤ 5.5 | 2.63 | | | | met |
-| function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | met |
-| function_corners, staircase (LSB) | ≤ 0.5 | 0.00096 | 0.00080 | 0.0012 | 0.0011 | met |
-| inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.151 | 0.167 | 0.130 | 0.135 | met (model) |
-| dnl, as inl (LSB) | ≤ 0.1 | 0.0233 | 0.0258 | 0.0201 | 0.0208 | met (model) |
-| sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.70 | 64.70 | met (model) |
-| model_agreement, staircase (LSB) | ≤ 0.15 | 0.0011 | 0.0009 | 0.0020 | 0.0031 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | met (routed decoder, see Decoder flow) |
-| unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.753 | met |
-| kick (own row, LSB) | ≤ 0.5 | 0.0021 | 0.0012 | 0.0017 | 0.0030 | met |
-| wake (own row, µs) | ≤ 5 | 1.49 | 1.36 | 1.76 | 1.64 | met |
-| launch_excursion (own row, LSB) | ≤ 0.5 | 0.0011 | 0.0011 | 0.0012 | 0.0012 | met |
-| retiming_rise, retiming_fall (own rows, ns) | ≤ 3 | 1.20 | 1.85 | 2.09 | 0.95 | met |
-| capture_pulse, shortest and longest (own rows, ns) | 3 to 5 | 3.59 | 3.95 | 4.60 | 3.67 | met |
-| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 4.38 | 3.27 | 2.96 | 5.08 | met |
-| latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | met |
+The last column gives each row's worst figure in the CI run of 08c9b5f, before the switch rail, the bias's new pd logic and mirror, and the held delay line.
 
-Against the CI run of 77709d6, the drain routes and the heavier output bus raised settling by 0.4 to 1.0 ns (14.2 to 15.2 ns at ss_hot) and moved the carry ratios by up to 0.03. Every other row held to its third digit.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst before | Status |
+|---|---|---|---|---|---|---|---|
+| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.546 | 0.607 | 0.47 | 0.488 | 0.632 | met |
+| full_scale (%) | ±4 | 0.0633 | 0.037 | 0.0419 | 0.0869 | 0.124 | met |
+| settling (ns) | ≤ 20 | 10.2 | 10 | 15 | 10.5 | 15.2 | met |
+| glitch_63_64 | ≤ 2 | 0.963 | 0.93 | 0.968 | 0.962 | 0.975 | met |
+| glitch_127_128 | ≤ 2 | 1 | 0.959 | 1 | 1 | 0.998 | met |
+| power (mW) | ≤ 5.5 | 2.65 | | | | 2.63 | met |
+| function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | 0.0023 | met |
+| function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.0008 | 0.0011 | 0.0011 | 0.0012 | met |
+| inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.14 | 0.155 | 0.12 | 0.125 | 0.167 | met (model) |
+| dnl, as inl (LSB) | ≤ 0.1 | 0.0227 | 0.0253 | 0.0196 | 0.0203 | 0.0258 | met (model) |
+| sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.7 | 64.69 | 64.69 | met (model) |
+| model_agreement, staircase (LSB) | ≤ 0.15 | 0.0011 | 0.00096 | 0.002 | 0.0014 | 0.0031 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | 0, 0 | met |
+| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | 0, 47.02, 0.125 | met (routed decoder, see Decoder flow) |
+| unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.752 | 2.753 | met |
+| unit_current_mismatch, every one of 8 samples (own row, µA) | 2.7225 to 2.7775 | 2.743 to 2.771 | 2.74 to 2.772 | 2.743 to 2.767 | 2.745 to 2.769 | 2.6875 (not a row then) | met |
+| kick (own row, LSB) | ≤ 0.5 | 0.0066 | 0.0036 | 0.0043 | 0.01 | 0.0030 | met |
+| wake (own row, µs) | ≤ 5 | 1.59 | 1.45 | 1.88 | 1.73 | 1.76 | met |
+| launch_excursion (own row, LSB) | ≤ 0.5 | 0.005 | 0.0038 | 0.003 | 0.0061 | 0.0012 | met |
+| retiming_rise (own row, ns) | ≤ 3 | 1.2 | 1.71 | 1.99 | 0.973 | 2.09 | met |
+| retiming_fall (own row, ns) | ≤ 3 | 1.21 | 1.71 | 2.01 | 0.974 | 2.09 | met |
+| capture_pulse, shortest (own row, ns) | 3 to 5 | 3.59 | 3.95 | 4.57 | 3.66 | 3.59 to 4.60 | met |
+| capture_pulse_longest (own row, ns) | 3 to 5 | 3.6 | 3.95 | 4.57 | 3.66 | 4.60 | met |
+| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 5.81 | 4.77 | 3.99 | 6.77 | 2.96 | met |
+| latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| oxide_stress_v (own row, V) | ≤ 3.3 | | | | 2.96 | 4.22 (first run of the row) | met |
+| pd_dvdd, dvdd in pd (own row, µA) | ≤ 1 | 0.134 | -0.0458 | -0.0346 | 0.781 | 6.49 (not a row then) | met |
+| pd_avdd, avdd in pd beyond iref (own row, µA) | ≤ 1 | 0.541 | 0.625 | 0.645 | 0.375 | 0.724, 190 to 290 ns after pd (not a row then) | met |
+| pd_pulses (own row) | 0 | 0 | 0 | 0 | 0 | | met |
+| rail_level, vsw before the full-scale capture (own row, V) | 2.0 to 2.6 | 2.27 | 2.05 | 2.1 | 2.52 | | met |
+| rail_droop, at the full-scale capture (own row, mV) | ≤ 400 | 284 | 220 | 236 | 383 | | met |
+| rail_capture_recovery, left at the next capture (own row, mV) | ≤ 50 | 12 | 31.3 | 34.5 | 11.2 | | met |
 
-The kick is the largest excursion of the differential output within 20 ns of a capture that changes no bit, at code 0 and at code 255. The first cut kicked +5 and -7 LSB at code 0, and its carry ratios read 1.82 to 1.90 at 63 to 64 because the kick made up most of every one-LSB impulse. With the switch drivers the median one-LSB impulse is 5.5 to 11.7 pV·s and both carries sit within 4 % of it.
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.0697 %, settling of 9.69 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
-At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.089 %, settling of 9.46 ns, a retiming delay of 2.10 ns, a pulse margin of 2.84 and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+The switch rail's own rows on the `switch_rail` bench, which loads the rail alone with an 11 pC capture every 100 ns (rows at each corner, and at avdd 3.63 V where a row names it):
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| rail_start, pd release until vsw stays within 20 mV (ns) | ≤ 1000 | 106 | 263 | 163 | 50.6 |
+| rail_recovery, drop left 100 ns after a capture (mV) | ≤ 30 | 1.3 | 19.2 | 23.2 | 10.6 |
+| rail_overshoot, rise above the level after a capture (mV) | ≤ 30 | 2.31 | 0 | 0 | 10.8 |
+| rail_loaded, lowest vsw with a capture every cycle (V) | ≥ 1.7 | 2 | 1.79 | 1.84 | 2.23 |
+| rail_pd_current, avdd in pd (nA) | ≤ 100 | 0.102 | 0.0877 | 0.532 | 2.37 |
+| rail_oxide, the rail's own hv devices at avdd 3.63 V (V) | ≤ 3.3 | 2.92 | 3.6 | 2.91 | 3.09 |
 
 The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model (see Model). The datasheet, `doc/datasheet.md`, gives every row with its worst corner, margin and source, the model's parameters at each corner, and the main curves.
 
+### Full-scale step and supplies
+
+The rail carries the drivers' charge at a full-scale capture from its own decoupling, and the gates swing to `vsw` rather than avdd, so the pre-shoot and the avdd spike fell. From the `step` bench (no rows), before in the CI run of 08c9b5f and after in the CI run of a930820:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, avdd 3.63 V |
+|---|---|---|---|---|---|
+| Pre-shoot of the full-scale steps, before (LSB) | 79.9 | 75.6 | 46.8 | 85.4 | 91.7 |
+| Pre-shoot, after (LSB) | 54.6 | 52.3 | 32.7 | 59 | 62.8 |
+| Peak avdd current, before (mA) | 58.2 | 43.2 | 31.0 | 67.2 | 52.4 |
+| Peak avdd current, after (mA) | 15.6 | 13.3 | 9.95 | 17.3 | 16.3 |
+| avdd charge above the quiet draw, 10 ns after the capture, before (pC) | 28.1 | 21.8 | 24.0 | 36.9 | 31.6 |
+| avdd charge, after (pC) | 1.18 | 0.523 | 0.527 | 2.48 | 0.966 |
+| Peak dvdd current, before (mA) | 15.4 | 9.57 | 9.56 | 23.3 | 9.57 |
+| Peak dvdd current, after (mA) | 14.4 | 9.52 | 9.36 | 22.2 | 9.64 |
+
+The supply currents in each mode come from the `modes` bench of the same run. The avdd figures leave out the 22 µA reference. Before, in the hand runs at commit 262b53c that the datasheet gave, avdd drew 735.4 to 739.3 µA in normal operation and dvdd 48.3 to 72.0 µA, and in pd avdd 0.225 to 0.724 µA and dvdd 3.85 to 6.49 µA (190 to 290 ns after pd).
+
+| Supply, mode | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| avdd, normal, code 255 (µA) | 786.5 | 787.8 | 797.3 | 788.9 |
+| avdd, en low (µA) | 786.2 | 786.1 | 796 | 789.1 |
+| avdd, pd, 1.19 to 1.29 µs after it rises (µA) | 0.541 | 0.625 | 0.645 | 0.375 |
+| dvdd, normal, code 255 (µA) | 59.5 | 49.8 | 51.5 | 73.4 |
+| dvdd, en low (µA) | 59.5 | 49.8 | 51.4 | 72.3 |
+| dvdd, pd, 190 to 290 ns after it rises, clk running (µA) | 0.13 | -0.046 | -0.035 | 0.781 |
+
+avdd in normal operation is higher than before by the rail's quiet current (its amplifier's tail, which is also its least load) and by the cells' latches and drivers, which now draw their charge from avdd through the rail. The decoder's own power comes from the routed decoder (`flow` bench): 24.5 µW with the sine's activity and 7.29 µW in pd with the clock running (`power_uw`, `pd_power_uw`), against 24.5 µW with the sine's activity before.
+
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of 08c9b5f, on the `cell` bench at every crossing and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route).
+`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of a930820, on the `cell`, `oxide` and `switch_rail` benches at every crossing that they name and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells, rail and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route). The before columns are the CI run of 08c9b5f.
 
-| Crossing | Process, avdd, dvdd, temperature, passives | Retiming (ns) | Pulse (ns) | Write (ns) | Pulse margin | Flipped |
-|---|---|---|---|---|---|---|
-| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10 | 3.93 | 1.38 | 2.84 | 1 |
-| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10 | 2.95 | 1.38 | 2.13 | 1 |
-| ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39 | 3.43 | 1.74 | 1.97 | 1 |
-| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34 | 3.61 | 1.02 | 3.54 | 1 |
-| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76 | 4.13 | 0.47 | 8.79 | 1 |
-| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.97 | 5.22 | 0.72 | 7.21 | 1 |
-| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99 | 3.66 | 0.74 | 4.95 | 1 |
+| Crossing | Process, avdd, dvdd, temperature, passives | Retiming before, after (ns) | Pulse (ns) | Write (ns) | Pulse margin before, after | Replica ended the pulse | vsw (V) | Oxide (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10, 1.72 | 3.94 | 0.864 | 2.84, 4.56 | 0 | 2.45 | 2.97 |
+| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10, 1.73 | 2.97 | 0.869 | 2.13, 3.41 | 0 | 2.49 | 3.04 |
+| ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39, 2.04 | 3.95 | 1.2 | 1.97, 3.28 | 1 | 2.57 | 3.18 |
+| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34, 1.34 | 3.56 | 0.764 | 3.54, 4.67 | 0 | 2.13 |  |
+| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76, 0.779 | 4.13 | 0.359 | 8.79, 11.5 | 0 | 2.41 | 2.81 |
+| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.97, 0.977 | 5.22 | 0.548 | 7.21, 9.51 | 0 | 2.47 | 2.94 |
+| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99, 1.04 | 3.66 | 0.568 | 4.95, 6.44 | 0 | 2.08 |  |
 
-With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 1.90 (ss_hot_fastpass), as with five captures a sample in the CI run of 77709d6. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0013 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge.
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 3.13 (ss_hot_fastpass cycles=2 sample 6), against 1.90 before. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0069 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge. The replica ends the pulse only at ss_hot_fastpass, where the write is slowest, and the RC ends it elsewhere (`replica_ended`); its own write is 1.36 to 2.59 times a cell's over the crossings.
 
 `make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
+
+### Gate oxide
+
+The kit states its hv MOS at 3.3 V gate to source (SG13G2 Process Specification, sections 2.4 and 2.5), and avdd reaches 3.63 V. The `oxide` bench (`tools/oxide.tcl`) reads every hv MOS of the bias, the switch rail, the clock driver and cell 0 from the netlist that signoff gives, simulates the bias, the rail, the clock driver and one row of 16 cells on replica units through code 0, a full-scale step of the row each way, pd with clk running and its release, and prints the largest gate-to-source or gate-to-drain voltage over the record (`oxide_stress_v`), the same for each block, and the largest drain-to-source voltage. It writes a table of every device to the run folder (`oxide_devices.txt`). The row covers the whole-macro output levels only as far as the row's 16 cells move them, so the switches' gate-to-drain voltage during a full-scale pre-shoot is not in it. The tool's netlist reading and arithmetic have known-answer tests in `tests/oxide.test`.
+
+| Where | Bias (V) | Rail (V) | Clock driver (V) | Cell (V) | Largest (V) | Drain to source (V) |
+|---|---|---|---|---|---|---|
+| First run, ff_hot, commit d8d4582 | 4.22 | | 3.89 | 3.82 | 4.22 | 4.22 |
+| ff_hot | 2.86 | 2.94 | 2.96 | 2.96 | 2.96 | 3.64 |
+| ss_cold_apart | 2.7 | 2.96 | 2.97 | 2.97 | 2.97 | 3.63 |
+| ss_cold_fastpass | 2.7 | 3.03 | 3.04 | 3.04 | 3.04 | 3.63 |
+| ss_hot_fastpass | 2.74 | 3.18 | 3.18 | 3.18 | 3.18 | 3.63 |
+| ff_cold_slowpass | 2.81 | 2.52 | 2.54 | 2.57 | 2.81 | 3.64 |
+| ff_hot_slowpass | 2.86 | 2.91 | 2.93 | 2.94 | 2.94 | 3.64 |
+
+Every device stays within 3.3 V from gate to source and gate to drain at every corner and crossing with avdd at 3.63 V. The largest figures sit in the replica and the cells at the slow crossings, where `vsw` is highest, and in the bias's cascode-gate copy `xmn_cas` at the release of pd. The off devices whose drain-to-source voltage passes 3.3 V (the bias's `xmn_cas` in pd, 3.64 V, and at the slow crossings the level shifter's NMOS cascodes) are listed in the datasheet against the kit's BV_DSS of at least 5.3 V. The first run of the row, before the rail, read 4.22 V at ff_hot, 4.25 V at ss_cold_apart and 4.22 V at ff_hot_slowpass (see doc/failures.md).
 
 ### Unit operating point
 
@@ -340,22 +403,36 @@ Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a lo
 
 ### Cost of CI
 
-CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, with the configurations one after another, the long records unsplit, an `.ic` on every latch, five captures in each mismatch sample of the `cell` bench and the seven-unit bias fault on the `step` bench. At commit 08c9b5f, `.ci/run` on a clean clone with an empty HOME took 44 min 25 s and 325 CPU-minutes (user 19,433 s and system 90 s, `/usr/bin/time -v`), with every row, corner and sample count as before, the drain routes and wire estimates of the top level, and the supply rows of the array.
+CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, and in 44 min 25 s and 325 CPU-minutes at 08c9b5f. At commit a930820, `.ci/run` on a clean clone with an empty HOME took 65 min 34 s and 479 CPU-minutes (user 28593 s and system 118 s, `/usr/bin/time -v`), over the 50 minutes that we hold CI to and under the 120 in which a landing must finish. It stays open in `signoff/pending`. Two things raised it: the new rows' benches, and a whole-macro cycle that costs about half as much again with the switch rail and the cells on it (a `step` run at tt took 470 CPU-seconds against 314).
 
-| Bench | Runs | Cycles a run | CPU before (s) | CPU after (s) |
-|---|---|---|---|---|
-| `linearity`, plain: two staircase segments, the row deck and the operating points of the units | 4 | 2 × 34.6 | 10,205 | 10,886 |
-| `linearity`, seeded: the row deck and the units, then 500 model instances | 8 | | 42 to 45 a run, all of it | about 24 a run in ngspice |
-| `sine`, two segments | 1 | 2 × 27.6 | 2030 | 2283 |
-| `glitch` | 4 | 10.6 | 1708 | 1816 |
-| `step`, four corners and ss_cold at avdd 3.63 V | 5 | 7.6 | 1581 | 1563 |
-| `step`, rerun at four corners by the fault `bias_seven_units` | 4 before, 0 after | 7.6 | about 1200 | 0 |
-| `step` at ss_cold_fastpass (`crossings`) | 1 | 7.6 | | 370 |
-| `linearity`, seeded, rerun by the fault `unit_source_default_size` | 8 | | | 167 in ngspice |
+| Run | Part | Bench | Runs | ngspice runs | ngspice CPU (s) | Wall, summed over runs (s) |
+|---|---|---|---|---|---|---|
+| surestair | faults/bias_seven_units/run/spec | mismatch | 4 | 0 | - | 18 |
+| surestair | faults/decoder_column_off_by_one/run/spec | decoder | 1 | 0 | - | 2 |
+| surestair | faults/unit_source_default_size/run/spec | linearity | 8 | 16 | 232 | 478 |
+| surestair | spec | cell | 5 | 0 | - | 504 |
+| surestair | spec | decoder | 1 | 0 | - | 9 |
+| surestair | spec | flow | 1 | 0 | - | 519 |
+| surestair | spec | glitch | 4 | 4 | 2338 | 6434 |
+| surestair | spec | linearity | 12 | 32 | 14354 | 14884 |
+| surestair | spec | mismatch | 36 | 0 | - | 407 |
+| surestair | spec | modes | 4 | 4 | 2558 | 5523 |
+| surestair | spec | oxide | 1 | 1 | 64 | 188 |
+| surestair | spec | sine | 1 | 2 | 3016 | 3205 |
+| surestair | spec | step | 5 | 5 | 2220 | 5960 |
+| surestair | spec | switch_rail | 8 | 0 | - | 17 |
+| surestair | spec | wake | 4 | 0 | - | 290 |
+| crossings | spec | cell | 47 | 0 | - | 2837 |
+| crossings | spec | oxide | 5 | 5 | 396 | 959 |
+| crossings | spec | step | 1 | 1 | 421 | 982 |
+| crossings | spec | switch_rail | 7 | 0 | - | 15 |
+| unit_array | spec | array_supply | 4 | 0 | - | 227 |
+| unit_array | spec | mismatch | 12 | 0 | - | 1056 |
+| unit_array | spec | rules | 1 | 0 | - | 39 |
 
-The CPU of the staircase, sine, glitch and step runs is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The before column is the run folders' wall time in the CI run of 77709d6, in which at most eight runs shared the 8 cores. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `array_supply`) leave no CPU time. Their summed wall time in the run of 08c9b5f, with every run sharing the machine, was 2467 s for the 52 `cell` runs (47 of them in `crossings`, 40 of those with two captures), 636 s for the 28 `mismatch` runs, 223 s for `wake` and 149 s for `array_supply`. The flow bench took 469 s of wall time and the array's resistance extraction 503 s.
+The CPU of the macro decks (staircase, sine, glitch, step and modes) is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `switch_rail`, `array_supply`) leave no CPU time, and the table gives their summed wall time with every run sharing the machine. The `modes` bench's pd part holds clk low between its dvdd and avdd windows, because a pd cycle with clk running still cost about 28 s of one core at ff_hot, and that took a run from 694 to 554 CPU-seconds.
 
-The segments and the row-clock operating point add about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move is small. 325 CPU-minutes over 8 cores is already 40.7 minutes, so no schedule brings CI within 40 minutes until a cycle costs less, and the wall time stays open in `signoff/pending` with the cycle's cost. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
+At 08c9b5f, the segments and the row-clock operating point added about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move is small. 325 CPU-minutes over 8 cores is already 40.7 minutes, so no schedule brings CI within 40 minutes until a cycle costs less, and the wall time stays open in `signoff/pending` with the cycle's cost. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
 
 What changed, each kept only where the figures at tt held to three digits (doc/failures.md gives the runs):
 
