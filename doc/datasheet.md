@@ -70,6 +70,8 @@ Every figure in this section comes from the `modes` bench of the CI run of commi
 | iref pin voltage (V) | every mode | 2.021 | 2.186 | 2.102 | 1.842 |
 | Capture pulses in pd and before clk has been high after release | | 0 | 0 | 0 | 0 |
 
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, while the switch rail and the gate lines were still settling. Where the charge comes from was not traced, and the DC part there is leakage of well under 0.1 µA.
+
 The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW). A second testbench holds pd high with the clock running and code 255 at the inputs for 20 cycles (`pd_power_uw`, 7.29 µW, about 6.1 µA at 1.2 V), because the decoder's flops and clock tree stay clocked in pd. Both come from the `flow` bench of the same CI run. In pd the decoder therefore draws far more from dvdd than the analog blocks do, and gating its clock in pd would be the next saving. Glitches of the thermometer logic are not counted. With the sine's 2.65 mW on avdd and the cells' dvdd (`power` row of the same run), the macro draws about 2.68 mW at tt with the decoder.
 
 In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA), its cascode-gate branch (11 µA) and its clamp branch (0.1 µA), the rail's quiet current (its amplifier's tail, 9 to 30 µA over the corners, which is also the rail's least load) and the charge that the latches and drivers of the cells and the replica draw through the rail in every cycle. The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation closely.
