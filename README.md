@@ -136,7 +136,7 @@ The supply currents in each mode come from the `modes` bench of the same run. Th
 | dvdd, en low (µA) | 59.5 | 49.8 | 51.4 | 72.3 |
 | dvdd, pd, 190 to 290 ns after it rises, clk running (µA) | 0.13 | -0.046 | -0.035 | 0.781 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, while the switch rail and the gate lines were still settling. Where the charge comes from was not traced, and the DC part there is leakage of well under 0.1 µA.
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, while the switch rail and the gate lines were still settling. Where the charge comes from was not traced. Before the rail the same window read 0.0006 µA at ss_cold (`modes` bench at commit f0cbc94).
 
 avdd in normal operation is higher than before by the rail's quiet current (its amplifier's tail, which is also its least load) and by the cells' latches and drivers, which now draw their charge from avdd through the rail. The decoder's own power comes from the routed decoder (`flow` bench): 24.5 µW with the sine's activity and 7.29 µW in pd with the clock running (`power_uw`, `pd_power_uw`), against 24.5 µW with the sine's activity before.
 
