@@ -9,6 +9,9 @@ Surestair supply currents and output levels in normal operation, en low and pd, 
 * The decoder's XSPICE devices make ngspice cut trtol from 7 to 1. At 2 the step
 * figures hold to three digits with 12 % fewer iterations.
 set xtrtol=2
+* Mean currents only: a charge tolerance of 0.1 pC and steps of up to 10 ns
+* between edges move the pd currents by 1 % or less.
+option chgtol=1e-13
 set wr_singlescale
 set wr_vecnames
 
@@ -26,7 +29,7 @@ save v(outp) v(outn) v(iref) v(dvdd) v(xbench.xdut.ck0) vavdd#branch vdvdd#branc
 + @n.xbench.xdut.xclock.xlate_p.nsg13_lv_pmos[ids]
 + @n.xbench.xdut.xcell0.xpull_p.nsg13_hv_pmos[ids]
 + @n.xbench.xdut.xcell0.xinv_p.nsg13_lv_pmos[ids]
-tran 2n 2165n
+tran 2n 2165n 0 10n
 
 * The bench's reference source hangs from avdd, so its current is taken out of the
 * avdd figure and reported on its own.

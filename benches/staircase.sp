@@ -6,13 +6,16 @@ Surestair 64-code full-scale staircase
 .include $ROOT/benches/staircase_codes.spice
 
 .control
-* The decoder's XSPICE devices make ngspice cut trtol from 7 to 1. At 2 the step
-* figures hold to three digits with 12 % fewer iterations.
-set xtrtol=2
+* Settled levels and mean power only, so the time step may follow them loosely:
+* ngspice's own trtol of 7 (its XSPICE devices would cut it to 1), a charge
+* tolerance of 0.1 pC and steps of up to 10 ns between edges. The step and glitch
+* decks keep the tight steps that settling and glitch impulse need.
+set xtrtol=7
+option chgtol=1e-13
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clk)
-tran 2n 6660n
+tran 2n 6660n 0 10n
 wrdata staircase.txt v(outp) v(outn) v(clk)
 .endc
 .end

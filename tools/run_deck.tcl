@@ -149,7 +149,7 @@ proc deck::start_segments {bench} {
         report_time $folder
         set path [write $bench $folder [list \
             ".include \$ROOT/benches/${bench}_codes.spice" ".include $codes" \
-            "tran 2n $whole" [format "tran 2n %.0fn" [expr {$stop * 1e9}]]]]
+            "tran 2n $whole 0 10n" [format "tran 2n %.0fn 0 10n" [expr {$stop * 1e9}]]]]
         lappend runs [list [start $path] $path]
     }
     return $runs

@@ -161,3 +161,7 @@ Figures in this section come from the bias's schematic with the extracted array,
 - **The macro's operating point at ff_hot needed source stepping and sometimes failed.** With the switch rail in place, direct Newton and both kinds of gmin stepping failed at ff_hot in every macro deck, source stepping passed in three runs and failed in two, and the transient operating point that followed then stopped with "timestep too small" (`signoff sim signoff/surestair.toml modes --corner ff_hot` on the merged rail, bias and clock driver). The rail alone failed source stepping too, and the bias alone needed it. With ideal resistors in place of the rail's rhigh divider and gain resistor, gmin stepping passed, so the r3_cmc resistor model's start (it warns that V(i1,c) passes its vmax) is what stalls Newton. `rshunt=1e12` in the configurations' simulator options lets dynamic gmin stepping finish at once. It adds 1 TΩ from every node to ground, a few picoamperes a node, far below any current that a row judges.
 - **The level shifter's low nodes were held by leakage alone.** Once a PMOS cascode has pulled a latch node or `pull_gate` down to its own level it turns off, and the node is left to leakage. With `rshunt=1e12` in the simulator options, 1 TΩ to ground outweighed the femtoamperes at -40 C, so `ls_top2` sat at 1 mV and the PMOS on it saw 3.72 V from gate to source at ss_cold_apart and ss_cold_fastpass (`oxide` bench in an interrupted `.ci/run` of commit a948293), while without it the node sat at 1.81 V, and at 0.73 V with 1e15. An NMOS follower from `clamp_b` on each of the three nodes now holds them above about clamp_b - Vtn (1.19 V at ss, -40 C and 3.63 V), and the bias reads 2.70 V at both crossings.
 - **1 TΩ to ground outweighed the leakage of every floating node at -40 C.** With `rshunt=1e12`, the rail's `pass_drain`, left between its off pass device and its off cascode in pd, fell to 0 V in the rail bench's pd operating point, so the pass device read 3.60 V from gate to drain at ss with avdd 3.63 V and -40 C (`rail_oxide` and `rail_oxide_crossing` in the `.ci/run` of a930820). In silicon the node sits near dvdd plus the cascode's threshold. At 1e15 the rail reads 2.82 V there, the oxide bench reads as it did, and the macro's operating point at ff_hot still finishes in dynamic gmin stepping (`signoff sim` of `switch_rail` at ss_cold_apart and ss_cold_fastpass, `oxide` at ss_cold_apart and ss_hot_fastpass, and the start of `modes` at ff_hot, on the commit that sets it).
+
+## CI time with the switch rail
+
+- **CI took 65 to 68 minutes once the switch rail was in.** The new benches (modes at four corners, oxide, the rail, eight mismatch samples) and a whole-macro cycle that cost about half as much again took `.ci/run` of a930820 to 65 min 34 s and 479 CPU-minutes, and the landing of 0e45de8 to 4104 s. A hand run of the `step` deck at tt with `rusage all` spent 281 of 326 s in device evaluation over 8211 iterations, 24 % of its time points rejected, and the same deck with an ideal source in place of the rail took 314 s, so the rail itself is not the cost. The staircase, sine and modes decks judge settled levels and mean currents only, so they now let the time step follow them more loosely: a charge tolerance of 0.1 pC (`chgtol`), steps of up to 10 ns between edges, and for the staircase and the sine ngspice's own trtol of 7. A staircase run at tt took 1226 instead of 2890 CPU-seconds with its error moving from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and the sine 1005 instead of 2370 with its error at 0.0022931 against 0.0022854 LSB and its power at 2.6533 mW in both (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0` and `sine --corner tt` with and without the change, sharing the machine). The step and glitch decks keep trtol 2 and the default charge tolerance, because a charge tolerance of 0.1 pC moved settling from 10.22 to 9.73 ns against 10.42 ns at `reltol=1e-4`, and the glitch impulses by 15 %. They take steps of up to 10 ns between edges only, which moved settling by 0.01 ns and the glitch ratios by 0.4 % or less (hand runs of both decks at tt).
