@@ -78,9 +78,9 @@ proc modes::source_lines {} {
     lappend lines "ien en 0 pwl([pwl 0 {{dvdd/50}} [list $en_low_at $pd_high_at]])"
     lappend lines "ipd 0 pd pwl([pwl 0 {{dvdd/50}} [list $pd_high_at $pd_low_at]])"
 
-    # clk is held low through the middle of pd, after the dvdd window, because its edges
-    # set the time points there and only the avdd tail of the gate lines is watched until
-    # the last window. The sink follows each of the fixture's pulses with the same edges.
+    # clk is held low through the middle of pd, because its edges set the time points
+    # there and nothing is watched until the pd window, which clk runs into again. The
+    # sink follows each of the fixture's pulses with the same edges.
     lappend lines "iclk_hold clk 0 pwl([pwl 0 {{dvdd/50}} [clock_pulses {*}$clock_hold]])"
     return $lines
 }

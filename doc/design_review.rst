@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R31
      - The remedies listed could not meet the CPU budget. The macro work alone is about 407 cycles and 15 operating points, 276 to 293 CPU-minutes at 37 to 40 s a cycle, and 150 CPU-minutes would need about 14 s a cycle. Each segment adds about 184 s, so a 15-minute cap would need six segments a record and 77 more CPU-minutes, and three configurations at once would give 24 runs on 8 cores with wall-clock time-outs.
      - high
-     - The landing is guarded by wall time: within 40 minutes on 8 cores with ``-j`` shares, and no more CPU than before. Segments are sized from the slower measured run, and a cost table shows every bench. The 16 s cycle stays a goal that only fewer time points a cycle can reach.
+     - The landing is guarded by wall time: within 40 minutes on 8 cores with ``-j`` shares, and no more CPU than before. Segments are sized from the slower measured run, and a cost table shows every bench. The 16 s cycle stays a goal that only fewer time points a cycle can reach. The staircase, the sine and the ``modes`` bench, which judge settled levels and mean currents, now take a looser time step (a charge tolerance of 0.1 pC, trtol 7 for the staircase and sine, and steps of up to 10 ns between edges), and their cycle costs 16 to 18 s. CI took 32 min 14 s and 232 CPU-minutes at 867595c, against 65 min 34 s and 479 CPU-minutes with the switch rail before that change.
      - per-bench cost table in the README, CI's wall time and CPU-minutes
    * - R32
      - The planned row on the difference of the two load resistors could not fail. rsil has no gradient term and both sides extract alike, while each extra segment end adds about 2.25 Ω at 2 µm, so eight segments add 31.5 Ω (4.4 %) that a difference does not see.
@@ -184,29 +184,29 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The ``step`` bench prints the pre-shoot, the peak avdd and dvdd currents and the avdd charge at every corner, and the datasheet gives the decoupling that they need. A slower falling gate edge (switch-driver pull-down halved) cut the avdd peak at tt from 58.2 to 47.4 mA but the pre-shoot only from 79.9 to 79.0 LSB, so it was not kept. A smaller gate swing is not tried yet.
      - ``step`` bench, which adds the pre-shoot and the peak supply currents as figures, and the datasheet
    * - R35
-     - At avdd 3.63 V the latch, the switch drivers and the switch gates of every cell and of the replica, and the bias's level shifter, pd inverter, pull-ups and cut switches, swing from vss to avdd, so their gate oxide sees 3.63 V against the kit's 3.3 V. The first ``oxide`` run read 4.22 V at ff_hot and 4.25 V at ss_cold_apart. With the fixes it reads 2.96 V at ff_hot and at most 3.18 V at the crossings (CI run of a930820).
+     - At avdd 3.63 V the latch, the switch drivers and the switch gates of every cell and of the replica, and the bias's level shifter, pd inverter, pull-ups and cut switches, swing from vss to avdd, so their gate oxide sees 3.63 V against the kit's 3.3 V. The first ``oxide`` run read 4.22 V at ff_hot and 4.25 V at ss_cold_apart. With the fixes it reads 2.96 V at ff_hot and at most 3.18 V at the crossings (CI runs of a930820 and 867595c).
      - high
      - The latches and switch drivers of the cells and the replica run from a switch rail ``vsw`` of 2.06 to 2.57 V, made from avdd by ``switch_rail`` (a PMOS pass device in a loop, MIM decoupling, off in pd). The bias's level shifter is cascoded, its pull-ups are driven low only to a clamp level below avdd, and its cut switches sit at the copies' sources and swing to dvdd only, and followers hold its latch nodes above a floor.
      - ``oxide_stress_v`` (ff_hot) and ``oxide_stress_v_crossing`` (the five crossings with avdd at 3.63 V) on the ``oxide`` bench; the rail's rows on the ``step`` and ``switch_rail`` benches
    * - R36
      - The replica never ended the capture pulse, because it was built as a cell and finished inside the RC delay at every corner and crossing.
      - high
-     - The replica's falling node carries a 38 fF MIM and a done inverter on ``vsw``, so its write ends 1.35 to 2.71 times after a cell's. It ends every pulse at ss_hot_fastpass, in every mismatch sample, and the RC ends it where the write is fast.
+     - The replica's falling node carries a 38 fF MIM and a done inverter on ``vsw``, so its write takes 1.36 to 2.43 times as long as a cell's over the corners and crossings (CI run of 867595c). It ends every pulse at ss_hot_fastpass, in every mismatch sample, and the RC ends it where the write is fast.
      - ``replica_ended`` of the ``cell`` bench at every corner and crossing; ``pulse_margin`` and ``pulse_margin_mismatch``
    * - R37
      - The clock driver ran on in pd, and dvdd drew 3.85 to 6.49 µA.
      - medium
-     - The delay line's input is NAND(clk, not pd), and the row drivers' PMOS are 7/0.15 µm against leakage. dvdd in pd reads at most 0.781 µA (CI run of a930820). The decoder's own clocked power in pd comes from the flow.
+     - The delay line's input is NAND(clk, not pd), and the row drivers' PMOS are 7/0.15 µm against leakage. dvdd in pd reads at most 0.778 µA (CI run of 867595c). The decoder's own clocked power in pd comes from the flow.
      - ``pd_dvdd``, ``pd_avdd`` and ``pd_pulses`` on the ``modes`` bench at the four corners, ``capture_pulse_longest`` at ss_hot, ``pd_power_uw`` of the ``flow`` bench
    * - R38
      - Drawing the cell would leave the crossings no margin (retiming 2.39 ns and a worst-sample pulse margin of 1.90 at ss_hot_fastpass).
      - medium
      - The rail of R35 rather than longer devices. On ``vsw`` the write is shorter, and the latch pull-ups were shortened to 0.3/1.5 µm for the lower overdrive.
-     - ``retiming_*_crossing``, ``pulse_margin_crossing`` and ``pulse_margin_mismatch`` (2.04 ns and a worst-sample margin of 3.13 at ss_hot_fastpass on the schematic, CI run of a930820); the drawn cell's extraction in those rows once it is drawn
+     - ``retiming_*_crossing``, ``pulse_margin_crossing`` and ``pulse_margin_mismatch`` (2.04 ns at ss_hot_fastpass and a worst-sample margin of 3.01 at ss_cold_fastpass on the schematic, CI run of 867595c); the drawn cell's extraction in those rows once it is drawn
    * - R39
      - The bias's own mismatch moved every unit together by up to -2.27 % (ss_cold, sample 2), and no row saw it.
      - medium
-     - The NMOS input diode and its copies are 32/16 µm at a low gm/Id, with a source switch in the diode to match the copies' cut switches. The 32 samples read -0.35 to +0.80 % (CI run of a930820).
+     - The NMOS input diode and its copies are 32/16 µm at a low gm/Id, with a source switch in the diode to match the copies' cut switches. The 32 samples read -0.36 to +0.80 % (CI run of 867595c).
      - ``unit_current_mismatch`` on the ``mismatch`` bench, 8 samples at each corner, every sample within ±1 %
    * - R40
      - An interrupt to ``make sine`` reached signoff but not the deck runner or ngspice, which signoff starts in a process group of its own.

@@ -9,7 +9,7 @@ iref,pd --> bias --vbp,vcp--> unit_array (16 x 16, dummy ring) --+
 pd --> switch_rail --vsw--> latches and switch drivers of the cells and the replica
 ```
 
-The decoder registers the code on the rising clock edge and turns it into a row and column thermometer. The clock driver makes a capture pulse of 3 to 5 ns after each falling edge, and each cell takes its bit only during that pulse, in a clocked cross-coupled latch that is also its level shifter. The latch is opaque when the decoder launches, so decoder hazards never reach the switches. Two inverters drive each PMOS switch gate from the latch, so the gate that falls follows the latch node that the write pulls down, and the gate that rises follows the latch's slower pull-up. The gates therefore cross low and both switches conduct through the transition, and a capture that changes no bit leaves the switch gates at the rails. The capture pulse ends when both an RC delay and a replica latch in the clock driver, written on every pulse, have finished. The replica's write is about 1.35 to 2.7 times slower than a cell's, so it ends the pulse where the write is slowest (ss_hot with fast passives) and the RC sets the floor elsewhere.
+The decoder registers the code on the rising clock edge and turns it into a row and column thermometer. The clock driver makes a capture pulse of 3 to 5 ns after each falling edge, and each cell takes its bit only during that pulse, in a clocked cross-coupled latch that is also its level shifter. The latch is opaque when the decoder launches, so decoder hazards never reach the switches. Two inverters drive each PMOS switch gate from the latch, so the gate that falls follows the latch node that the write pulls down, and the gate that rises follows the latch's slower pull-up. The gates therefore cross low and both switches conduct through the transition, and a capture that changes no bit leaves the switch gates at the rails. The capture pulse ends when both an RC delay and a replica latch in the clock driver, written on every pulse, have finished. The replica's write is about 1.36 to 2.43 times slower than a cell's, so it ends the pulse where the write is slowest (ss_hot with fast passives) and the RC sets the floor elsewhere.
 
 The latches and switch drivers of the cells and of the replica run from a switch rail `vsw` of 2.06 to 2.57 V, which `switch_rail` makes from avdd, so that no gate oxide sees more than the kit's 3.3 V when avdd is at 3.63 V. The switch's gate at vss turns it on, with the common node at 1.28 to 1.36 V, and at `vsw` turns it off. The rail is a PMOS pass device in a loop with a one-stage NMOS amplifier, set at 0.54 of avdd above a diode, with 38 pF of MIM decoupling that carries the charge of a full-scale capture. It is off in pd, with `vsw` clamped to vss. The bias's pd logic is cascoded and clamped for the same reason, and the `oxide` bench checks every hv device of the bias, the rail, the clock driver and one cell (see Gate oxide).
 
@@ -27,15 +27,15 @@ The project needs these on the machine:
 
 `bash .ci/run` sets up and tests in one go. It installs Debian's packages for any simulator or tool of the list that is missing, stops with a message when `signoff` is not installed or `$PDK_ROOT` or `$FLOW_HOME` does not hold the kit or the flow, and then runs `make test`. It never installs signoff, which comes with the machine.
 
-The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of runs (`SHARES` in the Makefile, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores: 14 for `surestair`, 2 for `crossings` and 1 for `unit_array`. `surestair` gets more runs than the machine has cores, so that its long records start at once instead of queueing behind short runs in the order of its rows, and the machine shares its cores among them. The time-outs of the benches are wall-clock, so they are sized for that sharing. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
+The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of runs (`SHARES` in the Makefile, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores: 14 for `surestair`, 3 for `crossings` and 1 for `unit_array`. `surestair` gets more runs than the machine has cores, so that its long records start at once instead of queueing behind short runs in the order of its rows, and the machine shares its cores among them. The time-outs of the benches are wall-clock, so they are sized for that sharing. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
 
 `make netlists` only writes the generated netlists again. The check that every committed copy equals what its script writes is `make generated`, which `make test` runs first only when `CI=true`, so a generator can be edited and tried locally before its output is committed. The generated files must be committed with their generator, or CI fails.
 
 | Command | What it does | CPU cost |
 |---|---|---|
-| `make test` | everything above, as CI runs it | 479 CPU-minutes and 65 min 34 s of wall time on 8 cores (`.ci/run` of a930820 under `/usr/bin/time -v`), against 325 CPU-minutes and 44 min 25 s at 08c9b5f |
-| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 3016 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of a930820; 2283 at 08c9b5f), and about 18 minutes of wall time in a hand run at tt at 08c9b5f that shared the machine with other runs |
-| `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 470 CPU-seconds at tt in the CI run of a930820, and as much again for the point at avdd 3.63 V that its crossing rows add (314 before, hand run of 08c9b5f's step, `/usr/bin/time -v`) |
+| `make test` | everything above, as CI runs it | 232 CPU-minutes and 32 min 14 s of wall time on 8 cores (`.ci/run` of 867595c under `/usr/bin/time -v`), against 479 CPU-minutes and 65 min 34 s at a930820 |
+| `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 995 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 867595c; 3016 at a930820) |
+| `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 316 CPU-seconds at tt in the CI run of 867595c, and 336 for the point at avdd 3.63 V that its crossing rows add (470 at tt at a930820) |
 | `make decoder` | the decoder benches alone, in Icarus | |
 | `make flow` | the decoder through the stock flow, in `build/flow` | 2.6 CPU-minutes and 2 min 14 s of wall time (`signoff sim signoff/surestair.toml flow` on commit 9cc4eee) |
 | `make crossings` | each block's shortest bench once at every crossing of `signoff/crossings.toml`, outside CI, with its record in `doc/crossings.md` | |
@@ -52,67 +52,67 @@ The test command is `make test`. It writes the generated netlists again, builds 
 
 signoff starts each bench command in a process group of its own, so a terminal's interrupt reaches signoff but never the deck runner or ngspice, and signoff did not end them. `make sine` and `make step` therefore start signoff in the background, and their recipe's shell ends signoff and every process below it on an interrupt, deepest first, with `tools/stop.tcl` (a terminate, then a kill after 50 polls of 100 ms). In a run of `make step` at tt on commit 96472cd, an interrupt sent to the job's process group 50 s after the start, as Ctrl-C does, left none of signoff, its two deck runners and their two ngspice runs 4 s later, and make exited with status 130. `tests/stop.test` starts a shell with a child in a session of its own and a grandchild, and checks that all three end.
 
-Every whole-macro run starts by reading its netlist (about 22 s) and an operating point (about 36 s, hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 34 to 41 s of one core: 2283 CPU-seconds for the sine's 55.2 cycles and about 1300 for each staircase segment of 34.6 cycles in the CI run of 08c9b5f, less their starts. The table of Simulation cost gives every bench.
+Every whole-macro run starts by reading its netlist (about 18 s) and an operating point (about 36 s, hand runs of the `step` deck at tt, extracted array, schematic blocks, see Simulation cost). One simulated clock cycle then costs about 35 s of one core in the `step` and `glitch` decks, which keep a tight time step for settling and glitch impulse (316 CPU-seconds for the step's 7.6 cycles at tt), and about 16 to 18 s in the staircase and the sine, which judge settled levels and mean power only (493 to 499 CPU-seconds for each sine segment of 27.6 cycles at tt and 571 to 655 for each staircase segment of 34.6 cycles), all in the CI run of 867595c. The table of Simulation cost gives every bench.
 
 ## Results
 
-Every figure below comes from the CI run of commit a930820 (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF FAIL surestair (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. In that run the rows `rail_oxide` (ss_cold at avdd 3.63 V) and `rail_oxide_crossing` (ss_cold_apart and ss_cold_fastpass) read 3.60 V against 3.3 V. The simulator option `rshunt=1e12`, which ties every node to ground through 1 TΩ, outweighed the leakage of a node that floats in pd and pulled it to 0 V (see doc/failures.md). Commit a81ca24 sets 1e15, at which `signoff sim signoff/crossings.toml switch_rail --corner ss_cold_apart,ss_cold_fastpass` reads 2.82 V, and the `oxide` bench and the operating point at ff_hot behave as before. CI was not run again on it. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
+Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS surestair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. The rows `rail_oxide` and `rail_oxide_crossing`, which read 3.60 V at ss_cold with avdd 3.63 V in the CI run of a930820 because the simulator option `rshunt=1e12` pulled a node that floats in pd to 0 V, read 2.82 V there with `rshunt=1e15` (see doc/failures.md). The model agreement rose from 0.00096 to 0.002 LSB in the CI run of a930820 to 0.0049 to 0.0094 LSB, still a sixteenth of its limit. A hand run of the staircase at tt on 0e45de8, before the change of step control, gave 0.0066 LSB as well, and the only change to the simulation between a930820 and 0e45de8 is that option. With 1e15 the unit conductance that the model takes from the transistors reads 0.0010 nS lower at every corner, which is the conductance of 1 TΩ (see the datasheet's model parameters), and how that raises the agreement figure was not traced. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
 
 The last column gives each row's worst figure in the CI run of 08c9b5f, before the switch rail, the bias's new pd logic and mirror, and the held delay line.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst before | Status |
 |---|---|---|---|---|---|---|---|
-| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.546 | 0.607 | 0.47 | 0.488 | 0.632 | met |
-| full_scale (%) | ±4 | 0.0633 | 0.037 | 0.0419 | 0.0869 | 0.124 | met |
+| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.547 | 0.608 | 0.471 | 0.488 | 0.632 | met |
+| full_scale (%) | ±4 | 0.061 | 0.0351 | 0.0399 | 0.0842 | 0.124 | met |
 | settling (ns) | ≤ 20 | 10.2 | 10 | 15 | 10.5 | 15.2 | met |
-| glitch_63_64 | ≤ 2 | 0.963 | 0.93 | 0.968 | 0.962 | 0.975 | met |
-| glitch_127_128 | ≤ 2 | 1 | 0.959 | 1 | 1 | 0.998 | met |
+| glitch_63_64 | ≤ 2 | 0.964 | 0.948 | 0.963 | 0.961 | 0.975 | met |
+| glitch_127_128 | ≤ 2 | 1 | 0.961 | 1 | 0.998 | 0.998 | met |
 | power (mW) | ≤ 5.5 | 2.65 | | | | 2.63 | met |
-| function_typical, sine (LSB) | ≤ 0.5 | 0.0023 | | | | 0.0023 | met |
-| function_corners, staircase (LSB) | ≤ 0.5 | 0.00095 | 0.0008 | 0.0011 | 0.0011 | 0.0012 | met |
+| function_typical, sine (LSB) | ≤ 0.5 | 0.00229 | | | | 0.0023 | met |
+| function_corners, staircase (LSB) | ≤ 0.5 | 0.000967 | 0.000791 | 0.00115 | 0.00108 | 0.0012 | met |
 | inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.14 | 0.155 | 0.12 | 0.125 | 0.167 | met (model) |
 | dnl, as inl (LSB) | ≤ 0.1 | 0.0227 | 0.0253 | 0.0196 | 0.0203 | 0.0258 | met (model) |
 | sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.7 | 64.69 | 64.69 | met (model) |
-| model_agreement, staircase (LSB) | ≤ 0.15 | 0.0011 | 0.00096 | 0.002 | 0.0014 | 0.0031 | met |
+| model_agreement, staircase (LSB) | ≤ 0.15 | 0.00668 | 0.0062 | 0.00935 | 0.00489 | 0.0031 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | 0, 0 | met |
 | flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | 0, 47.02, 0.125 | met (routed decoder, see Decoder flow) |
 | unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.752 | 2.753 | met |
 | unit_current_mismatch, every one of 8 samples (own row, µA) | 2.7225 to 2.7775 | 2.743 to 2.771 | 2.74 to 2.772 | 2.743 to 2.767 | 2.745 to 2.769 | 2.6875 (not a row then) | met |
-| kick (own row, LSB) | ≤ 0.5 | 0.0066 | 0.0036 | 0.0043 | 0.01 | 0.0030 | met |
-| wake (own row, µs) | ≤ 5 | 1.59 | 1.45 | 1.88 | 1.73 | 1.76 | met |
-| launch_excursion (own row, LSB) | ≤ 0.5 | 0.005 | 0.0038 | 0.003 | 0.0061 | 0.0012 | met |
-| retiming_rise (own row, ns) | ≤ 3 | 1.2 | 1.71 | 1.99 | 0.973 | 2.09 | met |
-| retiming_fall (own row, ns) | ≤ 3 | 1.21 | 1.71 | 2.01 | 0.974 | 2.09 | met |
+| kick (own row, LSB) | ≤ 0.5 | 0.00656 | 0.00358 | 0.00438 | 0.0103 | 0.0030 | met |
+| wake (own row, µs) | ≤ 5 | 1.57 | 1.47 | 1.88 | 1.73 | 1.76 | met |
+| launch_excursion (own row, LSB) | ≤ 0.5 | 0.00497 | 0.00377 | 0.00301 | 0.00612 | 0.0012 | met |
+| retiming_rise (own row, ns) | ≤ 3 | 1.2 | 1.76 | 1.99 | 0.977 | 2.09 | met |
+| retiming_fall (own row, ns) | ≤ 3 | 1.21 | 1.77 | 2.01 | 0.978 | 2.09 | met |
 | capture_pulse, shortest (own row, ns) | 3 to 5 | 3.59 | 3.95 | 4.57 | 3.66 | 3.59 to 4.60 | met |
-| capture_pulse_longest (own row, ns) | 3 to 5 | 3.6 | 3.95 | 4.57 | 3.66 | 4.60 | met |
-| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 5.81 | 4.77 | 3.99 | 6.77 | 2.96 | met |
+| capture_pulse_longest (own row, ns) | 3 to 5 | 3.6 | 3.96 | 4.57 | 3.66 | 4.60 | met |
+| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 5.81 | 4.49 | 3.99 | 6.77 | 2.96 | met |
 | latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | 1 | met |
 | oxide_stress_v (own row, V) | ≤ 3.3 | | | | 2.96 | 4.22 (first run of the row) | met |
-| pd_dvdd, dvdd in pd (own row, µA) | ≤ 1 | 0.134 | -0.0458 | -0.0346 | 0.781 | 6.49 (not a row then) | met |
-| pd_avdd, avdd in pd beyond iref (own row, µA) | ≤ 1 | 0.541 | 0.625 | 0.645 | 0.375 | 0.724, 190 to 290 ns after pd (not a row then) | met |
+| pd_dvdd, dvdd in pd (own row, µA) | ≤ 1 | 0.134 | -0.0462 | -0.0348 | 0.778 | 6.49 (not a row then) | met |
+| pd_avdd, avdd in pd beyond iref (own row, µA) | ≤ 1 | 0.521 | 0.608 | 0.627 | 0.352 | 0.724, 190 to 290 ns after pd (not a row then) | met |
 | pd_pulses (own row) | 0 | 0 | 0 | 0 | 0 | | met |
 | rail_level, vsw before the full-scale capture (own row, V) | 2.0 to 2.6 | 2.27 | 2.05 | 2.1 | 2.52 | | met |
 | rail_droop, at the full-scale capture (own row, mV) | ≤ 400 | 284 | 220 | 236 | 383 | | met |
-| rail_capture_recovery, left at the next capture (own row, mV) | ≤ 50 | 12 | 31.3 | 34.5 | 11.2 | | met |
+| rail_capture_recovery, left at the next capture (own row, mV) | ≤ 50 | 11.7 | 31.3 | 34.5 | 12.2 | | met |
 
-At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.0697 %, settling of 9.69 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.067 %, settling of 9.72 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
 The switch rail's own rows on the `switch_rail` bench, which loads the rail alone with an 11 pC capture every 100 ns (rows at each corner, and at avdd 3.63 V where a row names it):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rail_start, pd release until vsw stays within 20 mV (ns) | ≤ 1000 | 106 | 263 | 163 | 50.6 |
+| rail_start, pd release until vsw stays within 20 mV (ns) | ≤ 1000 | 107 | 263 | 163 | 50.6 |
 | rail_recovery, drop left 100 ns after a capture (mV) | ≤ 30 | 1.3 | 19.2 | 23.2 | 10.6 |
 | rail_overshoot, rise above the level after a capture (mV) | ≤ 30 | 2.31 | 0 | 0 | 10.8 |
 | rail_loaded, lowest vsw with a capture every cycle (V) | ≥ 1.7 | 2 | 1.79 | 1.84 | 2.23 |
-| rail_pd_current, avdd in pd (nA) | ≤ 100 | 0.102 | 0.0877 | 0.532 | 2.37 |
-| rail_oxide, the rail's own hv devices at avdd 3.63 V (V) | ≤ 3.3 | 2.92 | 3.6 | 2.91 | 3.09 |
+| rail_pd_current, avdd in pd (nA) | ≤ 100 | 0.00344 | 0.000106 | 0.444 | 2.27 |
+| rail_oxide, the rail's own hv devices at avdd 3.63 V (V) | ≤ 3.3 | 3.02 | 2.82 | 2.92 | 3.09 |
 
 The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model (see Model). The datasheet, `doc/datasheet.md`, gives every row with its worst corner, margin and source, the model's parameters at each corner, and the main curves.
 
 ### Full-scale step and supplies
 
-The rail carries the drivers' charge at a full-scale capture from its own decoupling, and the gates swing to `vsw` rather than avdd, so the pre-shoot and the avdd spike fell. From the `step` bench (no rows), before in the CI run of 08c9b5f and after in the CI run of a930820:
+The rail carries the drivers' charge at a full-scale capture from its own decoupling, and the gates swing to `vsw` rather than avdd, so the pre-shoot and the avdd spike fell. From the `step` bench (no rows), before in the CI run of 08c9b5f and after in the CI run of 867595c:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, avdd 3.63 V |
 |---|---|---|---|---|---|
@@ -121,40 +121,40 @@ The rail carries the drivers' charge at a full-scale capture from its own decoup
 | Peak avdd current, before (mA) | 58.2 | 43.2 | 31.0 | 67.2 | 52.4 |
 | Peak avdd current, after (mA) | 15.6 | 13.3 | 9.95 | 17.3 | 16.3 |
 | avdd charge above the quiet draw, 10 ns after the capture, before (pC) | 28.1 | 21.8 | 24.0 | 36.9 | 31.6 |
-| avdd charge, after (pC) | 1.18 | 0.523 | 0.527 | 2.48 | 0.966 |
+| avdd charge, after (pC) | 1.18 | 0.523 | 0.528 | 2.48 | 0.967 |
 | Peak dvdd current, before (mA) | 15.4 | 9.57 | 9.56 | 23.3 | 9.57 |
-| Peak dvdd current, after (mA) | 14.4 | 9.52 | 9.36 | 22.2 | 9.64 |
+| Peak dvdd current, after (mA) | 14.3 | 9.52 | 9.36 | 22.2 | 9.64 |
 
 The supply currents in each mode come from the `modes` bench of the same run. The avdd figures leave out the 22 µA reference. Before, in the hand runs at commit 262b53c that the datasheet gave, avdd drew 735.4 to 739.3 µA in normal operation and dvdd 48.3 to 72.0 µA, and in pd avdd 0.225 to 0.724 µA and dvdd 3.85 to 6.49 µA (190 to 290 ns after pd).
 
 | Supply, mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| avdd, normal, code 255 (µA) | 786.5 | 787.8 | 797.3 | 788.9 |
-| avdd, en low (µA) | 786.2 | 786.1 | 796 | 789.1 |
-| avdd, pd, 1.19 to 1.29 µs after it rises (µA) | 0.541 | 0.625 | 0.645 | 0.375 |
-| dvdd, normal, code 255 (µA) | 59.5 | 49.8 | 51.5 | 73.4 |
-| dvdd, en low (µA) | 59.5 | 49.8 | 51.4 | 72.3 |
-| dvdd, pd, 190 to 290 ns after it rises, clk running (µA) | 0.13 | -0.046 | -0.035 | 0.781 |
+| avdd, normal, code 255 (µA) | 786.4 | 787.9 | 797.3 | 787.3 |
+| avdd, en low (µA) | 786.1 | 786.5 | 796.2 | 787.6 |
+| avdd, pd, 1.19 to 1.29 µs after it rises (µA) | 0.521 | 0.608 | 0.627 | 0.352 |
+| dvdd, normal, code 255 (µA) | 59.3 | 49.5 | 51.1 | 73.6 |
+| dvdd, en low (µA) | 59.3 | 49.2 | 51.1 | 72.5 |
+| dvdd, pd, 1.19 to 1.29 µs after it rises (µA) | 0.134 | -0.046 | -0.035 | 0.778 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, while the switch rail and the gate lines were still settling. Where the charge comes from was not traced. Before the rail the same window read 0.0006 µA at ss_cold (`modes` bench at commit f0cbc94).
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken from the records of the CI run of 867595c by hand).
 
 avdd in normal operation is higher than before by the rail's quiet current (its amplifier's tail, which is also its least load) and by the cells' latches and drivers, which now draw their charge from avdd through the rail. The decoder's own power comes from the routed decoder (`flow` bench): 24.5 µW with the sine's activity and 7.29 µW in pd with the clock running (`power_uw`, `pd_power_uw`), against 24.5 µW with the sine's activity before.
 
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of a930820, on the `cell`, `oxide` and `switch_rail` benches at every crossing that they name and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells, rail and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route). The before columns are the CI run of 08c9b5f.
+`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of 867595c, on the `cell`, `oxide` and `switch_rail` benches at every crossing that they name and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells, rail and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route). The before columns are the CI run of 08c9b5f.
 
 | Crossing | Process, avdd, dvdd, temperature, passives | Retiming before, after (ns) | Pulse (ns) | Write (ns) | Pulse margin before, after | Replica ended the pulse | vsw (V) | Oxide (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10, 1.72 | 3.94 | 0.864 | 2.84, 4.56 | 0 | 2.45 | 2.97 |
-| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10, 1.73 | 2.97 | 0.869 | 2.13, 3.41 | 0 | 2.49 | 3.04 |
+| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10, 1.77 | 3.94 | 0.921 | 2.84, 4.28 | 0 | 2.45 | 2.97 |
+| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10, 1.77 | 2.97 | 0.926 | 2.13, 3.21 | 0 | 2.49 | 3.04 |
 | ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39, 2.04 | 3.95 | 1.2 | 1.97, 3.28 | 1 | 2.57 | 3.18 |
-| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34, 1.34 | 3.56 | 0.764 | 3.54, 4.67 | 0 | 2.13 |  |
-| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76, 0.779 | 4.13 | 0.359 | 8.79, 11.5 | 0 | 2.41 | 2.81 |
+| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34, 1.34 | 3.56 | 0.764 | 3.54, 4.67 | 0 | 2.13 | |
+| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76, 0.78 | 4.14 | 0.351 | 8.79, 11.8 | 0 | 2.41 | 2.81 |
 | ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.97, 0.977 | 5.22 | 0.548 | 7.21, 9.51 | 0 | 2.47 | 2.94 |
-| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99, 1.04 | 3.66 | 0.568 | 4.95, 6.44 | 0 | 2.08 |  |
+| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99, 1.04 | 3.66 | 0.568 | 4.95, 6.44 | 0 | 2.08 | |
 
-With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 3.13 (ss_hot_fastpass cycles=2 sample 6), against 1.90 before. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0069 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge. The replica ends the pulse only at ss_hot_fastpass, where the write is slowest, and the RC ends it elsewhere (`replica_ended`); its own write is 1.36 to 2.59 times a cell's over the crossings.
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 3.01 (ss_cold_fastpass cycles=2 sample 11), against 1.90 before. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0068 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge. The replica ends the pulse only at ss_hot_fastpass, where the write is slowest, and the RC ends it elsewhere (`replica_ended`); its own write is 1.36 to 2.43 times a cell's over the crossings.
 
 `make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
@@ -384,12 +384,12 @@ A missing or empty layout file, a cell without shapes, a missing layer map or a 
 
 ## Simulation cost
 
-One clock cycle of the whole macro costs about 40 s of transient at tt on an idle machine, against our target of 16 s at the slowest corner. The target is not met, and it stands in `signoff/pending`. A hand run of the `step` deck at tt (`rusage all` after the `tran`, extracted array, 20-device cell, one `.ic` a latch) took 401 s: the operating point took about 86 s in 344 iterations, and the transient 304 s in 2008 time points (23 % rejected) and 7385 iterations of 41 ms each. The first cut's iterations cost 27 ms, and the ratio follows the device count, which the switch drivers raised by half. Device evaluation takes most of every iteration, and ngspice evaluates every device in every iteration.
+One clock cycle of the whole macro costs about 35 s of one core at tt in the `step` and `glitch` decks, and 16 to 18 s in the staircase and the sine, against our target of 16 s at the slowest corner (CI run of 867595c). The target is not met, and it stands in `signoff/pending`. A hand run of the `step` deck at tt (`rusage all` after the `tran`, extracted array, 20-device cell, one `.ic` a latch) took 401 s: the operating point took about 86 s in 344 iterations, and the transient 304 s in 2008 time points (23 % rejected) and 7385 iterations of 41 ms each. The first cut's iterations cost 27 ms, and the ratio follows the device count, which the switch drivers raised by half. Device evaluation takes most of every iteration, and ngspice evaluates every device in every iteration.
 
 These changes were kept, each checked against the `step` figures at tt to three digits (doc/failures.md gives the runs):
 
 - One `.ic` node a latch instead of two. ngspice enforces each `.ic` node in every operating-point iteration against every node of the circuit, so the first cut's operating point fell from 95 s to 71 s. The row clocks below replaced these lines.
-- `set xtrtol=2` in the macro decks. The decoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and 2 saves 12 % of the transient iterations with settling within 0.05 ns.
+- `set xtrtol=2` in the step, glitch and modes decks (the staircase and the sine take 7, see below). The decoder's XSPICE devices make ngspice cut trtol to 1 for the whole circuit, and 2 saves 12 % of the transient iterations with settling within 0.05 ns.
 - Four one-LSB steps, the two carries and one large step in the `glitch` schedule, 10.6 cycles against 15.6.
 - The 16 row clocks held high through the operating point instead of an `.ic` on each of the 255 latches (`spice/surestair.tcl`). The latches are open through the operating point and take code 0 as at a capture, and the 17 `.ic` nodes left (the row clocks and the replica latch) cost far less than 255. The operating point of the `step` deck fell from about 100 s to about 36 s in the runs of the table below.
 
@@ -401,40 +401,51 @@ The step figures at tt with and without the row clocks, from hand runs of the `s
 | `settle_ns` (ns) | 9.33873 | 9.33873 |
 | `kick_lsb` (LSB) | 0.00202793 | 0.00202775 |
 
-Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a longer maximum step, looser tolerances and `bypass` were tried and not kept. Nodesets and a deck without the latch `.ic` leave every latch metastable, and the rest gained 4 % or less.
+Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a looser `reltol`, `vntol` and `abstol`, and `bypass` were tried and not kept. Nodesets and a deck without the latch `.ic` leave every latch metastable, and the rest gained 4 % or less.
+
+The staircase, the sine and the `modes` bench judge settled levels and mean currents only, so their decks let the time step follow the circuit more loosely. The charge tolerance is 0.1 pC (`option chgtol=1e-13`, against ngspice's 0.01 pC), the step may grow to 10 ns between edges (`tran 2n STOP 0 10n`), and the staircase and the sine take ngspice's own trtol of 7 (`set xtrtol=7`). The `step` and `glitch` decks take only the 10 ns step, because settling and glitch impulse follow the edges closely. A hand run of the `step` deck at tt with `rusage all` spent 281 of 326 s in device evaluation over 8211 iterations with 24 % of its time points rejected. The same deck with the charge tolerance took 5499 iterations and with trtol 7 as well 3173, and a reference run at `reltol=1e-4` took 18344. The figures of those runs:
+
+| Figure | Tight steps, as kept for step and glitch | chgtol 0.1 pC | chgtol 0.1 pC and trtol 7 | reltol 1e-4 |
+|---|---|---|---|---|
+| `fs_error_pct` (%) | 0.0609473 | 0.0609395 | 0.061197 | 0.0609321 |
+| `settle_ns` (ns) | 10.2186 | 9.73139 | 8.78238 | 10.4186 |
+| `kick_lsb` (LSB) | 0.00658322 | 0.00628271 | 0.00620937 | 0.00684329 |
+| `preshoot_lsb` (LSB) | 54.6391 | 54.4795 | 50.8157 | 54.6732 |
+
+The settled level holds to 1e-4 % of full scale while the edges move, so the loose step serves the settled records and not the step. On the staircase at tt it moved the error from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and on the sine the error from 0.0022854 to 0.0022931 LSB with the power at 2.6533 mW both times (`signoff sim` of `linearity --samples 0` and `sine` at tt before and after the change). The charge tolerance alone moved the glitch impulses by 15 %, so the `glitch` deck keeps the default.
 
 ### Cost of CI
 
-CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, and in 44 min 25 s and 325 CPU-minutes at 08c9b5f. At commit a930820, `.ci/run` on a clean clone with an empty HOME took 65 min 34 s and 479 CPU-minutes (user 28593 s and system 118 s, `/usr/bin/time -v`), over the 50 minutes that we hold CI to and under the 120 in which a landing must finish. It stays open in `signoff/pending`. Two things raised it: the new rows' benches, and a whole-macro cycle that costs about half as much again with the switch rail and the cells on it (a `step` run at tt took 470 CPU-seconds against 314).
+CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), within the 50 minutes that we hold CI to and above the specification's aim of 30. The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158, and the 10 ns step the `step` and `glitch` decks by a few per cent. The runs of a930820 also shared the machine with more runs at a time, which raised the CPU time of each. The table gives the CI run of 867595c.
 
 | Run | Part | Bench | Runs | ngspice runs | ngspice CPU (s) | Wall, summed over runs (s) |
 |---|---|---|---|---|---|---|
-| surestair | faults/bias_seven_units/run/spec | mismatch | 4 | 0 | - | 18 |
-| surestair | faults/decoder_column_off_by_one/run/spec | decoder | 1 | 0 | - | 2 |
-| surestair | faults/unit_source_default_size/run/spec | linearity | 8 | 16 | 232 | 478 |
-| surestair | spec | cell | 5 | 0 | - | 504 |
+| surestair | faults/bias_seven_units/run/spec | mismatch | 4 | 0 | - | 12 |
+| surestair | faults/decoder_column_off_by_one/run/spec | decoder | 1 | 0 | - | 3 |
+| surestair | faults/unit_source_default_size/run/spec | linearity | 8 | 16 | 212 | 428 |
+| surestair | spec | cell | 5 | 0 | - | 398 |
 | surestair | spec | decoder | 1 | 0 | - | 9 |
-| surestair | spec | flow | 1 | 0 | - | 519 |
-| surestair | spec | glitch | 4 | 4 | 2338 | 6434 |
-| surestair | spec | linearity | 12 | 32 | 14354 | 14884 |
-| surestair | spec | mismatch | 36 | 0 | - | 407 |
-| surestair | spec | modes | 4 | 4 | 2558 | 5523 |
-| surestair | spec | oxide | 1 | 1 | 64 | 188 |
-| surestair | spec | sine | 1 | 2 | 3016 | 3205 |
-| surestair | spec | step | 5 | 5 | 2220 | 5960 |
-| surestair | spec | switch_rail | 8 | 0 | - | 17 |
-| surestair | spec | wake | 4 | 0 | - | 290 |
-| crossings | spec | cell | 47 | 0 | - | 2837 |
-| crossings | spec | oxide | 5 | 5 | 396 | 959 |
-| crossings | spec | step | 1 | 1 | 421 | 982 |
-| crossings | spec | switch_rail | 7 | 0 | - | 15 |
-| unit_array | spec | array_supply | 4 | 0 | - | 227 |
-| unit_array | spec | mismatch | 12 | 0 | - | 1056 |
-| unit_array | spec | rules | 1 | 0 | - | 39 |
+| surestair | spec | flow | 1 | 0 | - | 430 |
+| surestair | spec | glitch | 4 | 4 | 1747 | 4924 |
+| surestair | spec | linearity | 12 | 32 | 5276 | 7118 |
+| surestair | spec | mismatch | 36 | 0 | - | 332 |
+| surestair | spec | modes | 4 | 4 | 1158 | 2293 |
+| surestair | spec | oxide | 1 | 1 | 56 | 158 |
+| surestair | spec | sine | 1 | 2 | 995 | 1361 |
+| surestair | spec | step | 5 | 5 | 1576 | 4281 |
+| surestair | spec | switch_rail | 8 | 0 | - | 14 |
+| surestair | spec | wake | 4 | 0 | - | 255 |
+| crossings | spec | cell | 47 | 0 | - | 2161 |
+| crossings | spec | oxide | 5 | 5 | 282 | 842 |
+| crossings | spec | step | 1 | 1 | 304 | 766 |
+| crossings | spec | switch_rail | 7 | 0 | - | 14 |
+| unit_array | spec | array_supply | 4 | 0 | - | 249 |
+| unit_array | spec | mismatch | 12 | 0 | - | 823 |
+| unit_array | spec | rules | 1 | 0 | - | 37 |
 
-The CPU of the macro decks (staircase, sine, glitch, step and modes) is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `switch_rail`, `array_supply`) leave no CPU time, and the table gives their summed wall time with every run sharing the machine. The `modes` bench's pd part holds clk low between its dvdd and avdd windows, because a pd cycle with clk running still cost about 28 s of one core at ff_hot, and that took a run from 694 to 554 CPU-seconds.
+The CPU of the macro decks (staircase, sine, glitch, step and modes) is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `switch_rail`, `array_supply`) leave no CPU time, and the table gives their summed wall time with every run sharing the machine. The `modes` bench's pd part holds clk low until shortly before its pd window, because a pd cycle with clk running still cost about 28 s of one core at ff_hot, and that took a run from 694 to 554 CPU-seconds.
 
-At 08c9b5f, the segments and the row-clock operating point added about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move is small. 325 CPU-minutes over 8 cores is already 40.7 minutes, so no schedule brings CI within 40 minutes until a cycle costs less, and the wall time stays open in `signoff/pending` with the cycle's cost. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
+At 08c9b5f, the segments and the row-clock operating point added about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move was small. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: at 08c9b5f the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
 
 What changed, each kept only where the figures at tt held to three digits (doc/failures.md gives the runs):
 
@@ -442,9 +453,10 @@ What changed, each kept only where the figures at tt held to three digits (doc/f
 - The staircase of `linearity` and the sine each run as two segments side by side (see Benches). Each segment starts at code 0, so its first code arrives as one large step and reads slightly off for a few cycles, in proportion to 2k - 255. The boundaries at codes 130 and 120 sit near mid-scale, where that is nearly zero, and four segments, with boundaries at codes 65 and 194, moved the staircase error at tt from 0.00095 to 0.0030 LSB.
 - The operating point of every macro run holds the row clocks high instead of setting each latch, as above.
 - The mismatch samples of the `cell` bench (`pulse_margin_mismatch`, `latch_flips_mismatch`) run two captures instead of five (`at = {cycles = 2}`), which still show a write each way in every watched cell.
+- The staircase, the sine and the `modes` bench take a charge tolerance of 0.1 pC and steps of up to 10 ns between edges, and the staircase and the sine trtol 7, and the `step` and `glitch` decks the 10 ns step alone (see Simulation cost). This one was judged on the figures that each deck's rows read rather than to three digits: at tt the staircase error and the model agreement moved by 1.3e-5 and 5e-5 LSB, the sine's power held to four digits, and the pd currents moved by 1 % or less.
 - The planted fault `bias_seven_units` is aimed at the own row `unit_current`, the mean unit current of the `mismatch` bench's operating point against 2.75 µA within the mirrors' 1 % budget (2.7225 to 2.7775 µA), so it no longer reruns the `step` bench at four corners.
 
-A cycle's time points sit at its edges whether or not a bit changes: in the `step` deck at tt, about 51 accepted points in the 10 ns after the rising edge, 112 in the 12 ns after the falling edge and 42 in the other 78 ns, of about 205. A capture that changes no bit still takes about 100 points at 20 to 50 ps while the capture pulse rises and falls in 16 rows and 255 write stacks. These follow the circuit's own edges, and a looser `xtrtol` moved settling, so no cut of them was kept.
+A cycle's time points sit at its edges whether or not a bit changes: in the `step` deck at tt, about 51 accepted points in the 10 ns after the rising edge, 112 in the 12 ns after the falling edge and 42 in the other 78 ns, of about 205. A capture that changes no bit still takes about 100 points at 20 to 50 ps while the capture pulse rises and falls in 16 rows and 255 write stacks. These follow the circuit's own edges, and a looser `xtrtol` or charge tolerance moved settling, so the `step` and `glitch` decks keep them.
 
 ## Datasheet plots
 

@@ -54,23 +54,23 @@ The logic inputs drive the decoder, which the benches co-simulate from its RTL w
 
 ## Supply currents and output range
 
-The `modes` bench runs the whole macro through four modes in one transient: normal operation at code 255, `en` low, `pd` high (with `en` high again and code 255 at the inputs, so pd alone holds the macro down) and the first capture after pd is released. clk runs through the dvdd window of pd and is then held low until 100 ns before the avdd window, because its edges set the time points of the record and only the gate lines' tail is left to watch. Each current is the mean over one whole clock period at 10 MHz with 1 pF on each output, so the clocked currents are counted in full. The avdd figures leave out the 22 µA reference, which enters at `iref` and is listed on its own. The pd figures are taken 190 to 290 ns after pd rises for dvdd, with clk running, and 1.19 to 1.29 µs after it for avdd.
+The `modes` bench runs the whole macro through four modes in one transient: normal operation at code 255, `en` low, `pd` high (with `en` high again and code 255 at the inputs, so pd alone holds the macro down) and the first capture after pd is released. clk is held low from 340 ns after pd rises until 100 ns before the pd window, because its edges set the time points of the record and nothing is watched in between. Each current is the mean over one whole clock period at 10 MHz with 1 pF on each output, so the clocked currents are counted in full. The avdd figures leave out the 22 µA reference, which enters at `iref` and is listed on its own. The pd figures of both supplies are taken 1.19 to 1.29 µs after pd rises, with clk running.
 
-Every figure in this section comes from the `modes` bench of the CI run of commit a930820, with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
+Every figure in this section comes from the `modes` bench of the CI run of commit 867595c, with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
 
 | Supply | Mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| avdd (µA) | normal, code 255 | 786.5 | 787.8 | 797.3 | 788.9 |
-| avdd (µA) | en low | 786.2 | 786.1 | 796 | 789.1 |
-| avdd (µA) | pd, 1.19 to 1.29 µs after it rises | 0.541 | 0.625 | 0.645 | 0.375 |
-| dvdd, cells, clock driver, rail and bias (µA) | normal, code 255 | 59.5 | 49.8 | 51.5 | 73.4 |
-| dvdd, cells, clock driver, rail and bias (µA) | en low | 59.5 | 49.8 | 51.4 | 72.3 |
-| dvdd, cells, clock driver, rail and bias (µA) | pd, 190 to 290 ns after it rises | 0.13 | -0.046 | -0.035 | 0.78 |
+| avdd (µA) | normal, code 255 | 786.4 | 787.9 | 797.3 | 787.3 |
+| avdd (µA) | en low | 786.1 | 786.5 | 796.2 | 787.6 |
+| avdd (µA) | pd, 1.19 to 1.29 µs after it rises | 0.521 | 0.608 | 0.627 | 0.352 |
+| dvdd, cells, clock driver, rail and bias (µA) | normal, code 255 | 59.3 | 49.5 | 51.1 | 73.6 |
+| dvdd, cells, clock driver, rail and bias (µA) | en low | 59.3 | 49.2 | 51.1 | 72.5 |
+| dvdd, cells, clock driver, rail and bias (µA) | pd, 1.19 to 1.29 µs after it rises | 0.134 | -0.046 | -0.035 | 0.778 |
 | iref (µA) | normal | 22.01 | 22.01 | 22.01 | 22.02 |
 | iref pin voltage (V) | every mode | 2.021 | 2.186 | 2.102 | 1.842 |
 | Capture pulses in pd and before clk has been high after release | | 0 | 0 | 0 | 0 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, while the switch rail and the gate lines were still settling. Where the charge comes from was not traced. Before the rail the same window read 0.0006 µA at ss_cold (`modes` bench at commit f0cbc94).
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken from the records of the CI run of 867595c by hand).
 
 The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW). A second testbench holds pd high with the clock running and code 255 at the inputs for 20 cycles (`pd_power_uw`, 7.29 µW, about 6.1 µA at 1.2 V), because the decoder's flops and clock tree stay clocked in pd. Both come from the `flow` bench of the same CI run. In pd the decoder therefore draws far more from dvdd than the analog blocks do, and gating its clock in pd would be the next saving. Glitches of the thermometer logic are not counted. With the sine's 2.65 mW on avdd and the cells' dvdd (`power` row of the same run), the macro draws about 2.68 mW at tt with the decoder.
 
@@ -101,11 +101,11 @@ When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch
 |---|---|---|---|---|---|---|
 | Pre-shoot of the full-scale steps (LSB) | 54.6 | 52.3 | 32.7 | 59 | 62.8 | 82.5 |
 | Peak avdd current (mA) | 15.6 | 13.3 | 9.95 | 17.3 | 16.3 | 16.5 |
-| avdd charge above the quiet draw, 10 ns after the capture (pC) | 1.18 | 0.523 | 0.527 | 2.48 | 0.966 | 1.81 |
-| Peak dvdd current (mA) | 14.4 | 9.52 | 9.36 | 22.2 | 9.64 | 9.59 |
+| avdd charge above the quiet draw, 10 ns after the capture (pC) | 1.18 | 0.523 | 0.528 | 2.48 | 0.967 | 1.81 |
+| Peak dvdd current (mA) | 14.3 | 9.52 | 9.36 | 22.2 | 9.64 | 9.59 |
 | vsw droop at the capture (mV) | 284 | 220 | 236 | 383 | 279 | 337 |
 
-These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`, `vsw_droop_mv`) in the CI run of a930820, schematic blocks with the extracted array; ss_cold_fastpass is the crossing of `signoff/crossings.toml` (ss, 3.63 V, 1.08 V, -40 C, fast passives). Before the rail, the same bench gave at tt a pre-shoot of 79.9 LSB, a peak avdd current of 58.2 mA and 28.1 pC of avdd charge (CI run of 08c9b5f). No package supply can deliver the dvdd spike, so decoupling must sit next to the macro on chip. dvdd draws about 7.8 pC at tt (taken by hand from a record of the bench before the rail; the dvdd path did not change), so at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %). The avdd charge is now 2.48 pC at most, so 0.1 nF from avdd to vss holds that droop below 1 %; the chip's own avdd decoupling serves.
+These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`, `vsw_droop_mv`) in the CI run of 867595c, schematic blocks with the extracted array; ss_cold_fastpass is the crossing of `signoff/crossings.toml` (ss, 3.63 V, 1.08 V, -40 C, fast passives). Before the rail, the same bench gave at tt a pre-shoot of 79.9 LSB, a peak avdd current of 58.2 mA and 28.1 pC of avdd charge (CI run of 08c9b5f). No package supply can deliver the dvdd spike, so decoupling must sit next to the macro on chip. dvdd draws about 7.8 pC at tt (taken by hand from a record of the bench before the rail; the dvdd path did not change), so at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %). The avdd charge is now 2.48 pC at most, so 0.1 nF from avdd to vss holds that droop below 1 %; the chip's own avdd decoupling serves.
 
 ## Gate oxide
 
@@ -123,9 +123,9 @@ The kit states its hv MOS at 3.3 V gate to source at 27 C (SG13G2 Process Specif
 | ff_cold_slowpass | 3.63 | 2.81 | 0.49 V | within, by 0.19 V | 3.64 |
 | ff_hot_slowpass | 3.63 | 2.94 | 0.36 V | within, by 0.06 V | 3.64 |
 
-ff_hot and the crossings come from the CI run of a930820 (rows `oxide_stress_v` and `oxide_stress_v_crossing`), and tt, ss_cold and ss_hot, which no row names, from `signoff sim signoff/surestair.toml oxide --corner tt,ss_cold,ss_hot` at commit a930820; all are schematics. The figures at ss_cold_fastpass, ss_hot_fastpass pass the model cards' 3.0 V, which the kit does not state as a rating.
+ff_hot and the crossings come from the CI run of 867595c (rows `oxide_stress_v` and `oxide_stress_v_crossing`), and tt, ss_cold and ss_hot, which no row names, from `signoff sim signoff/surestair.toml oxide --corner tt,ss_cold,ss_hot` at commit a930820; all are schematics. The figures at ss_cold_fastpass, ss_hot_fastpass pass the model cards' 3.0 V, which the kit does not state as a rating.
 
-The rail's own row on the rail bench (`rail_oxide`, rail alone, pd, start-up and load) read 3.60 V at ss_cold and at ss_cold_apart and ss_cold_fastpass in the CI run of a930820, because the simulator option `rshunt=1e12` pulled the rail's `pass_drain`, which floats in pd, to 0 V. With 1e15 (commit a81ca24) the same bench reads 2.82 V at those crossings (`signoff sim signoff/crossings.toml switch_rail`), and in silicon the node sits near dvdd plus the cascode's threshold.
+The rail's own row on the rail bench (`rail_oxide`, rail alone, pd, start-up and load, avdd 3.63 V) reads 2.44 to 3.09 V over the corners and crossings, largest at ff_hot and ff_hot_slowpass (CI run of 867595c). In the CI run of a930820 it read 3.60 V at ss_cold and at ss_cold_apart and ss_cold_fastpass, because the simulator option `rshunt=1e12` pulled the rail's `pass_drain`, which floats in pd, to 0 V. With 1e15 it reads 2.82 V there, and in silicon the node sits near dvdd plus the cascode's threshold.
 
 Off devices whose drain-to-source voltage passes 3.3 V, against the kit's BV_DSS of at least 5.3 V (sections 2.4 and 2.5):
 
@@ -141,22 +141,22 @@ A longer channel lowers no voltage, so the fix for the first cut, whose gates sw
 
 ## Performance
 
-Every figure below comes from the CI run of commit a930820 (`.ci/run` on a clean clone, `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic, with the top level's estimates of the drain routes and wires, and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
+Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone, `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic, with the top level's estimates of the drain routes and wires, and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
 | Unit current mismatch σ(ΔI/I) | ≤ 1.0 % | 0.607 % | ss_cold sample 1 | 0.393 % | extracted array, bias schematic |
 | INL, 99th percentile of 500 instances | ≤ 0.5 LSB | 0.155 LSB | ss_cold sample 2 | 0.345 LSB | model |
 | DNL, 99th percentile of 500 instances | ≤ 0.1 LSB | 0.0253 LSB | ss_cold sample 1 | 0.0747 LSB | model |
-| Full-scale error against 255 × Iref/8 | ±4 % | 0.0869 % | ff_hot | 3.91 % | schematic with the extracted array |
-| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 15 ns | ss_hot | 5.03 ns | schematic with the extracted array |
-| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.968 | ss_hot | 1.03 | schematic with the extracted array |
-| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 1 | ss_hot | 0.996 | schematic with the extracted array |
+| Full-scale error against 255 × Iref/8 | ±4 % | 0.0842 % | ff_hot | 3.92 % | schematic with the extracted array |
+| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 15 ns | ss_hot | 5.02 ns | schematic with the extracted array |
+| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.964 | tt | 1.04 | schematic with the extracted array |
+| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 1.005 | tt | 0.995 | schematic with the extracted array |
 | Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.65 mW | tt | 2.85 mW | schematic with the extracted array |
 | SFDR near fs/50 (stretch), first percentile of 500 instances | ≥ 48 dBc | 64.7 dBc | ss_cold sample 1 | 16.7 dBc | model |
-| 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0023 LSB | tt | 0.5 LSB | schematic with the extracted array |
-| 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0011 LSB | ss_hot | 0.5 LSB | schematic with the extracted array |
-| Model against the transistors, 64-code staircase | ≤ 0.15 LSB | 0.002 LSB | ss_hot | 0.15 LSB | model and schematic with the extracted array |
+| 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0023 LSB | tt | 0.498 LSB | schematic with the extracted array |
+| 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0011 LSB | ss_hot | 0.499 LSB | schematic with the extracted array |
+| Model against the transistors, 64-code staircase | ≤ 0.15 LSB | 0.0094 LSB | ss_hot | 0.141 LSB | model and schematic with the extracted array |
 | Decoder bench, failed checks | 0 | 0 | | | RTL with the model, Icarus |
 | Decoder outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Decoder routing and DRC violations | 0 | 0 | | | routed decoder, stock flow |
@@ -176,14 +176,14 @@ Our own rows hold what the specification's rows rest on, at the same corners unl
 | Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.0061 LSB | ff_hot | schematic with the extracted array |
 | Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.01 ns (2.04 ns at the crossings) | ss_hot (ss_hot_fastpass) | schematic |
 | Capture pulse, shortest and longest | 3 to 5 ns | 3.59 to 4.57 ns | tt to ss_hot | schematic |
-| Capture pulse over the latch's write time | ≥ 1.5 | 3.99 (3.13 at the crossings, 20 mismatch samples of two captures) | ss_hot (ss_hot_fastpass cycles=2 sample 6) | schematic |
+| Capture pulse over the latch's write time | ≥ 1.5 | 3.99 (3.01 at the crossings, 20 mismatch samples of two captures) | ss_hot (ss_cold_fastpass cycles=2 sample 11) | schematic |
 | Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | schematic |
-| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.0697 %, 9.69 ns | ss_cold | schematic with the extracted array |
+| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.067 %, 9.72 ns | ss_cold | schematic with the extracted array |
 | Mean unit current against Iref/8, nominal | 2.7225 to 2.7775 µA | 2.752 µA | ff_hot | schematic with the extracted array |
-| Mean unit current against Iref/8, every one of 8 mismatch samples | 2.7225 to 2.7775 µA | 2.74 to 2.772 µA | ss_cold sample 7 | schematic with the extracted array |
+| Mean unit current against Iref/8, every one of 8 mismatch samples | 2.7225 to 2.7775 µA | 2.740 to 2.772 µA | ss_cold samples 1 and 7 | schematic with the extracted array |
 | Largest hv gate-to-source or gate-to-drain voltage, avdd 3.63 V | ≤ 3.3 V | 3.18 V (2.96 V at ff_hot) | ss_hot_fastpass | schematic |
-| dvdd in pd, clk running | ≤ 1 µA | 0.781 µA | ff_hot | schematic with the extracted array |
-| avdd in pd beyond iref, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.645 µA | ss_hot | schematic with the extracted array |
+| dvdd in pd, clk running, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.778 µA | ff_hot | schematic with the extracted array |
+| avdd in pd beyond iref, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.627 µA | ss_hot | schematic with the extracted array |
 | vsw before a full-scale capture | 2.0 to 2.6 V | 2.05 to 2.52 V | ss_cold to ff_hot | schematic with the extracted array |
 | vsw droop at a full-scale capture, and what is left at the next capture | ≤ 400 mV, ≤ 50 mV | 383 mV, 34.5 mV | ff_hot, ss_hot | schematic with the extracted array |
 | Mean unit current over a replica at the avdd pin, minus one | ≥ -0.25 % | -0.11 % | ss_cold | array extracted with resistance |
@@ -191,9 +191,9 @@ Our own rows hold what the specification's rows rest on, at the same corners unl
 | N+ area to substrate tie (LU.b) | ≤ 20 µm | no N+ outside the well | | drawn array |
 | Wide-line spacing of Metal1 to Metal5 and TopMetal2 | 0 violations | 0 | | drawn array |
 
-The bias's own mismatch moves every unit together, so it moves full scale: over the 8 fixed-seed samples at each of the four corners the mean unit current sits -0.35 to +0.80 % from 2.75 µA (`unit_current_mismatch`), with the bias's mirrors at 32/16 µm. In hand runs at ss_cold its σ is about 0.35 %, of which the input diode and its copy give 0.15 % and the eight reference sources 0.21 %.
+The bias's own mismatch moves every unit together, so it moves full scale: over the 8 fixed-seed samples at each of the four corners the mean unit current sits -0.36 to +0.80 % from 2.75 µA (`unit_current_mismatch`), with the bias's mirrors at 32/16 µm. In hand runs at ss_cold its σ is about 0.35 %, of which the input diode and its copy give 0.15 % and the eight reference sources 0.21 %.
 
-The capture pulse ends when both its RC delay and the replica latch have finished. The replica's own write is 1.36 to 2.59 times a cell's at the crossings and 1.48 to 2.59 times at the four corners, so it ends the pulse at ss_hot_fastpass, where the write is slowest, and the RC ends it everywhere else (`replica_ended` of the `cell` bench). At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.22 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 9.51. No row holds that window at the crossings.
+The capture pulse ends when both its RC delay and the replica latch have finished. The replica's own write is 1.36 to 2.43 times a cell's at the crossings and 1.48 to 2.32 times at the four corners, so it ends the pulse at ss_hot_fastpass, where the write is slowest, and the RC ends it everywhere else (`replica_ended` of the `cell` bench). At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.22 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 9.51. No row holds that window at the crossings.
 
 The INL, DNL and SFDR rows come from model instances that carry the measured random mismatch only. The supply and gate-line drops of the drawn array are systematic, and the two rows on the array extracted with resistance bound them apart.
 
@@ -203,12 +203,12 @@ The INL, DNL and SFDR rows come from model instances that carry the measured ran
 
   v = R · Σ I_k·s_k / (1 + R · Σ g_k·s_k)
 
-over the units k steered to that side, reached as a single pole of time constant τ that starts one latency after the falling clock edge. The `linearity` command measured its parameters at each corner in the CI run of a930820, on the nominal circuit:
+over the units k steered to that side, reached as a single pole of time constant τ that starts one latency after the falling clock edge. The `linearity` command measured its parameters at each corner in the CI run of 867595c, on the nominal circuit:
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Unit current I_k, mean (µA) | 2.7517 | 2.751 | 2.7511 | 2.7523 |
-| Unit conductance g_k at the drain, mean (nS) | 0.0208 | 0.0235 | 0.0318 | 0.0271 |
+| Unit current I_k, mean (µA) | 2.7516 | 2.7509 | 2.7511 | 2.7523 |
+| Unit conductance g_k at the drain, mean (nS) | 0.0198 | 0.0225 | 0.0308 | 0.0261 |
 | Common node (V) | 1.33 | 1.357 | 1.283 | 1.284 |
 | Load R_p (Ω) | 713 | 644.6 | 1010 | 763.3 |
 | τ (ns) | 0.966 | 0.873 | 1.37 | 1.03 |
