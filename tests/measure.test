@@ -338,6 +338,19 @@ test segment-unknown {a segment past the last} -body {
     schedule::segment_codes staircase 2
 } -returnCodes error -match glob -result {*no segment '2' of 2*}
 
+source [file join $root tools run_deck.tcl]
+
+test segment-tran-line {each segmented deck has one tran line for its whole record, and keeps its step limit} -body {
+    lmap bench {staircase sine} {
+        set tran [deck::whole_record $bench [format %.0fn [expr {[schedule::stop_time $bench] * 1e9}]]]
+        lrange $tran 3 end
+    }
+} -result {{0 10n} {0 10n}}
+
+test segment-tran-missing {a stop time that no tran line holds} -body {
+    deck::whole_record step 999n
+} -returnCodes error -match glob -result {*0 tran lines*}
+
 # MISMATCH
 
 test sigma-known {sample sigma of 1 to 5 over their mean} -body {

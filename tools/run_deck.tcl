@@ -132,6 +132,16 @@ proc deck::run {bench {substitutions {}}} {
     return [finish [start $path] $path]
 }
 
+# The deck's tran line for the whole record, whatever step limit follows its stop time.
+proc deck::whole_record {bench whole} {
+    global root
+    set lines [lsearch -all -inline -regexp [split [slurp [file join $root benches $bench.sp]] \n] "^tran 2n ${whole}( |\$)"]
+    if {[llength $lines] != 1} {
+        error "deck $bench has [llength $lines] tran lines for its whole record of $whole, not 1"
+    }
+    return [lindex $lines 0]
+}
+
 # Starts every segment of a bench side by side, each in a folder of its own, and
 # returns the runs for deck::wait.
 proc deck::start_segments {bench} {
@@ -147,9 +157,10 @@ proc deck::start_segments {bench} {
         set stop [schedule::stop_time $bench $segment]
         set whole [format %.0fn [expr {[schedule::stop_time $bench] * 1e9}]]
         report_time $folder
+        set tran [whole_record $bench $whole]
         set path [write $bench $folder [list \
             ".include \$ROOT/benches/${bench}_codes.spice" ".include $codes" \
-            "tran 2n $whole 0 10n" [format "tran 2n %.0fn 0 10n" [expr {$stop * 1e9}]]]]
+            $tran [regsub {^tran 2n \S+} $tran [format "tran 2n %.0fn" [expr {$stop * 1e9}]]]]]
         lappend runs [list [start $path] $path]
     }
     return $runs

@@ -56,7 +56,7 @@ Every whole-macro run starts by reading its netlist (about 18 s) and an operatin
 
 ## Results
 
-Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS surestair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. The rows `rail_oxide` and `rail_oxide_crossing`, which read 3.60 V at ss_cold with avdd 3.63 V in the CI run of a930820 because the simulator option `rshunt=1e12` pulled a node that floats in pd to 0 V, read 2.82 V there with `rshunt=1e15` (see doc/failures.md). The model agreement rose from 0.00096 to 0.002 LSB in the CI run of a930820 to 0.0049 to 0.0094 LSB, still a sixteenth of its limit. A hand run of the staircase at tt on 0e45de8, before the change of step control, gave 0.0066 LSB as well, and the only change to the simulation between a930820 and 0e45de8 is that option. With 1e15 the unit conductance that the model takes from the transistors reads 0.0010 nS lower at every corner, which is the conductance of 1 TΩ (see the datasheet's model parameters), and how that raises the agreement figure was not traced. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
+Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS surestair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. The rows `rail_oxide` and `rail_oxide_crossing`, which read 3.60 V at ss_cold with avdd 3.63 V in the CI run of a930820 because the simulator option `rshunt=1e12` pulled a node that floats in pd to 0 V, read 2.82 V there with `rshunt=1e15` (see doc/failures.md). The model agreement rose from 0.00096 to 0.002 LSB in the CI run of a930820 to 0.0049 to 0.0094 LSB, still a sixteenth of its limit. A hand run of the staircase at tt on 0e45de8, before the change of step control, gave 0.0066 LSB as well (schematic with the extracted array), and the only change to the simulation between a930820 and 0e45de8 is that option. With 1e15 the unit conductance that the model takes from the transistors reads 0.0010 nS lower at every corner, which is the conductance of 1 TΩ (see the datasheet's model parameters), and how that raises the agreement figure was not traced. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
 
 The last column gives each row's worst figure in the CI run of 08c9b5f, before the switch rail, the bias's new pd logic and mirror, and the held delay line.
 
@@ -136,7 +136,7 @@ The supply currents in each mode come from the `modes` bench of the same run. Th
 | dvdd, en low (µA) | 59.3 | 49.2 | 51.1 | 72.5 |
 | dvdd, pd, 1.19 to 1.29 µs after it rises (µA) | 0.134 | -0.046 | -0.035 | 0.778 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken from the records of the CI run of 867595c by hand).
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken by hand from the records of the CI run of 867595c, schematic with the extracted array).
 
 avdd in normal operation is higher than before by the rail's quiet current (its amplifier's tail, which is also its least load) and by the cells' latches and drivers, which now draw their charge from avdd through the rail. The decoder's own power comes from the routed decoder (`flow` bench): 24.5 µW with the sine's activity and 7.29 µW in pd with the clock running (`power_uw`, `pd_power_uw`), against 24.5 µW with the sine's activity before.
 
@@ -403,7 +403,7 @@ The step figures at tt with and without the row clocks, from hand runs of the `s
 
 Nodesets, a deck with no latch `.ic` at all, other operating-point methods, a looser `reltol`, `vntol` and `abstol`, and `bypass` were tried and not kept. Nodesets and a deck without the latch `.ic` leave every latch metastable, and the rest gained 4 % or less.
 
-The staircase, the sine and the `modes` bench judge settled levels and mean currents only, so their decks let the time step follow the circuit more loosely. The charge tolerance is 0.1 pC (`option chgtol=1e-13`, against ngspice's 0.01 pC), the step may grow to 10 ns between edges (`tran 2n STOP 0 10n`), and the staircase and the sine take ngspice's own trtol of 7 (`set xtrtol=7`). The `step` and `glitch` decks take only the 10 ns step, because settling and glitch impulse follow the edges closely. A hand run of the `step` deck at tt with `rusage all` spent 281 of 326 s in device evaluation over 8211 iterations with 24 % of its time points rejected. The same deck with the charge tolerance took 5499 iterations and with trtol 7 as well 3173, and a reference run at `reltol=1e-4` took 18344. The figures of those runs:
+The staircase, the sine and the `modes` bench judge settled levels and mean currents only, so their decks let the time step follow the circuit more loosely. The charge tolerance is 0.1 pC (`option chgtol=1e-13`, against ngspice's 0.01 pC), the step may grow to 10 ns between edges (`tran 2n STOP 0 10n`), and the staircase and the sine take ngspice's own trtol of 7 (`set xtrtol=7`). The `step` and `glitch` decks take only the 10 ns step, because settling and glitch impulse follow the edges closely. A hand run of the `step` deck at tt with `rusage all` (the deck of commit 0e45de8, schematic blocks with the extracted array) spent 281 of 326 s in device evaluation over 8211 iterations with 24 % of its time points rejected. The same deck with the charge tolerance took 5499 iterations and with trtol 7 as well 3173, and a reference run at `reltol=1e-4` took 18344. The figures of those runs:
 
 | Figure | Tight steps, as kept for step and glitch | chgtol 0.1 pC | chgtol 0.1 pC and trtol 7 | reltol 1e-4 |
 |---|---|---|---|---|
@@ -412,7 +412,7 @@ The staircase, the sine and the `modes` bench judge settled levels and mean curr
 | `kick_lsb` (LSB) | 0.00658322 | 0.00628271 | 0.00620937 | 0.00684329 |
 | `preshoot_lsb` (LSB) | 54.6391 | 54.4795 | 50.8157 | 54.6732 |
 
-The settled level holds to 1e-4 % of full scale while the edges move, so the loose step serves the settled records and not the step. On the staircase at tt it moved the error from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and on the sine the error from 0.0022854 to 0.0022931 LSB with the power at 2.6533 mW both times (`signoff sim` of `linearity --samples 0` and `sine` at tt before and after the change). The charge tolerance alone moved the glitch impulses by 15 %, so the `glitch` deck keeps the default.
+The settled level holds to 1e-4 % of full scale while the edges move, so the loose step serves the settled records and not the step. On the staircase at tt it moved the error from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and on the sine the error from 0.0022854 to 0.0022931 LSB with the power at 2.6533 mW both times (`signoff sim` of `linearity --samples 0` and `sine` at tt on 0e45de8 and with the change, schematic blocks with the extracted array). The charge tolerance alone moved the glitch impulses by 15 %, so the `glitch` deck keeps the default.
 
 ### Cost of CI
 

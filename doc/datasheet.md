@@ -70,7 +70,7 @@ Every figure in this section comes from the `modes` bench of the CI run of commi
 | iref pin voltage (V) | every mode | 2.021 | 2.186 | 2.102 | 1.842 |
 | Capture pulses in pd and before clk has been high after release | | 0 | 0 | 0 | 0 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken from the records of the CI run of 867595c by hand).
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken by hand from the records of the CI run of 867595c, schematic with the extracted array).
 
 The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW). A second testbench holds pd high with the clock running and code 255 at the inputs for 20 cycles (`pd_power_uw`, 7.29 µW, about 6.1 µA at 1.2 V), because the decoder's flops and clock tree stay clocked in pd. Both come from the `flow` bench of the same CI run. In pd the decoder therefore draws far more from dvdd than the analog blocks do, and gating its clock in pd would be the next saving. Glitches of the thermometer logic are not counted. With the sine's 2.65 mW on avdd and the cells' dvdd (`power` row of the same run), the macro draws about 2.68 mW at tt with the decoder.
 

@@ -164,4 +164,4 @@ Figures in this section come from the bias's schematic with the extracted array,
 
 ## CI time with the switch rail
 
-- **CI took 65 to 68 minutes once the switch rail was in.** The new benches (modes at four corners, oxide, the rail, eight mismatch samples) and a whole-macro cycle that cost about half as much again took `.ci/run` of a930820 to 65 min 34 s and 479 CPU-minutes, and the landing of 0e45de8 to 4104 s. A hand run of the `step` deck at tt with `rusage all` spent 281 of 326 s in device evaluation over 8211 iterations, 24 % of its time points rejected, and the same deck with an ideal source in place of the rail took 314 s, so the rail itself is not the cost. The staircase, sine and modes decks judge settled levels and mean currents only, so they now let the time step follow them more loosely: a charge tolerance of 0.1 pC (`chgtol`), steps of up to 10 ns between edges, and for the staircase and the sine ngspice's own trtol of 7. A staircase run at tt took 1226 instead of 2890 CPU-seconds with its error moving from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and the sine 1005 instead of 2370 with its error at 0.0022931 against 0.0022854 LSB and its power at 2.6533 mW in both (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0` and `sine --corner tt` with and without the change, sharing the machine). The step and glitch decks keep trtol 2 and the default charge tolerance, because a charge tolerance of 0.1 pC moved settling from 10.22 to 9.73 ns against 10.42 ns at `reltol=1e-4`, and the glitch impulses by 15 %. They take steps of up to 10 ns between edges only, which moved settling by 0.01 ns and the glitch ratios by 0.4 % or less (hand runs of both decks at tt). `.ci/run` on a clean clone of the commit that made the change (867595c) took 32 min 14 s and 232 CPU-minutes, with every row met.
+- **CI took 65 to 68 minutes once the switch rail was in.** The new benches (modes at four corners, oxide, the rail, eight mismatch samples) and a whole-macro cycle that cost about half as much again took `.ci/run` of a930820 to 65 min 34 s and 479 CPU-minutes, and the landing of 0e45de8 to 4104 s. A hand run of the `step` deck of 0e45de8 at tt with `rusage all` (schematic blocks with the extracted array, as every figure of this note) spent 281 of 326 s in device evaluation over 8211 iterations, 24 % of its time points rejected, and the same deck with an ideal source in place of the rail took 314 s, so the rail itself is not the cost. The staircase, sine and modes decks judge settled levels and mean currents only, so they now let the time step follow them more loosely: a charge tolerance of 0.1 pC (`chgtol`), steps of up to 10 ns between edges, and for the staircase and the sine ngspice's own trtol of 7. A staircase run at tt took 1226 instead of 2890 CPU-seconds with its error moving from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and the sine 1005 instead of 2370 with its error at 0.0022931 against 0.0022854 LSB and its power at 2.6533 mW in both (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0` and `sine --corner tt` with and without the change, sharing the machine). The step and glitch decks keep trtol 2 and the default charge tolerance, because a charge tolerance of 0.1 pC moved settling from 10.22 to 9.73 ns against 10.42 ns at `reltol=1e-4`, and the glitch impulses by 15 %. They take steps of up to 10 ns between edges only, which moved settling by 0.01 ns and the glitch ratios by 0.4 % or less (hand runs of both decks at tt). `.ci/run` on a clean clone of the commit that made the change (867595c) took 32 min 14 s and 232 CPU-minutes, with every row met.
