@@ -416,7 +416,7 @@ The settled level holds to 1e-4 % of full scale while the edges move, so the loo
 
 ### Cost of CI
 
-CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), within the 50 minutes that we hold CI to and above the specification's aim of 30. A second `.ci/run` of the same kind on 51f7d44, which changes only how the segments find their deck's tran line, took 33 min 49 s and 244 CPU-minutes (user 14575 s, system 89 s), with the same figures to the digits that values.csv gives for the rows checked (full scale, settling, staircase, agreement, sine, power and the pd currents). The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158, and the 10 ns step the `step` and `glitch` decks by a few per cent. The runs of a930820 also shared the machine with more runs at a time, which raised the CPU time of each. The table gives the CI run of 867595c.
+CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), within the 50 minutes that we hold CI to and above the specification's aim of 30. A second `.ci/run` of the same kind on 51f7d44, which changes only how the segments find their deck's tran line, took 33 min 49 s and 244 CPU-minutes (user 14575 s, system 89 s), with the same figures to three digits in the rows compared (full scale, settling, staircase, agreement, sine, power and the pd currents). The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158, and the 10 ns step the `step` and `glitch` decks by a few per cent. The runs of a930820 also shared the machine with more runs at a time, which raised the CPU time of each. The table gives the CI run of 867595c.
 
 | Run | Part | Bench | Runs | ngspice runs | ngspice CPU (s) | Wall, summed over runs (s) |
 |---|---|---|---|---|---|---|
