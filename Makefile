@@ -4,7 +4,7 @@ SHELL := /bin/bash
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/decoder_cosim.so
 COSIM_PORTS := therm_a therm_b therm_c therm_d therm_e therm_f therm_g therm_h
-GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_array.spice benches/harness.spice \
+GENERATED := spice/surestair.spice benches/staircase_codes.spice spice/unit_array.spice spice/bias.spice benches/harness.spice \
 	benches/step_codes.spice benches/glitch_codes.spice benches/sine_codes.spice \
 	benches/drain_sources.spice benches/decoder_cosim.spice benches/unit_replica.spice benches/modes_codes.spice
 
@@ -17,6 +17,7 @@ all: netlists cosim layout
 # copies must equal what the scripts write.
 netlists:
 	tclsh spice/unit_array.tcl
+	tclsh spice/bias.tcl
 	tclsh spice/surestair.tcl
 	tclsh benches/stimulus.tcl
 	tclsh benches/modes.tcl
@@ -28,21 +29,26 @@ generated: netlists
 	git diff --exit-code -- $(GENERATED)
 
 # LAYOUT
-# The array is drawn again on every call, so that a patched script or a new
-# unit size always reaches the GDS. Magic carries on after a script error, so
-# a missing GDS is what fails the build.
+# Every drawn block is drawn again on every call, so that a patched script or a
+# new size always reaches its GDS. Magic carries on after a script error, so a
+# missing GDS is what fails the build. DRAWN may name some blocks only.
 MAGIC_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech
-LAYOUT := build/layout/unit_array.gds
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+DRAWN := $(filter-out rules,$(DRAWN))
 
 layout:
-	rm -f $(LAYOUT)
 	mkdir -p build/layout
-	magic -dnull -noconsole -T $(MAGIC_TECH) layout/unit_array.tcl < /dev/null > build/layout/unit_array.log 2>&1
-	test -s $(LAYOUT)
-	tail -n 1 build/layout/unit_array.log
+	@for cell in $(DRAWN); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -T $(MAGIC_TECH) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		if ! test -s build/layout/$$cell.gds; then echo "layout/$$cell.tcl wrote no GDS (build/layout/$$cell.log)" >&2; exit 1; fi; \
+		tail -n 1 build/layout/$$cell.log; \
+	done
 
 picture: layout
-	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/unit_array.png
+	@for cell in $(DRAWN); do \
+		klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Drawn from the records of earlier runs, outside CI. PLOTS picks some of
@@ -92,7 +98,7 @@ measurements:
 # than the machine has cores, so that its long records start at once instead of
 # queueing behind short runs in row order; the bench time-outs are sized for that.
 # Every configuration in signoff/ must have a share.
-SHARES := surestair:14 crossings:3 unit_array:1
+SHARES := surestair:14 crossings:3 unit_array:1 load:1 bias:1 dac_cell:1
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 signoff: all

@@ -16,7 +16,6 @@ rin avdd iref 100meg
 * DEVICE UNDER TEST
 * The bias's reference sources and the replica take avdd at the array's one avdd
 * pin, which is the tap of the chip.
-.include $ROOT/spice/bias.spice
 xbias iref pd vbp vcp avdd dvdd 0 bias
 xarray
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

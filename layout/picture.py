@@ -10,4 +10,8 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.save_image(png, 900, 820)
+
+# 900 pixels on the longer side, the other side following the drawing
+box = view.active_cellview().cell.dbbox()
+scale = 900.0 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))

@@ -30,6 +30,6 @@ xdrive_n_up gn pre_n vsw vsw sg13_hv_pmos w=0.3u l=1u ng=1   ; matches xdrive_p_
 xdrive_n_down gn pre_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; matches xdrive_p_down
 
 * SWITCH PAIR
-xswitch_p outp gp d avdd sg13_hv_pmos w=4u l=0.4u ng=1   ; wide for a low common node and headroom above it
-xswitch_n outn gn d avdd sg13_hv_pmos w=4u l=0.4u ng=1   ; matches xswitch_p
+xswitch_p outp gp d avdd sg13_hv_pmos w=4u l=0.4u ng=2   ; wide for a low common node and headroom above it
+xswitch_n outn gn d avdd sg13_hv_pmos w=4u l=0.4u ng=2   ; matches xswitch_p
 .ends dac_cell

@@ -9,7 +9,7 @@ source [file join $here .. tools netlist.tcl]
 namespace import netlist::*
 
 # DRAIN ROUTES
-set row_height 20.0   ;# estimate until the cell is drawn
+set row_height 15.48  ;# the drawn cell
 set column_pitch 12.9
 set route_ff_per_um 0.1
 
@@ -40,17 +40,17 @@ lappend out "* LOADS"
 lappend out "xload outp outn vss load"
 lappend out ""
 lappend out "* WIRES"
-lappend out "* Estimates until the rows are drawn. A row is as wide as the drawn array's 16 columns,\n* 16 x 12.9 um = 206 um."
-lappend out "* Output buses: 16 strips of 206 um under the cell rows plus a 160 um spine, 3.5 mm at 0.09 fF/um."
-lappend out "cw_outp outp vss 311f"
-lappend out "cw_outn outn vss 311f"
-lappend out "* Switch rail: a strip of 206 um along each of the 16 rows, fed from both ends, plus\n* a 160 um spine, 3.5 mm at 0.09 fF/um."
-lappend out "cw_vsw vsw vss 311f"
-lappend out "* Row clocks: up to 300 um from the clock driver plus 206 um along the row, at 0.15 fF/um."
+lappend out "* Estimates until the macro is assembled. The drawn cells carry the rails of their own\n* rows (outp, outn, vsw, ck), so these are the routes between the blocks, along 16 rows\n* of 15.48 um, about 250 um."
+lappend out "* Output buses: a spine along the rows and 100 um to the load, 350 um at 0.09 fF/um."
+lappend out "cw_outp outp vss 32f"
+lappend out "cw_outn outn vss 32f"
+lappend out "* Switch rail: a spine at each end of the rows, 500 um at 0.09 fF/um."
+lappend out "cw_vsw vsw vss 45f"
+lappend out "* Row clocks: 50 um from the row driver beside the row to its first cell, at 0.15 fF/um."
 for {set r 0} {$r < $rows} {incr r} {
-    lappend out "cw_ck$r ck$r vss 76f"
+    lappend out "cw_ck$r ck$r vss 7.5f"
 }
-lappend out "* Drain routes from the array's pins to the cells, at 0.1 fF/um. The extracted array\n* carries its own wire on each dk. Cell k sits in row k/16 under its pin, row 0 nearest\n* the array, in rows estimated at 20 um high for a 20-device cell in a 12.9 um column.\n* A route drops (row + 0.5) x 20 um and jogs at most one 12.9 um column pitch."
+lappend out "* Drain routes from the array's pins to the cells, at 0.1 fF/um. The extracted array\n* carries its own wire on each dk. Cell k sits in row k/16 under its pin, row 0 nearest\n* the array, in rows of the drawn cell's 15.48 um in a 12.9 um column.\n* A route drops (row + 0.5) x 15.48 um and jogs at most one 12.9 um column pitch."
 for {set k 0} {$k < $units} {incr k} {
     lappend out "cw_d$k d$k vss [route_capacitance [expr {$k / $rows}]]f"
 }

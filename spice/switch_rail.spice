@@ -17,11 +17,11 @@ xbias_enable bias_switch pd_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 * ERROR AMPLIFIER
 * The feedback device draws its share of the tail from vsw itself, so the tail current is
 * also the rail's least load, and in pd no device of the pair has avdd across its oxide.
-xtail common bias tail_source vss sg13_hv_nmos w=16u l=2u ng=1   ; sixteen times xbias, 9 to 30 uA over the corners
-xtail_cascode tail_source dvdd tail_switch vss sg13_hv_nmos w=32u l=0.6u ng=1
-xtail_enable tail_switch pd_b vss vss sg13_hv_nmos w=32u l=0.6u ng=1
-xinput_reference gate reference common vss sg13_hv_nmos w=10u l=1u ng=1   ; weak inversion for gain at a few uA
-xinput_rail vsw vsw common vss sg13_hv_nmos w=10u l=1u ng=1   ; matches xinput_reference
+xtail common bias tail_source vss sg13_hv_nmos w=24u l=2u ng=1   ; 24 times xbias, for the loop to recover the rail's five MIMs within a cycle
+xtail_cascode tail_source dvdd tail_switch vss sg13_hv_nmos w=48u l=0.6u ng=1
+xtail_enable tail_switch pd_b vss vss sg13_hv_nmos w=48u l=0.6u ng=1
+xinput_reference gate reference common vss sg13_hv_nmos w=15u l=1u ng=1   ; weak inversion for gain at a few uA, as wide as the tail is strong so that the rail's level keeps its offset
+xinput_rail vsw vsw common vss sg13_hv_nmos w=15u l=1u ng=1   ; matches xinput_reference
 
 * PASS DEVICE
 * The pass device mirrors the diode forty times, so vsw with its decoupling is the loop's
@@ -40,8 +40,9 @@ xclamp vsw pd vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 * DECOUPLING
 * MIM rather than MOS gate oxide, so the value does not move with the rail's level and
 * no further hv oxide carries the rail in pd and at start-up.
-xdecouple1 vsw vss cap_cmim w=80u l=80u   ; four of about 9.6 pF, about 280 mV of droop for an 11 pC capture
+xdecouple1 vsw vss cap_cmim w=80u l=80u   ; five of about 9.6 pF, sized by the drawn cells' full-scale capture, 16 pC at ff_hot
 xdecouple2 vsw vss cap_cmim w=80u l=80u
 xdecouple3 vsw vss cap_cmim w=80u l=80u
 xdecouple4 vsw vss cap_cmim w=80u l=80u
+xdecouple5 vsw vss cap_cmim w=80u l=80u
 .ends switch_rail
