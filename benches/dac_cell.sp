@@ -20,9 +20,9 @@ vpulse pulse_source 0 pulse({dvdd} 0 14n 150p 150p 3n {period})
 rpulse pulse_source pulse_b 50
 xrow_p ck pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2
 xrow_n ck pulse_b 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
-* Feed from the clock driver, up to 300 um at 0.15 fF/um. The row's own 206 um are in the
-* 16 cells.
-cw_ck ck 0 45f
+* Row clock wire from the row driver to the first cell, an estimate until the macro is
+* assembled: 50 um at 0.15 fF/um. The drawn cells carry the rest of the row.
+cw_ck ck 0 7.5f
 
 * BIT
 * Capture 1 is a lead-in that keeps code 0, and every later capture writes the other way.

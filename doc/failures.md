@@ -165,3 +165,17 @@ Figures in this section come from the bias's schematic with the extracted array,
 ## CI time with the switch rail
 
 - **CI took 65 to 68 minutes once the switch rail was in.** The new benches (modes at four corners, oxide, the rail, eight mismatch samples) and a whole-macro cycle that cost about half as much again took `.ci/run` of a930820 to 65 min 34 s and 479 CPU-minutes, and the landing of 0e45de8 to 4104 s. A hand run of the `step` deck of 0e45de8 at tt with `rusage all` (schematic blocks with the extracted array, as every figure of this note) spent 281 of 326 s in device evaluation over 8211 iterations, 24 % of its time points rejected, and the same deck with an ideal source in place of the rail took 314 s, so the rail itself is not the cost. The staircase, sine and modes decks judge settled levels and mean currents only, so they now let the time step follow them more loosely: a charge tolerance of 0.1 pC (`chgtol`), steps of up to 10 ns between edges, and for the staircase and the sine ngspice's own trtol of 7. A staircase run at tt took 1226 instead of 2890 CPU-seconds with its error moving from 0.00095376 to 0.00096705 LSB and the model agreement from 0.0066256 to 0.0066755 LSB, and the sine 1005 instead of 2370 with its error at 0.0022931 against 0.0022854 LSB and its power at 2.6533 mW in both (`signoff sim signoff/surestair.toml linearity --corner tt --samples 0` and `sine --corner tt` with and without the change, sharing the machine). The step and glitch decks keep trtol 2 and the default charge tolerance, because a charge tolerance of 0.1 pC moved settling from 10.22 to 9.73 ns against 10.42 ns at `reltol=1e-4`, and the glitch impulses by 15 %. They take steps of up to 10 ns between edges only, which moved settling by 0.01 ns and the glitch ratios by 0.4 % or less (hand runs of both decks at tt). `.ci/run` on a clean clone of the commit that made the change (867595c) took 32 min 14 s and 232 CPU-minutes, with every row met.
+
+## Drawn leaves
+
+Figures in this section come from the extracted layouts unless a line says otherwise.
+
+- **Via fields too thin for Magic's cuts.** The load's first drawing gave its Via1 and Via2 fields 0.19 µm across, one cut's width, and Magic wrote no cut into them ("no room for contacts"), so every jump and every dummy stayed open and LVS counted 11 resistors against 2. The fields are 0.2 µm across.
+- **The bias's right-hand straps landed on the capacitor column.** They were placed from the block's origin instead of the reference's, so the avdd pad and its via stack shorted avdd to vss (LVS). The straps are placed from the reference.
+- **The reference's middle node was split.** Each reference unit was first drawn with its own source-to-cascode node, as in the array, while the bias's schematic shares one node `pm`. A Metal3 line in each unit row's gap, joined in Metal4, makes it one node.
+- **Metal1 pads under the minimum area.** The kit generator's gate contact bars at L ≤ 0.6 µm are 0.0896 µm², and the single-contact strips of 0.15 to 0.3 µm wide devices are also under M1.d's 0.09 µm², in the bias and in the cell. The bars and strips get pads.
+- **The cell's lv PMOS source was open.** Its source strap started above the contact strip, so the inverter had no dvdd (LVS). The strap starts on the strip.
+- **Thick-oxide marker short of the cell's side.** The kit's DRC flagged TGO.e between neighbouring cells, because the marker stopped 0.35 to 0.39 µm short of the cell's side. Every hv diffusion now stays at least 0.7 µm inside the sides.
+- **Output rails coupled to each other.** In the cell's first drawing `outp` and `outn` ran 0.3 µm apart with the gate routes beside `outn`, which gave 3.20 and 3.34 fF with 2.0 fF between them. They are 1.1 µm apart with the gate routes crossing both at right angles, 1.83 and 1.84 fF.
+- **Latch nodes heavier than planned.** `latch_p` and `latch_n` carry 2.80 and 2.81 fF of wiring against the 1 fF planned, of which about 1.5 fF is in the kit's devices themselves (contact strips and poly heads), measured by extracting the devices with no routing. The write at tt takes 0.628 ns against 0.578 ns on the schematic.
+- **The switch rail drooped past its row with the drawn cells.** Their extraction adds wiring and junctions to every switch gate and driver node, so a full-scale capture took about 12 pC at tt and 16 pC at ff_hot from `vsw` instead of 11 pC, and the droop at ff_hot read 424 mV against 400 mV (`step` at ff_hot, 38 pF of MIM). A fifth MIM (48 pF) brings it to 355 mV. The larger capacitance slowed the loop, and the rail bench's residual 100 ns after its capture load read 36.6 mV at ss_hot against 30 mV, so the tail is 1.5 times stronger (24/2 µm). That raised the rail at ss_hot_fastpass to 2.627 V against 2.6 V, because the input pair left weak inversion, and the pair is 1.5 times wider (15/1 µm) for the same current density: 2.592 V there and a residual of 17.8 mV at ss_hot (`switch_rail` at the four corners and the seven crossings, schematic rail).
