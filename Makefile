@@ -98,7 +98,7 @@ measurements:
 # than the machine has cores, so that its long records start at once instead of
 # queueing behind short runs in row order; the bench time-outs are sized for that.
 # Every configuration in signoff/ must have a share.
-SHARES := surestair:14 crossings:3 unit_array:1 load:1 bias:1 dac_cell:1
+SHARES := surestair:14 crossings:3 unit_array:1 load:1 bias:1 dac_cell:1 clock_driver:1
 CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
 signoff: all

@@ -58,16 +58,16 @@ let headroom_v = src_vov + cas_vov + 0.4
 let stack_v = v(avdd) - v(d0)
 
 * REFERENCE
-let ref_src_vsd = @n.xbias.xmp_src0.nsg13_hv_pmos[vds]
-let ref_cas_vsd = @n.xbias.xmp_cas0.nsg13_hv_pmos[vds]
-let ref_cas_vdsat = @n.xbias.xmp_cas0.nsg13_hv_pmos[vdss]
+* Node voltages, because the drawn bias's extraction numbers its devices afresh
+let ref_src_vsd = v(avdd) - v(xbias.pm)
+let ref_cas_vsd = v(xbias.pm) - v(vbp)
 let vbp_v = v(vbp)
 let vcp_v = v(vcp)
 let iref_v = v(iref)
 let bias_power_mw = (-i(va) - 256 * unit_ua * 1e-6) * v(avdd) * 1e3
 
 print src_vov src_vsd src_vdsat cas_vov cas_vsd cas_vdsat drain_v unit_ua replica_ua
-print headroom_v stack_v ref_src_vsd ref_cas_vsd ref_cas_vdsat vbp_v vcp_v iref_v bias_power_mw
+print headroom_v stack_v ref_src_vsd ref_cas_vsd vbp_v vcp_v iref_v bias_power_mw
 
 * OUTPUT IMPEDANCE
 * The slope is a few picoamperes over the sweep, far below reltol=1e-3 of the

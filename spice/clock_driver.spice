@@ -13,20 +13,20 @@ xdelay_hold_n delay_stack pd_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; as xde
 xdelay_r clk_b ramp vss rppd w=0.5u l=19u b=0   ; rppd, because rsil changes by a factor of 1.57 from -40 to 105 C and the window is 3 to 5 ns
 xdelay_c ramp vss cap_cmim w=14u l=14u   ; with the resistor, sets the pulse width
 xsense_p late ramp dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=2   ; trips near dvdd - |Vtp|, earlier at the slow corners where the RC is long
-xsense_n late ramp vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1   ; weak against xsense_p
-xlate_p late_b late dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; minimum, drives one gate pair
-xlate_n late_b late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; minimum
+xsense_n late ramp vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1   ; weak against xsense_p, yet strong enough to pull late and its wire down at once
+xlate_p late_b late dvdd dvdd sg13_lv_pmos w=1.8u l=0.13u ng=1   ; drives the pulse gate's pair and their drawn wire
+xlate_n late_b late vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 
 * PULSE GATE
 * The pulse ends when both the RC delay and the replica cell have finished. The node floats
 * high between the two, so a weak keeper holds it.
-xgate_pd_p stack_pd pd dvdd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
-xgate_late_p stack_late late_b stack_pd dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; three in series
-xgate_clk_p pulse clk stack_late dvdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; next to the output, so the falling clk edge starts the pulse at once
-xgate_clk_n pulse clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xgate_pd_n pulse pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-xgate_late_n pulse late_b stack_end vss sg13_lv_nmos w=0.8u l=0.13u ng=1   ; in series with the replica's end
-xgate_end_n stack_end replica_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; turns on as the replica's rising node passes its threshold
+xgate_pd_p stack_pd pd dvdd dvdd sg13_lv_pmos w=3.6u l=0.13u ng=1   ; three in series, wide for the 24 fF of drawn wire on pulse
+xgate_late_p stack_late late_b stack_pd dvdd sg13_lv_pmos w=3.6u l=0.13u ng=1   ; three in series
+xgate_clk_p pulse clk stack_late dvdd sg13_lv_pmos w=3.6u l=0.13u ng=1   ; next to the output, so the falling clk edge starts the pulse at once
+xgate_clk_n pulse clk vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xgate_pd_n pulse pd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xgate_late_n pulse late_b stack_end vss sg13_lv_nmos w=2.4u l=0.13u ng=1   ; in series with the replica's end
+xgate_end_n stack_end replica_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; turns on as the replica's rising node passes its threshold
 xgate_keep_p pulse pulse_inv dvdd dvdd sg13_lv_pmos w=0.15u l=1u ng=1   ; weak, loses to every pull-down
 
 * REPLICA CELL
@@ -42,7 +42,7 @@ xreplica_pull_rise replica_rise replica_a vsw vsw sg13_hv_pmos w=0.3u l=1.5u ng=
 xreplica_keep_a replica_a replica_rise vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
 xreplica_keep_rise replica_rise replica_a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1   ; as the cell
 xreplica_data replica_a dvdd replica_write vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell, with t high
-xreplica_load replica_a vss cap_cmim w=5u l=5u   ; about 38 fF
+xreplica_load replica_a vss cap_cmim w=4.2u l=4.2u   ; about 27 fF, and 12 fF of drawn wire on replica_a
 xreplica_clock replica_write ck_replica vss vss sg13_hv_nmos w=3u l=0.45u ng=1   ; as the cell
 xreplica_reset replica_rise clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1   ; 50 ns to set it back, and the drain load of the cell's other stack
 xreplica_pre_p replica_pre replica_rise vsw vsw sg13_hv_pmos w=0.6u l=0.45u ng=1   ; the load of the cell's switch driver
@@ -51,12 +51,12 @@ xreplica_done_p replica_b replica_a vsw vsw sg13_hv_pmos w=0.5u l=0.45u ng=1   ;
 xreplica_done_n replica_b replica_a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * BUFFER CHAIN
-xbuffer1_p pulse_inv pulse dvdd dvdd sg13_lv_pmos w=0.8u l=0.13u ng=1   ; fan-out of about four per stage
-xbuffer1_n pulse_inv pulse vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1   ; half the pmos
-xbuffer2_p pulse_buf pulse_inv dvdd dvdd sg13_lv_pmos w=2u l=0.13u ng=1   ; fan-out of about four
-xbuffer2_n pulse_buf pulse_inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; half the pmos
-xbuffer3_p pulse_b pulse_buf dvdd dvdd sg13_lv_pmos w=8u l=0.13u ng=4   ; drives the 16 row drivers
-xbuffer3_n pulse_b pulse_buf vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; half the pmos
+xbuffer1_p pulse_inv pulse dvdd dvdd sg13_lv_pmos w=2.4u l=0.13u ng=1   ; fan-out of about four per stage
+xbuffer1_n pulse_inv pulse vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; half the pmos
+xbuffer2_p pulse_buf pulse_inv dvdd dvdd sg13_lv_pmos w=6u l=0.13u ng=2   ; fan-out of about four
+xbuffer2_n pulse_buf pulse_inv vss vss sg13_lv_nmos w=3u l=0.13u ng=1   ; half the pmos
+xbuffer3_p pulse_b pulse_buf dvdd dvdd sg13_lv_pmos w=16u l=0.13u ng=4   ; drives the 16 row drivers
+xbuffer3_n pulse_b pulse_buf vss vss sg13_lv_nmos w=8u l=0.13u ng=2   ; half the pmos
 
 * ROW DRIVERS
 xrow_replica_p ck_replica pulse_b dvdd dvdd sg13_lv_pmos w=7u l=0.15u ng=2   ; as every row

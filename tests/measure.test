@@ -388,11 +388,11 @@ test modes-bench-known {mean currents of each mode over a whole period, the sett
     set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6]]
     set result [post::run modes $record]
     lmap name {normal_avdd_ua en_low_avdd_ua pd_avdd_ua normal_dvdd_ua en_low_dvdd_ua pd_dvdd_ua
-        normal_iref_ua en_low_iref_ua pd_iref_ua iref_v pd_diode_ua pd_copies_ua pd_delay_line_ua pd_cell_avdd_na pd_cell_dvdd_na
+        normal_iref_ua en_low_iref_ua pd_iref_ua iref_v
         outp_code0_v outn_code0_v outp_code255_v outn_code255_v pd_pulses release_pulse_ns} {
         format %.4g [dict get $result $name]
     }
-} -result {801 791 1.2 61 56 4 22.05 22.04 22.03 1.5 21.9 0.001 3.5 2 3 0.002 0.5 0.5 0.002 0 4.5}
+} -result {801 791 1.2 61 56 4 22.05 22.04 22.03 1.5 0.002 0.5 0.5 0.002 0 4.5}
 
 test modes-stray-pulses {pulses in pd and before clk has been high after release are counted, the first due one is not} -body {
     set record [measure::read_record [records::modes_record [file join $scratch modes.txt] $mode_levels $mode_outputs 10e-6 {} 3.5e-9 [list 900e-9 [expr {$modes::pd_low_at + 5e-9}]]]]
@@ -415,13 +415,13 @@ test modes-pd-missing {a record that ends before the pd window fails} -body {
     post::run modes $record
 } -returnCodes error -match glob -result {*outside the record*}
 
-test modes-vector-missing {a record without the probe currents fails} -body {
+test modes-vector-missing {a record without the row clock fails} -body {
     set rows {}
     foreach t [list 0 1e-6 1.1e-6 $modes::stop] {
         lappend rows [list $t 0.1 0.1 1.5 1e-3 1e-4 22e-6]
     }
     set record [measure::read_record [records::write [file join $scratch modes.txt] {time v(outp) v(outn) v(iref) avdd_current dvdd_current iref_current} $rows]]
     post::run modes $record
-} -returnCodes error -match glob -result {*no vector diode*}
+} -returnCodes error -match glob -result {*no vector row_clock*}
 
 cleanupTests

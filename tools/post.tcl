@@ -351,14 +351,6 @@ proc post::modes {record} {
     }
     figure iref_v [window_mean $record v(iref) [dict get $modes::supply_windows normal]]
 
-    # Where the pd currents go
-    set pd [dict get $modes::supply_windows pd]
-    figure pd_diode_ua [expr {1e6 * [window_mean $record diode $pd]}]
-    figure pd_copies_ua [expr {1e6 * [window_mean $record copies $pd]}]
-    figure pd_delay_line_ua [expr {1e6 * [window_mean $record delay_line $pd]}]
-    figure pd_cell_avdd_na [expr {1e9 * [window_mean $record cell_avdd $pd]}]
-    figure pd_cell_dvdd_na [expr {1e9 * [window_mean $record cell_dvdd $pd]}]
-
     # Capture pulses on row clock 0, at half swing. None may start in pd or after its
     # release before clk has been high once.
     set time [measure::column $record time]

@@ -179,3 +179,7 @@ Figures in this section come from the extracted layouts unless a line says other
 - **Output rails coupled to each other.** In the cell's first drawing `outp` and `outn` ran 0.3 µm apart with the gate routes beside `outn`, which gave 3.20 and 3.34 fF with 2.0 fF between them. They are 1.1 µm apart with the gate routes crossing both at right angles, 1.83 and 1.84 fF.
 - **Latch nodes heavier than planned.** `latch_p` and `latch_n` carry 2.80 and 2.81 fF of wiring against the 1 fF planned, of which about 1.5 fF is in the kit's devices themselves (contact strips and poly heads), measured by extracting the devices with no routing. The write at tt takes 0.628 ns against 0.578 ns on the schematic.
 - **The switch rail drooped past its row with the drawn cells.** Their extraction adds wiring and junctions to every switch gate and driver node, so a full-scale capture took about 12 pC at tt and 16 pC at ff_hot from `vsw` instead of 11 pC, and the droop at ff_hot read 424 mV against 400 mV (`step` at ff_hot, 38 pF of MIM). A fifth MIM (48 pF) brings it to 355 mV. The larger capacitance slowed the loop, and the rail bench's residual 100 ns after its capture load read 36.6 mV at ss_hot against 30 mV, so the tail is 1.5 times stronger (24/2 µm). That raised the rail at ss_hot_fastpass to 2.627 V against 2.6 V, because the input pair left weak inversion, and the pair is 1.5 times wider (15/1 µm) for the same current density: 2.592 V there and a residual of 17.8 mV at ss_hot (`switch_rail` at the four corners and the seven crossings, schematic rail).
+- **The drawn clock driver made the capture pulse too long.** Its first drawing routed every net along trunks across the block, which put 16 to 31 fF of wire on the replica's nodes, on `ck_replica` and on `ramp`, and the pulse read 6.41 ns at ss_cold (clock driver bench, schematic cells). Local links at the replica's axis and the delay MIM over the delay line cut those nodes to 5 to 21 fF, and the pulse read 4.59 to 6.70 ns over the four corners, still with 20 to 24 fF on `late`, `late_b`, `pulse`, `pulse_inv` and `pulse_buf`. Three times wider devices in the pulse gate and the buffer chain gained only 0.2 to 0.3 ns (4.44 to 6.42 ns), because the delay sat in the sense inverter's weak NMOS, which must pull `late` and its 24 fF down once the ramp trips it. At 1.5/0.5 µm instead of 0.3/0.5 µm it does so at once and trips slightly earlier, and the replica's MIM, which now carries 12 fF of wire beside it, is 4.2 µm square instead of 5 µm. The pulse reads 3.19 to 4.53 ns over the four corners (clock driver bench, drawn cells) and 3.26 to 4.55 ns at the seven crossings (cell bench, drawn cells, no mismatch), so the crossings now hold the 3 to 5 ns window as well.
+- **256 real cells made the clock driver's own bench cost 24 minutes of one core at tt** and over 45 at ss_cold. Rows 0 and 15, at both ends of the `pulse_b` trunk, carry 16 real cells each and the other rows the lumped ck input of 16 cells, as the cell bench does, and a corner costs about a minute.
+- **Magic merged a gate via at the middle of a multi-finger device with a source or drain strip**, which shorted `pulse_buf`, `pulse_b` and vss in the clock driver's first extraction. Every gate now rises in Metal1 to a Via1 above the device.
+- **256 latches set with `.ic` stopped the clock driver's bench.** The operating point needed gmin stepping and the transient on the extracted driver stopped within 10 ps (timestep too small at clk). With 32 real cells the `.ic` on each latch serves, as in the cell bench.
