@@ -33,7 +33,7 @@ vhigh high dvdd 0
 * Row 0 carries 16 real cells. The other rows are lumped, because each row driver has its
 * own output.
 .param rail = {0.55*vdd + 0.5}   ; near vsw at each corner, from the switch_rail bench
-.param cell_ck = 10f   ; ck input of one cell: 8 fF from the charge of one ck edge in a tt schematic run and 2.1 fF of the drawn cell's ck wire
+.param cell_ck = 8f   ; ck input of one cell, from the charge of one ck edge in a tt schematic run
 xdriver clk pd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vsw avdd dvdd 0 clock_driver
 cload_ck1 ck1 0 {16*cell_ck}
 cload_ck2 ck2 0 {16*cell_ck}
@@ -50,24 +50,23 @@ cload_ck12 ck12 0 {16*cell_ck}
 cload_ck13 ck13 0 {16*cell_ck}
 cload_ck14 ck14 0 {16*cell_ck}
 cload_ck15 ck15 0 {15*cell_ck}
-* Row clock wire from the row driver to the first cell, an estimate until the macro is
-* assembled: 50 um at 0.15 fF/um. The drawn cells carry the rest of the row.
-cw_ck0 ck0 0 7.5f
-cw_ck1 ck1 0 7.5f
-cw_ck2 ck2 0 7.5f
-cw_ck3 ck3 0 7.5f
-cw_ck4 ck4 0 7.5f
-cw_ck5 ck5 0 7.5f
-cw_ck6 ck6 0 7.5f
-cw_ck7 ck7 0 7.5f
-cw_ck8 ck8 0 7.5f
-cw_ck9 ck9 0 7.5f
-cw_ck10 ck10 0 7.5f
-cw_ck11 ck11 0 7.5f
-cw_ck12 ck12 0 7.5f
-cw_ck13 ck13 0 7.5f
-cw_ck14 ck14 0 7.5f
-cw_ck15 ck15 0 7.5f
+* Row clock wire, an estimate: up to 300 um from the driver and 206 um along the row at 0.15 fF/um
+cw_ck0 ck0 0 76f
+cw_ck1 ck1 0 76f
+cw_ck2 ck2 0 76f
+cw_ck3 ck3 0 76f
+cw_ck4 ck4 0 76f
+cw_ck5 ck5 0 76f
+cw_ck6 ck6 0 76f
+cw_ck7 ck7 0 76f
+cw_ck8 ck8 0 76f
+cw_ck9 ck9 0 76f
+cw_ck10 ck10 0 76f
+cw_ck11 ck11 0 76f
+cw_ck12 ck12 0 76f
+cw_ck13 ck13 0 76f
+cw_ck14 ck14 0 76f
+cw_ck15 ck15 0 76f
 
 * WATCHED CELLS
 * Cell 0 turns on and cell 1 turns off at every capture, and cell 2 holds while its input

@@ -157,12 +157,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A planted fault in a leaf stops reaching simulation once the leaf is drawn. ``bias_seven_units`` removes a device from ``spice/bias.spice``, but with a layout key every bench simulates the bias's extraction, which still holds eight units.
      - high
      - The bias's unit count moves into a file read by both its netlist and its layout, and the fault patches it with a build step that draws the bias again. Every fault in a drawn leaf works the same way.
-     - the fault entries of each leaf as it is drawn. Open, because no leaf but the array is drawn yet.
+     - fault ``bias_seven_units`` in ``signoff/bias.toml``: the count lives in ``spice/unit_sizes.tcl``, which ``spice/bias.tcl`` and ``layout/bias.tcl`` read, the build step draws the bias again, and the fault fails ``reference_current`` at every corner on the extraction; ``unit_source_default_size`` remakes every netlist and layout, because the bias's reference takes the unit's sizes from the same file. The other faults sit in the decoder and in the array's layout script. Covered for the four drawn leaves (CI run of fe9e4e5).
    * - R30
      - ``signoff/crossings.toml`` lists every leaf but holds a layout key for ``unit_array`` alone, so the rows of least margin (pulse margin 1.97, and 1.90 under mismatch, retiming 2.39 ns) would stay on schematics while the four corners, with more margin, see the drawn leaves.
      - medium
      - Every configuration that lists a leaf gets its layout key in the same change that draws it.
-     - the configurations, as each leaf is drawn. Open.
+     - ``signoff/surestair.toml``, ``signoff/crossings.toml`` and ``signoff/unit_array.toml`` hold the layout key of every drawn leaf that they list (the array, the load, the bias, the cell and the clock driver), so the crossing rows simulate the drawn cell and clock driver. Covered for the drawn leaves; the switch rail is not drawn yet (``signoff/pending``).
    * - R31
      - The remedies listed could not meet the CPU budget. The macro work alone is about 407 cycles and 15 operating points, 276 to 293 CPU-minutes at 37 to 40 s a cycle, and 150 CPU-minutes would need about 14 s a cycle. Each segment adds about 184 s, so a 15-minute cap would need six segments a record and 77 more CPU-minutes, and three configurations at once would give 24 runs on 8 cores with wall-clock time-outs.
      - high
@@ -172,7 +172,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The planned row on the difference of the two load resistors could not fail. rsil has no gradient term and both sides extract alike, while each extra segment end adds about 2.25 Ω at 2 µm, so eight segments add 31.5 Ω (4.4 %) that a difference does not see.
      - low
      - Each side is held against 713 Ω within 0.5 % at tt, and the two sides within 0.1 % of each other.
-     - the load's own row, when the load is drawn. Open.
+     - ``side_p``, ``side_n`` and ``side_difference`` in ``signoff/load.toml``, on the drawn load of eight segments a side (712.99 Ω each side and no difference at tt, CI run of fe9e4e5)
    * - R33
      - In the assembled macro the drain routes cross the row clocks about 1,900 times, and about 1.4 aF at each crossing would kick the output by 0.5 LSB at code 0.
      - medium

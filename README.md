@@ -11,9 +11,9 @@ pd --> switch_rail --vsw--> latches and switch drivers of the cells and the repl
 
 The decoder registers the code on the rising clock edge and turns it into a row and column thermometer. The clock driver makes a capture pulse of 3 to 5 ns after each falling edge, and each cell takes its bit only during that pulse, in a clocked cross-coupled latch that is also its level shifter. The latch is opaque when the decoder launches, so decoder hazards never reach the switches. Two inverters drive each PMOS switch gate from the latch, so the gate that falls follows the latch node that the write pulls down, and the gate that rises follows the latch's slower pull-up. The gates therefore cross low and both switches conduct through the transition, and a capture that changes no bit leaves the switch gates at the rails. The capture pulse ends when both an RC delay and a replica latch in the clock driver, written on every pulse, have finished. The replica's write is about 1.36 to 2.43 times slower than a cell's, so it ends the pulse where the write is slowest (ss_hot with fast passives) and the RC sets the floor elsewhere.
 
-The latches and switch drivers of the cells and of the replica run from a switch rail `vsw` of 2.06 to 2.57 V, which `switch_rail` makes from avdd, so that no gate oxide sees more than the kit's 3.3 V when avdd is at 3.63 V. The switch's gate at vss turns it on, with the common node at 1.28 to 1.36 V, and at `vsw` turns it off. The rail is a PMOS pass device in a loop with a one-stage NMOS amplifier, set at 0.54 of avdd above a diode, with 38 pF of MIM decoupling that carries the charge of a full-scale capture. It is off in pd, with `vsw` clamped to vss. The bias's pd logic is cascoded and clamped for the same reason, and the `oxide` bench checks every hv device of the bias, the rail, the clock driver and one cell (see Gate oxide).
+The latches and switch drivers of the cells and of the replica run from a switch rail `vsw` of 2.06 to 2.57 V, which `switch_rail` makes from avdd, so that no gate oxide sees more than the kit's 3.3 V when avdd is at 3.63 V. The switch's gate at vss turns it on, with the common node at 1.28 to 1.36 V, and at `vsw` turns it off. The rail is a PMOS pass device in a loop with a one-stage NMOS amplifier, set at 0.54 of avdd above a diode, with 48 pF of MIM decoupling that carries the charge of a full-scale capture. It is off in pd, with `vsw` clamped to vss. The bias's pd logic is cascoded and clamped for the same reason, and the `oxide` bench checks every hv device of the bias, the rail, the clock driver and one cell (see Gate oxide).
 
-This is the third transistor-level cut. Every block is a hand-written SPICE schematic, simulated with junction areas from the kit's models and estimated wire loads (`cw_*`), except the unit array, which is drawn and simulated from its extraction (see Layout).
+This is the third transistor-level cut. Every block is a hand-written SPICE schematic, and every analog leaf but the switch rail is drawn as well: the unit array, the load, the bias, the unit cell and the clock driver. The macro benches simulate the extractions of the array, the load, the bias and the clock driver (see Layout), and the schematics of the cell, whose extraction on every macro bench took CI past its time (see `signoff/pending`), and of the switch rail, with the kit's junction areas. The routes between the blocks and the rails of the cells' rows are estimated wire loads (`cw_*`) until the macro is assembled.
 
 ## Setup and use
 
@@ -27,7 +27,7 @@ The project needs these on the machine:
 
 `bash .ci/run` sets up and tests in one go. It installs Debian's packages for any simulator or tool of the list that is missing, stops with a message when `signoff` is not installed or `$PDK_ROOT` or `$FLOW_HOME` does not hold the kit or the flow, and then runs `make test`. It never installs signoff, which comes with the machine.
 
-The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the array's layout, runs the measurement tests, and then runs `signoff run` on the three configurations side by side. Each configuration gets its own share of runs (`SHARES` in the Makefile, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores: 14 for `surestair`, 3 for `crossings` and 1 for `unit_array`. `surestair` gets more runs than the machine has cores, so that its long records start at once instead of queueing behind short runs in the order of its rows, and the machine shares its cores among them. The time-outs of the benches are wall-clock, so they are sized for that sharing. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the three logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
+The test command is `make test`. It writes the generated netlists again, builds the co-simulation library and the layouts of the drawn blocks, runs the measurement tests, and then runs `signoff run` on the seven configurations side by side. Each configuration gets its own share of runs (`SHARES` in the Makefile, passed as `signoff run -j N`), because signoff otherwise gives every run all the cores: 14 for `surestair`, 3 for `crossings` and 1 each for `unit_array`, `load`, `bias`, `dac_cell` and `clock_driver`. `surestair` gets more runs than the machine has cores, so that its long records start at once instead of queueing behind short runs in the order of its rows, and the machine shares its cores among them. The time-outs of the benches are wall-clock, so they are sized for that sharing. The console output of each run goes to `build/CONFIG.log`, and `make test` prints the seven logs and `signoff/pending` at the end. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. SIGNOFF OPEN also exits with 0, so a `make test` that ends without error is not a sign-off by itself. The figures of a run are in `build/signoff/CONFIG/report.json` and its run folders.
 
 `make netlists` only writes the generated netlists again. The check that every committed copy equals what its script writes is `make generated`, which `make test` runs first only when `CI=true`, so a generator can be edited and tried locally before its output is committed. The generated files must be committed with their generator, or CI fails.
 
@@ -43,12 +43,12 @@ The test command is `make test`. It writes the generated netlists again, builds 
 | `make netlists` | writes every generated netlist again from its script | no simulation |
 | `make generated` | `make netlists`, then fails if a committed copy differs | no simulation |
 | `make cosim` | builds the decoder's co-simulation library in `build/cosim` | no simulation |
-| `make layout` | draws the unit array into `build/layout/unit_array.gds` | no simulation |
-| `make picture` | draws the array and renders `doc/unit_array.png` with KLayout | no simulation |
+| `make layout` | draws every block that has a script in `layout/` into `build/layout/BLOCK.gds` (`DRAWN="load bias"` picks some) | no simulation, about 4 s |
+| `make picture` | draws the blocks and renders `doc/BLOCK.png` of each with KLayout | no simulation |
 | `make measurements` | the measurement tests alone (`tclsh tests/all.tcl`) | no simulation |
 | `make plots` | draws the datasheet's plots into `doc/` from the records of earlier runs, outside CI | no simulation |
 | `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` | one bench at one corner | see Simulation cost |
-| `signoff extract signoff/unit_array.toml unit_array` | matches the array's layout against its schematic while drawing | seconds |
+| `signoff extract signoff/BLOCK.toml BLOCK` | matches a drawn block's layout against its schematic while drawing, and writes `build/extracted/BLOCK.spice` | seconds |
 
 signoff starts each bench command in a process group of its own, so a terminal's interrupt reaches signoff but never the deck runner or ngspice, and signoff did not end them. `make sine` and `make step` therefore start signoff in the background, and their recipe's shell ends signoff and every process below it on an interrupt, deepest first, with `tools/stop.tcl` (a terminate, then a kill after 50 polls of 100 ms). In a run of `make step` at tt on commit 96472cd, an interrupt sent to the job's process group 50 s after the start, as Ctrl-C does, left none of signoff, its two deck runners and their two ngspice runs 4 s later, and make exited with status 130. `tests/stop.test` starts a shell with a child in a session of its own and a grandchild, and checks that all three end.
 
@@ -56,57 +56,55 @@ Every whole-macro run starts by reading its netlist (about 18 s) and an operatin
 
 ## Results
 
-Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array is simulated from its extracted layout (capacitance only) and every other block from its schematic, with the drain routes and wire estimates of the top level, and the model rows come from the real-number model with parameters that the same run measured on those transistors. The verdicts were SIGNOFF PASS surestair: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals for `surestair`, SIGNOFF PASS unit_array: 6 passed; not applicable: lef, rebuilt, goals for `unit_array` and SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults for `crossings`. Only SIGNOFF PASS is signed off. The rows `rail_oxide` and `rail_oxide_crossing`, which read 3.60 V at ss_cold with avdd 3.63 V in the CI run of a930820 because the simulator option `rshunt=1e12` pulled a node that floats in pd to 0 V, read 2.82 V there with `rshunt=1e15` (see doc/failures.md). The model agreement rose from 0.00096 to 0.002 LSB in the CI run of a930820 to 0.0049 to 0.0094 LSB, still a sixteenth of its limit. A hand run of the staircase at tt on 0e45de8, before the change of step control, gave 0.0066 LSB as well (schematic with the extracted array), and the only change to the simulation between a930820 and 0e45de8 is that option. With 1e15 the unit conductance that the model takes from the transistors reads 0.0010 nS lower at every corner, which is the conductance of 1 TΩ (see the datasheet's model parameters), and how that raises the agreement figure was not traced. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
+Every figure below comes from the CI run of commit fe9e4e5 (`.ci/run` on a clean clone with an empty HOME, which runs `make test` and so `signoff run` on each configuration in `signoff/`), unless a line names another run. The unit array, the load, the bias, the cells and the clock driver are simulated from their extracted layouts (capacitance only) and the switch rail from its schematic, with the top level's estimates of the routes between the blocks, and the model rows come from the real-number model with parameters that the same run measured on those transistors. That run gave SIGNOFF PASS for `crossings`, `unit_array`, `load`, `bias`, `dac_cell` and `clock_driver`, and SIGNOFF FAIL for `surestair` on two items. The second staircase segment at ss_cold stopped with "timestep too small" at 1.554 µs, so `function_corners` and `model_agreement` have no figure there, and the planted fault `unit_source_default_size` redrew the bias with the fault's small units, whose drawing shorted `vbp` to avdd. That run simulated the drawn cell on every macro bench as well and took 43 min 22 s, so the commit after it takes the cell's extraction off `surestair` and `crossings` again and lets the fault redraw the array alone (see doc/failures.md and `signoff/pending`); the figures below are those of the drawn cell. Only SIGNOFF PASS is signed off. The figures of our own that stay open are listed in `signoff/pending`, the cost of a simulated cycle and CI's wall time among them.
 
-The last column gives each row's worst figure in the CI run of 08c9b5f, before the switch rail, the bias's new pd logic and mirror, and the held delay line.
+The column before the status gives each row's worst figure in the CI run of 867595c, with every block but the array simulated from its schematic.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst before | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Worst, CI run of 867595c | Status |
 |---|---|---|---|---|---|---|---|
-| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.547 | 0.608 | 0.471 | 0.488 | 0.632 | met |
-| full_scale (%) | ±4 | 0.061 | 0.0351 | 0.0399 | 0.0842 | 0.124 | met |
-| settling (ns) | ≤ 20 | 10.2 | 10 | 15 | 10.5 | 15.2 | met |
-| glitch_63_64 | ≤ 2 | 0.964 | 0.948 | 0.963 | 0.961 | 0.975 | met |
-| glitch_127_128 | ≤ 2 | 1 | 0.961 | 1 | 0.998 | 0.998 | met |
-| power (mW) | ≤ 5.5 | 2.65 | | | | 2.63 | met |
-| function_typical, sine (LSB) | ≤ 0.5 | 0.00229 | | | | 0.0023 | met |
-| function_corners, staircase (LSB) | ≤ 0.5 | 0.000967 | 0.000791 | 0.00115 | 0.00108 | 0.0012 | met |
-| inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.14 | 0.155 | 0.12 | 0.125 | 0.167 | met (model) |
-| dnl, as inl (LSB) | ≤ 0.1 | 0.0227 | 0.0253 | 0.0196 | 0.0203 | 0.0258 | met (model) |
-| sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.69 | 64.69 | 64.7 | 64.69 | 64.69 | met (model) |
-| model_agreement, staircase (LSB) | ≤ 0.15 | 0.00668 | 0.0062 | 0.00935 | 0.00489 | 0.0031 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | 0, 0 | met |
-| flow_violations, flow_setup_slack (ns), flow_hold_slack (ns) | 0, ≥ 0, ≥ 0 | 0, 47.02, 0.125 | | | | 0, 47.02, 0.125 | met (routed decoder, see Decoder flow) |
-| unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.752 | 2.753 | met |
-| unit_current_mismatch, every one of 8 samples (own row, µA) | 2.7225 to 2.7775 | 2.743 to 2.771 | 2.74 to 2.772 | 2.743 to 2.767 | 2.745 to 2.769 | 2.6875 (not a row then) | met |
-| kick (own row, LSB) | ≤ 0.5 | 0.00656 | 0.00358 | 0.00438 | 0.0103 | 0.0030 | met |
-| wake (own row, µs) | ≤ 5 | 1.57 | 1.47 | 1.88 | 1.73 | 1.76 | met |
-| launch_excursion (own row, LSB) | ≤ 0.5 | 0.00497 | 0.00377 | 0.00301 | 0.00612 | 0.0012 | met |
-| retiming_rise (own row, ns) | ≤ 3 | 1.2 | 1.76 | 1.99 | 0.977 | 2.09 | met |
-| retiming_fall (own row, ns) | ≤ 3 | 1.21 | 1.77 | 2.01 | 0.978 | 2.09 | met |
-| capture_pulse, shortest (own row, ns) | 3 to 5 | 3.59 | 3.95 | 4.57 | 3.66 | 3.59 to 4.60 | met |
-| capture_pulse_longest (own row, ns) | 3 to 5 | 3.6 | 3.96 | 4.57 | 3.66 | 4.60 | met |
-| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 5.81 | 4.49 | 3.99 | 6.77 | 2.96 | met |
+| unit_mismatch, σ(ΔI/I), worst of 3 samples (%) | ≤ 1.0 | 0.569 | 0.633 | 0.49 | 0.508 | 0.608 | met |
+| full_scale (%) | ±4 | 0.0608 | 0.0343 | 0.0388 | 0.0842 | 0.0842 | met |
+| settling (ns) | ≤ 20 | 11.1 | 10.9 | 16.1 | 11.7 | 15 | met |
+| glitch_63_64 | ≤ 2 | 0.967 | 0.958 | 0.958 | 0.977 | 0.964 | met |
+| glitch_127_128 | ≤ 2 | 0.989 | 0.985 | 1 | 1 | 1.005 | met |
+| power (mW) | ≤ 5.5 | 2.67 |  |  |  | 2.65 | met |
+| function_typical, sine (LSB) | ≤ 0.5 | 0.00483 |  |  |  | 0.00229 | met |
+| function_corners, staircase (LSB) | ≤ 0.5 | 0.00548 | stopped | 0.00672 | 0.00351 | 0.00115 | met at three corners, see above |
+| inl, 99th percentile of 500 model instances, worse of 2 samples (LSB) | ≤ 0.5 | 0.139 | 0.155 | 0.119 | 0.124 | 0.155 | met |
+| dnl, as inl (LSB) | ≤ 0.1 | 0.023 | 0.0256 | 0.0197 | 0.0205 | 0.0253 | met |
+| sfdr, first percentile of 500 instances (stretch, dBc) | ≥ 48 | 64.7 | 64.7 | 64.7 | 64.7 | 64.69 | met |
+| model_agreement, staircase (LSB) | ≤ 0.15 | 0.00585 | stopped | 0.00678 | 0.00413 | 0.00935 | met at three corners, see above |
+| unit_current (own row, µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.752 | 2.752 | met |
+| unit_current_mismatch, every one of 8 samples (own row, µA) | 2.7225 to 2.7775 | 2.742 to 2.767 | 2.740 to 2.768 | 2.743 to 2.764 | 2.744 to 2.766 | 2.740 to 2.772 | met |
+| kick (own row, LSB) | ≤ 0.5 | 0.125 | 0.109 | 0.0824 | 0.145 | 0.0103 | met |
+| wake (own row, µs) | ≤ 5 | 1.58 | 1.45 | 1.9 | 1.75 | 1.88 | met |
+| launch_excursion (own row, LSB) | ≤ 0.5 | 0.0145 | 0.00931 | 0.00802 | 0.0191 | 0.00612 | met |
+| retiming_rise (own row, ns) | ≤ 3 | 1.27 | 1.82 | 2.1 | 1.04 | 1.99 | met |
+| retiming_fall (own row, ns) | ≤ 3 | 1.28 | 1.82 | 2.1 | 1.04 | 2.01 | met |
+| capture_pulse, shortest (own row, ns) | 3 to 5 | 3.38 | 3.97 | 4.52 | 3.22 | 3.59 to 4.57 | met |
+| capture_pulse_longest (own row, ns) | 3 to 5 | 3.38 | 3.97 | 4.53 | 3.23 | 4.57 | met |
+| pulse_margin, pulse over write time (own row) | ≥ 1.5 | 5.41 | 4.63 | 3.86 | 5.97 | 3.99 | met |
 | latch_flips (own row) | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| oxide_stress_v (own row, V) | ≤ 3.3 | | | | 2.96 | 4.22 (first run of the row) | met |
-| pd_dvdd, dvdd in pd (own row, µA) | ≤ 1 | 0.134 | -0.0462 | -0.0348 | 0.778 | 6.49 (not a row then) | met |
-| pd_avdd, avdd in pd beyond iref (own row, µA) | ≤ 1 | 0.521 | 0.608 | 0.627 | 0.352 | 0.724, 190 to 290 ns after pd (not a row then) | met |
-| pd_pulses (own row) | 0 | 0 | 0 | 0 | 0 | | met |
-| rail_level, vsw before the full-scale capture (own row, V) | 2.0 to 2.6 | 2.27 | 2.05 | 2.1 | 2.52 | | met |
-| rail_droop, at the full-scale capture (own row, mV) | ≤ 400 | 284 | 220 | 236 | 383 | | met |
-| rail_capture_recovery, left at the next capture (own row, mV) | ≤ 50 | 11.7 | 31.3 | 34.5 | 12.2 | | met |
+| oxide_stress_v (own row, V) | ≤ 3.3 |  |  |  | 3.23 | 2.96 | met |
+| pd_dvdd, dvdd in pd (own row, µA) | ≤ 1 | 0.0114 | -0.0894 | -0.0793 | 0.899 | 0.778 | met |
+| pd_avdd, avdd in pd beyond iref (own row, µA) | ≤ 1 | 0.689 | 0.581 | 0.601 | 0.573 | 0.627 | met |
+| pd_pulses (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| rail_level, vsw before the full-scale capture (own row, V) | 2.0 to 2.6 | 2.29 | 2.07 | 2.12 | 2.54 | 2.05 to 2.52 | met |
+| rail_droop, at the full-scale capture (own row, mV) | ≤ 400 | 267 | 208 | 222 | 356 | 383 | met |
+| rail_capture_recovery, left at the next capture (own row, mV) | ≤ 50 | 11.8 | 28.5 | 33.6 | 17.3 | 34.5 | met |
 
-At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.067 %, settling of 9.72 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
+At ss_cold with avdd raised to 3.63 V while dvdd stays at 1.08 V, the own rows give a full-scale error of 0.0671 %, settling of 10.5 ns and a latch that flips in every cycle (`full_scale_crossing`, `settling_crossing`, `latch_flips_crossing`).
 
 The switch rail's own rows on the `switch_rail` bench, which loads the rail alone with an 11 pC capture every 100 ns (rows at each corner, and at avdd 3.63 V where a row names it):
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| rail_start, pd release until vsw stays within 20 mV (ns) | ≤ 1000 | 107 | 263 | 163 | 50.6 |
-| rail_recovery, drop left 100 ns after a capture (mV) | ≤ 30 | 1.3 | 19.2 | 23.2 | 10.6 |
-| rail_overshoot, rise above the level after a capture (mV) | ≤ 30 | 2.31 | 0 | 0 | 10.8 |
-| rail_loaded, lowest vsw with a capture every cycle (V) | ≥ 1.7 | 2 | 1.79 | 1.84 | 2.23 |
-| rail_pd_current, avdd in pd (nA) | ≤ 100 | 0.00344 | 0.000106 | 0.444 | 2.27 |
-| rail_oxide, the rail's own hv devices at avdd 3.63 V (V) | ≤ 3.3 | 3.02 | 2.82 | 2.92 | 3.09 |
+| rail_start, pd release until vsw stays within 20 mV (ns) | ≤ 1000 | 75.1 | 176 | 120 | 43.2 |
+| rail_recovery, drop left 100 ns after a capture (mV) | ≤ 30 | 3.57 | 12.2 | 17.8 | 13.3 |
+| rail_overshoot, rise above the level after a capture (mV) | ≤ 30 | 4.52 | 0 | 0 | 13.4 |
+| rail_loaded, lowest vsw with a capture every cycle (V) | ≥ 1.7 | 2.07 | 1.87 | 1.91 | 2.31 |
+| rail_pd_current, avdd in pd (nA) | ≤ 100 | 0.00361 | 0.000112 | 0.455 | 2.35 |
+| rail_oxide, the rail's own hv devices at avdd 3.63 V (V) | ≤ 3.3 | 2.96 | 2.8 | 2.89 | 3.03 |
 
 The staircase and sine errors are those of the nominal circuit, in which every unit is equal, so they show the settled output's bow and the measurement's floor rather than the effect of mismatch. Mismatch reaches the linearity rows through the model (see Model). The datasheet, `doc/datasheet.md`, gives every row with its worst corner, margin and source, the model's parameters at each corner, and the main curves.
 
@@ -236,17 +234,61 @@ The first drawing took avdd through one pin at the foot of the left 0.3 µm Meta
 
 The CI run of 08c9b5f gave the same redrawn figures to the digits shown (SIGNOFF PASS, 6 passed), and its resistance extraction took 503 s of wall time while the other configurations shared the machine (95 s alone). Two points need care. Magic's extraction makes the Metal1 mesh stiffer than hand sheet values do (about 0.17 Ω from centre to edge against 1.4 Ω), so the margin of `supply_ratio` in silicon is thinner than the extraction shows. The ring puts TopMetal1 inside the macro, and the power plan of the chip that holds it must allow for that.
 
+### Drawn leaves
+
+The load, the bias, the unit cell and the clock driver are drawn as well, each by a short Magic script of its own in `layout/` from the kit's generators, with the shape helpers of `layout/draw.tcl`. `make layout` draws every block into `build/layout/` and `make picture` renders each into `doc/`. Each leaf is signed off alone in a configuration of kind analog (`signoff/load.toml`, `signoff/bias.toml`, `signoff/dac_cell.toml`, `signoff/clock_driver.toml`, with the four corners of `signoff/include/corners.toml`): DRC, LVS, extraction with capacitance only, the two layout rules of our own (see Layout rules) and rows of our own on that block alone. `signoff/surestair.toml`, `signoff/crossings.toml` and `signoff/unit_array.toml` hold the layout key of the array, the load, the bias and the clock driver, so their benches simulate those extractions. The drawn cell is simulated in `signoff/dac_cell.toml` and in the clock driver's row loads, while the macro benches take its schematic with the top level's estimates of its rows' wires: with its extraction on every macro bench, CI took 43 min 22 s and 323 CPU-minutes (CI run of fe9e4e5), past the 40 minutes that we hold it to, and `signoff/pending` keeps it open with that figure. The switch rail is not drawn yet.
+
+| Block | Size (µm) | Drawing | Wiring (fF) |
+|---|---|---|---|
+| `load` | 56.96 by 29.08 | each side eight rsil segments of 2 by 24.42 µm in series, the sides interleaved ABBA ABBA ABBA ABBA with a dummy segment at each end, one orientation; neighbours join in 0.6 µm Metal2 and the links past the other side's pair in Metal3 on two Via2 cuts a head, for the 0.70 mA of full scale (section 2.7 of the Process Specification refers rsil's current to its contacts, 0.3 mA each in section 2.15, and each head has six) | 134 |
+| `bias` | 193.17 by 142.52 | the eight reference units drawn as the array's unit from `spice/unit_sizes.tcl`, common-centroid in two rows with a ring of dummies at avdd; the NMOS diode and its copies interdigitated finger by finger; the MIMs in a column of their own; `vbp`, `vcp` and avdd on the side that faces the array | 1446 |
+| `dac_cell` | 12.9 by 15.48 | the array's column pitch; the lv inverter on dvdd, the hv latch and drivers on `vsw` and the switch pair at avdd in their own wells; the switch pair in two fingers each, mirrored about the cell's axis; every rail across the full width, so that cells abut in a row, and rows alternate in y to share their avdd well; Metal1 to Metal3 only, so that Metal4 and Metal5 stay free for the assembly's feed-throughs | 18.9 |
+| `clock_driver` | 52.23 by 247.68 | the 16 row drivers in a column at the cells' row pitch with `ckN` on the side of the cells; the delay line with its MIM above it, the pulse gate, the buffers and the replica latch, drawn as the cell's latch, beside the first row driver; EXTBlock added over the rppd by a KLayout step in the script, because Magic does not write it | 405 |
+
+![The drawn load](doc/load.png)
+
+![The drawn bias](doc/bias.png)
+
+![The drawn unit cell](doc/dac_cell.png)
+
+![The drawn clock driver](doc/clock_driver.png)
+
+Each leaf's own rows, from the CI run of fe9e4e5 (extracted layouts):
+
+| Configuration | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| `load` | `side_p`, outp side at half of full scale (Ω) | 709.4 to 716.6 | 712.99 | | | |
+| `load` | `side_n`, outn side at half of full scale (Ω) | 709.4 to 716.6 | 712.99 | | | |
+| `load` | `side_difference`, the sides' difference over their mean (%) | ±0.1 | 0.0000 | | | |
+| `bias` | `reference_current`, mean unit current of the array fed by the drawn bias (µA) | 2.7225 to 2.7775 | 2.752 | 2.751 | 2.751 | 2.752 |
+| `bias` | `wake`, pd release until vbp is within 0.5 mV (µs) | ≤ 5 | 1.58 | 1.45 | 1.90 | 1.75 |
+| `dac_cell` | `write_time`, ck at half dvdd to the latch nodes' crossing, one cell in a row of 16 (ns) | ≤ 2 | 0.616 | 0.804 | 1.14 | 0.553 |
+| `dac_cell` | `gate_crossing`, ck at half dvdd to the switch gates' crossing (ns) | ≤ 2 | 0.624 | 0.840 | 1.12 | 0.538 |
+| `clock_driver` | `capture_pulse`, shortest pulse over the 16 row clocks (ns) | 3 to 5 | 3.33 | 3.91 | 4.47 | 3.18 |
+| `clock_driver` | `capture_pulse_longest`, longest pulse over the 16 row clocks (ns) | 3 to 5 | 3.38 | 3.96 | 4.53 | 3.22 |
+
+The unit count of the bias's reference lives in `spice/unit_sizes.tcl` beside the unit's sizes. `spice/bias.tcl` types out `spice/bias.spice` from it and `layout/bias.tcl` draws that many units, so the planted fault `bias_seven_units` patches that one line and draws the bias again (`signoff/bias.toml`, row `reference_current`). `unit_source_default_size` now remakes every netlist and layout, because the bias's reference takes the unit's sizes from the same file.
+
+What the drawings changed, each found on the extraction and fixed in the schematic as well (doc/failures.md gives the runs):
+
+- The cells' wiring and junctions raised a full-scale capture's charge from `vsw` from 11 pC to about 12 pC at tt and 16 pC at ff_hot, and the rail's droop at ff_hot to 424 mV against 400 mV. The rail has a fifth MIM (48 pF), a tail 1.5 times stronger and an input pair 1.5 times wider.
+- The clock driver's wire lengthened the capture pulse to 6.7 ns at ss_hot. The sense inverter's NMOS is 1.5/0.5 µm, the pulse gate and buffers are three times wider, and the replica's MIM is 4.2 µm square. The pulse now holds 3 to 5 ns at the seven crossings too, which `capture_pulse_crossing` and `capture_pulse_longest_crossing` hold in `signoff/crossings.toml`.
+- The latch nodes carry 2.8 fF of wire against the 1 fF planned (see `signoff/pending`), and a cell's write at tt takes 0.628 ns against 0.578 ns on the schematic.
+- `modes` and `unit_op` take node voltages instead of device probes, because the extractions number their devices afresh.
+
+The planted fault `bias_seven_units` failed `reference_current` at every corner in the same run. LU.b reads 0 µm on the load (it has no N+ area), 4.44 µm on the bias, 3.5 µm on the cell and 4.67 µm on the clock driver, and no block has a wide-line violation. The wiring column is `BLOCK.wiring_fF` of the same run, and the sizes are the outlines that `make layout` prints.
+
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| `bias` | `spice/bias.spice` | cascoded NMOS input diode and copies (32/16 µm), eight-unit PMOS reference with cascodes, cascode-gate branch, a level shifter cascoded at dvdd and at a clamp level about three PMOS thresholds below avdd, cut switches at the copies' sources, pull-ups driven low only to the clamp level, MIM decoupling |
-| `switch_rail` | `spice/switch_rail.spice` | rhigh divider at 0.54 of avdd onto a diode, NMOS amplifier whose feedback device draws its tail from `vsw`, PMOS pass mirror of 40 times the diode with a cascode at dvdd, 38 pF of MIM, enables cascoded at dvdd and a clamp of `vsw` in pd |
+| `bias` | `spice/bias.spice`, generated by `spice/bias.tcl` with the reference's unit count and sizes from `spice/unit_sizes.tcl` | cascoded NMOS input diode and copies (32/16 µm), eight-unit PMOS reference with cascodes, cascode-gate branch, a level shifter cascoded at dvdd and at a clamp level about three PMOS thresholds below avdd, cut switches at the copies' sources, pull-ups driven low only to the clamp level, MIM decoupling |
+| `switch_rail` | `spice/switch_rail.spice` | rhigh divider at 0.54 of avdd onto a diode, NMOS amplifier whose feedback device draws its tail from `vsw`, PMOS pass mirror of 40 times the diode with a cascode at dvdd, 48 pF of MIM, enables cascoded at dvdd and a clamp of `vsw` in pd |
 | `unit_array` | `spice/unit_array.spice`, generated by `spice/unit_array.tcl` | 255 source and cascode pairs, the spare unit 255 (off) and 68 dummies; sizes in `spice/unit_sizes.tcl`, drawn by `layout/unit_array.tcl` |
 | `dac_cell` | `spice/dac_cell.spice` | lv input inverter, clocked level-shifting latch on `vsw` with its data devices next to the latch nodes, two inverters on `vsw` for each switch gate, PMOS switch pair with its n-well at avdd, 20 devices |
-| `clock_driver` | `spice/clock_driver.spice` | RC delay line with rppd and MIM whose input is NAND(clk, not pd), replica latch on `vsw` with a 38 fF MIM on its written node and a done inverter, reset by clk high, pulse gate that ends the pulse when both have finished, with a keeper, buffers, 16 row drivers (PMOS at 7/0.15 µm for less leakage in pd) and the replica's own row driver with a MIM row load |
-| `load` | `spice/load.spice` | two rsil resistors, 2 µm by 204.45 µm |
-| `surestair` | `spice/surestair.spice`, generated by `spice/surestair.tcl` | top level, 255 cells, the switch rail, wire estimates at the drawn row width (311 fF on `vsw` and on each output bus, 76 fF on each row clock, 30 fF on each thermometer bit, a route of 2.3 to 32.3 fF on each drain), the 16 row clocks held high through the operating point |
+| `clock_driver` | `spice/clock_driver.spice` | RC delay line with rppd and MIM whose input is NAND(clk, not pd), replica latch on `vsw` with a 27 fF MIM and its drawn wire on its written node and a done inverter, reset by clk high, pulse gate that ends the pulse when both have finished, with a keeper, buffers, 16 row drivers (PMOS at 7/0.15 µm for less leakage in pd) and the replica's own row driver with a MIM row load |
+| `load` | `spice/load.spice` | two sides of eight rsil segments in series, each 2 µm by 24.42 µm, 713 Ω a side at tt with the segments' heads |
+| `surestair` | `spice/surestair.spice`, generated by `spice/surestair.tcl` | top level, 255 cells, the switch rail, wire estimates at the drawn row width (311 fF on `vsw` and on each output bus, 76 fF on each row clock, 30 fF on each thermometer bit, a route of 2.1 to 25.3 fF on each drain at the drawn cell's row height), the 16 row clocks held high through the operating point |
 | `decoder` | `rtl/decoder.sv` | code register with synchronous clear by en and asynchronous clear by pd released through two flops, row and column thermometer |
 
 The pins are listed in the datasheet. The decoder is co-simulated in ngspice through d_cosim and Verilator (`benches/decoder_cosim.sv`, built by `make cosim`). Its outputs change 0.3 ns after the clock edge and leave through 200 ps bridges and 2 kΩ, and a bench-side `hazard` input shows the code of the old row and the new column for 1 ns after a carry's launch edge. vlnggen cannot build a 255-bit port, so the wrapper's output is eight words of at most 32 bits, whose order the Makefile checks.
@@ -259,8 +301,8 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V | `sigma_pct` of the 255 drain currents, `unit_ua` (their mean) |
-| `wake` | deck, bias and array, pd release | `wake_us` |
+| `mismatch` | deck, bias and array, one `.op` with the drains held at 1.15 V; in `signoff/bias.toml` too | `sigma_pct` of the 255 drain currents, `unit_ua` (their mean) |
+| `wake` | deck, bias and array, pd release; in `signoff/bias.toml` too | `wake_us` |
 | `unit_op` | deck, bias and array | the unit's operating point |
 | `cell` | deck, switch rail, clock driver, row 0 with 16 real cells (three watched), other rows lumped | `delay_rise_ns`, `delay_fall_ns`, `pulse_ns` (shortest), `pulse_longest_ns`, `write_ns` (ck edge at half dvdd to the slowest watched latch's crossing), `pulse_margin` (`pulse_ns` over `write_ns`), `flipped` (judged against `vsw`), `replica_ns` and `replica_ratio` (the replica's write, and over a cell's), `replica_ended` (1 where the replica and not the RC ended every pulse) |
 | `step` | whole macro, codes 0, 255, 0 | `fs_error_pct`, `settle_ns`, `kick_lsb` (largest excursion within 20 ns of the captures that change no bit, at code 0 and at code 255), `vsw_v`, `vsw_droop_mv` and `vsw_residual_mv` (the rail before the full-scale capture, its largest drop at the capture, and what is left of the drop at the next capture), and with no row `preshoot_lsb` (the largest swing against a full-scale step after its capture), `avdd_peak_ma`, `dvdd_peak_ma` and `avdd_charge_pc` |
@@ -271,9 +313,12 @@ The arithmetic of the model's linearity runs is in `tools/transfer.tcl`, with kn
 | `flow` | command, the stock OpenROAD flow on the decoder | `violations`, `setup_slack_ns`, `hold_slack_ns`, and with no row `power_uw`, the routed decoder's power at typical with the sine's activity (see Decoder flow) |
 | `modes` | whole macro through normal operation at code 255, `en` low, `pd` high with clk running and then held low, and release | the mean avdd, dvdd and iref currents in each mode (`pd_dvdd_ua` 190 to 290 ns after pd rises with clk running, `pd_avdd_ua` 1.19 to 1.29 µs after it), `pd_pulses` (capture pulses in pd or after release before clk has been high once) and the output levels at codes 0 and 255 (see the datasheet) |
 | `oxide` | command, `tools/oxide.tcl`: bias, switch rail, clock driver and row 0 with 16 real cells on replica units, through code 0, a full-scale step of the row each way, pd with clk running and its release, 1.6 µs | `oxide_stress_v` (largest \|Vgs\| or \|Vgd\| of every hv MOS of the bias, the rail, the clock driver and cell 0), the same for each block, `oxide_ds_v` and `oxide_ds_over` (devices above 3.3 V drain to source), and a table of every device in the run folder |
-| `switch_rail` | deck, the rail alone with an 11 pC capture load every 100 ns, pd and its release | `vsw_v`, start-up time, recovery and overshoot after a capture, the lowest `vsw` under load, pd current and the rail's own oxide figure |
+| `switch_rail` | deck, the rail alone with an 11 pC capture load every 100 ns (the schematic cells' charge, see `signoff/pending`), pd and its release | `vsw_v`, start-up time, recovery and overshoot after a capture, the lowest `vsw` under load, pd current and the rail's own oxide figure |
 | `array_supply` (`signoff/unit_array.toml`) | deck, bias, the array extracted with resistance and a replica unit at the avdd pin, one `.op` with the drains held at 1.15 V | `ratio_pct`, `inl_lsb` (see Layout) |
-| `rules` (`signoff/unit_array.toml`) | command, KLayout, the drawn array `build/layout/unit_array.gds` | `lub_worst_um`, `wide_space_violations` and the figures below |
+| `rules` (every drawn block's configuration) | command, KLayout, the drawn block `build/layout/BLOCK.gds` | `lub_worst_um`, `wide_space_violations` and the figures of Layout rules |
+| `load` (`signoff/load.toml`) | deck, the load alone with half of full scale (0.35 mA) into each side, one `.op` | `rp_ohm`, `rn_ohm`, `difference_pct` (the sides' difference over their mean) |
+| `dac_cell` (`signoff/dac_cell.toml`) | deck, one row driver with the clock driver's sizes driving 16 cells and its feed, a 3 ns capture pulse every 20 ns, cell 0 written each way, `vsw` from a source at the rail's level at each corner | `write_ns` (ck at half dvdd to the latch nodes' crossing, the slower direction), `crossing_ns` (the same to the crossing of the switch gates), `crossing_v` |
+| `pulse` (`signoff/clock_driver.toml`) | deck, the clock driver with rows 0 and 15 driving 16 cells each and the other rows their lumped ck input, `vsw` from a source, two lead-in and two measured captures | `pulse_ns`, `pulse_longest_ns` over the 16 row clocks |
 
 The whole-macro decks run through `tools/run_deck.tcl` as command benches. The staircase of `linearity` and the sine each run as two segments side by side, each from its own operating point and lead-in, and the figures are taken over the joined levels (`schedule::segments` in `benches/schedule.tcl`, `deck::start_segments` in `tools/run_deck.tcl`). Each ngspice run of these decks starts under a shell that passes an interrupt on to it, because ngspice in batch mode ignores one, and writes the run's CPU time beside the deck. The segments run with signoff's ngspice start-up file less its `norefvalue`, so they report their simulated time, which `tools/progress.tcl` reads for `make sine`. With a `.param` after the kit's `.lib` lines, as every deck run of signoff has, ngspice 45 leaves the kit's sg13_lv devices without current below a subcircuit of about 90 ports or more, and the top level has 264. The command's own deck has no such line.
 
@@ -339,7 +384,7 @@ The routed decoder has 10 flip-flops, 359 logic gates, 17 inverters, 357 buffers
 
 ## Layout rules
 
-Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench runs it on the array that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties), so on it the script reads `lub_areas = 0` and `lub_worst_um = 0`. Its wide lines on the checked layers are the 9.5 µm avdd straps (the kit's deck has no wide-line rule for the TopMetal1 ring), and the only wide-line pairs are 4 Mn.e pairs at 0.250 µm, against the rule's 0.24 µm, so `wide_space_violations` reads 0 and both rows are met (`signoff run signoff/unit_array.toml` at commit ae4517d, redrawn array). The tests show the script on layouts with N+ areas far from their ties and with spaces under the rules.
+Beside the kit's DRC deck, which signoff runs, two of the kit's rules are measured by our own script. `tclsh layout/rules.tcl LAYOUT.gds CELL` runs `layout/rules.drc` in KLayout and prints its figures (`-layers FILE` before the layout names another layer map). The `rules` bench of each drawn block's configuration runs it on the block that `make layout` writes, and its rows are `lub` (at most 20 µm) and `wide_space` (no violation), at tt only because a layout has no corner. A missing layout fails the bench. The drawn array has no N+ area outside its n-well (its only N+ is the well ties), so on it the script reads `lub_areas = 0` and `lub_worst_um = 0`. Its wide lines on the checked layers are the 9.5 µm avdd straps (the kit's deck has no wide-line rule for the TopMetal1 ring), and the only wide-line pairs are 4 Mn.e pairs at 0.250 µm, against the rule's 0.24 µm, so `wide_space_violations` reads 0 and both rows are met (`signoff run signoff/unit_array.toml` at commit ae4517d, redrawn array). The tests show the script on layouts with N+ areas far from their ties and with spaces under the rules.
 
 The GDS layers are looked up by name in the kit's layer properties (`libs.tech/klayout/tech/sg13g2.lyp`). The derived layers follow the kit's deck (`libs.tech/klayout/tech/drc/ihp-sg13g2.drc`) and the SG13G2 Layout Rules, section 4.2 (Special Layer Configuration).
 

@@ -95,7 +95,7 @@ The range follows the rsil corner and temperature. It is widest at ss_hot, where
 
 ### Supply transients and decoupling
 
-When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch gates fall together and their overlap capacitance couples the edge into the side that is about to take the current. The differential output first moves against the step for under 1 ns, avdd draws a spike while the switch drivers switch, and dvdd a spike while the capture pulse writes the latches. The drivers' charge now comes from the switch rail's own 38 pF, which droops by up to 383 mV and recovers before the next capture, so avdd sees only what the rail's pass device draws back. The gates swing to `vsw` instead of avdd, so the coupled charge and the pre-shoot are smaller too.
+When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch gates fall together and their overlap capacitance couples the edge into the side that is about to take the current. The differential output first moves against the step for under 1 ns, avdd draws a spike while the switch drivers switch, and dvdd a spike while the capture pulse writes the latches. The drivers' charge now comes from the switch rail's own 48 pF, which droops by up to 356 mV and recovers before the next capture, so avdd sees only what the rail's pass device draws back. The gates swing to `vsw` instead of avdd, so the coupled charge and the pre-shoot are smaller too.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, avdd 3.63 V | ss_cold_fastpass |
 |---|---|---|---|---|---|---|
@@ -141,22 +141,22 @@ A longer channel lowers no voltage, so the fix for the first cut, whose gates sw
 
 ## Performance
 
-Every figure below comes from the CI run of commit 867595c (`.ci/run` on a clean clone, `spec/values.csv` of `signoff run signoff/surestair.toml` and of the other two configurations). The transistor rows simulate every block from its schematic, with the top level's estimates of the drain routes and wires, and the unit array from its extracted layout (capacitance only). The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
+Every figure below comes from the CI run of commit fe9e4e5 (`.ci/run` on a clean clone, `spec/values.csv` of `signoff run` on each configuration) unless a line says otherwise. The transistor rows simulate the unit array, the bias, the cells, the clock driver and the load from their extracted layouts (capacitance only) and the switch rail from its schematic, with the top level's estimates of the routes between the blocks; "extracted" in the Source column means that set. In that run the second staircase segment at ss_cold stopped ("timestep too small"), so the staircase rows give three corners. Because that run took 43 minutes, the macro benches simulate the cell's schematic again from the next commit on, until the cost of its extraction is cut. The model rows run 500 instances of the real-number model, whose parameters the same run measured on those transistors at each corner. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold and ss_hot (2.97 V, 1.08 V, -40 C and 105 C, slow passives) and ff_hot (3.63 V, 1.32 V, 105 C, fast passives). The margin is the distance from the worst figure to the limit.
 
 | Row | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|
-| Unit current mismatch σ(ΔI/I) | ≤ 1.0 % | 0.607 % | ss_cold sample 1 | 0.393 % | extracted array, bias schematic |
-| INL, 99th percentile of 500 instances | ≤ 0.5 LSB | 0.155 LSB | ss_cold sample 2 | 0.345 LSB | model |
-| DNL, 99th percentile of 500 instances | ≤ 0.1 LSB | 0.0253 LSB | ss_cold sample 1 | 0.0747 LSB | model |
-| Full-scale error against 255 × Iref/8 | ±4 % | 0.0842 % | ff_hot | 3.92 % | schematic with the extracted array |
-| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 15 ns | ss_hot | 5.02 ns | schematic with the extracted array |
-| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.964 | tt | 1.04 | schematic with the extracted array |
-| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 1.005 | tt | 0.995 | schematic with the extracted array |
-| Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.65 mW | tt | 2.85 mW | schematic with the extracted array |
+| Unit current mismatch σ(ΔI/I) | ≤ 1.0 % | 0.633 % | ss_cold sample 3 | 0.367 % | extracted array and bias |
+| INL, 99th percentile of 500 instances | ≤ 0.5 LSB | 0.155 LSB | ss_cold sample 1 | 0.345 LSB | model |
+| DNL, 99th percentile of 500 instances | ≤ 0.1 LSB | 0.0256 LSB | ss_cold sample 1 | 0.0744 LSB | model |
+| Full-scale error against 255 × Iref/8 | ±4 % | 0.0842 % | ff_hot | 3.92 % | extracted |
+| Full-scale step settled to 0.5 LSB | ≤ 20 ns | 16.1 ns | ss_hot | 3.91 ns | extracted |
+| Glitch 63 → 64 over the median one-LSB glitch | ≤ 2 | 0.977 | ff_hot | 1.02 | extracted |
+| Glitch 127 → 128 over the median one-LSB glitch | ≤ 2 | 1.0 | ff_hot | 1.0 | extracted |
+| Power, 10 MS/s full-scale sine at fs/50 | ≤ 5.5 mW | 2.67 mW | tt | 2.83 mW | extracted |
 | SFDR near fs/50 (stretch), first percentile of 500 instances | ≥ 48 dBc | 64.7 dBc | ss_cold sample 1 | 16.7 dBc | model |
-| 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0023 LSB | tt | 0.498 LSB | schematic with the extracted array |
-| 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0011 LSB | ss_hot | 0.499 LSB | schematic with the extracted array |
-| Model against the transistors, 64-code staircase | ≤ 0.15 LSB | 0.0094 LSB | ss_hot | 0.141 LSB | model and schematic with the extracted array |
+| 50-sample sine, largest error after a gain and offset fit | ≤ 0.5 LSB | 0.0048 LSB | tt | 0.495 LSB | extracted |
+| 64-code staircase, largest error after an endpoint fit | ≤ 0.5 LSB | 0.0067 LSB (ss_cold stopped) | ss_hot | 0.493 LSB | extracted |
+| Model against the transistors, 64-code staircase | ≤ 0.15 LSB | 0.0068 LSB (ss_cold stopped) | ss_hot | 0.143 LSB | model and extracted |
 | Decoder bench, failed checks | 0 | 0 | | | RTL with the model, Icarus |
 | Decoder outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | Decoder routing and DRC violations | 0 | 0 | | | routed decoder, stock flow |
@@ -171,29 +171,29 @@ Our own rows hold what the specification's rows rest on, at the same corners unl
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Wake, pd release until vbp is within 0.5 mV | ≤ 5 µs | 1.88 µs | ss_hot | schematic with the extracted array |
-| Kick of a capture that changes no bit, codes 0 and 255 | ≤ 0.5 LSB | 0.01 LSB | ff_hot | schematic with the extracted array |
-| Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.0061 LSB | ff_hot | schematic with the extracted array |
-| Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.01 ns (2.04 ns at the crossings) | ss_hot (ss_hot_fastpass) | schematic |
-| Capture pulse, shortest and longest | 3 to 5 ns | 3.59 to 4.57 ns | tt to ss_hot | schematic |
-| Capture pulse over the latch's write time | ≥ 1.5 | 3.99 (3.01 at the crossings, 20 mismatch samples of two captures) | ss_hot (ss_cold_fastpass cycles=2 sample 11) | schematic |
-| Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | schematic |
-| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.067 %, 9.72 ns | ss_cold | schematic with the extracted array |
-| Mean unit current against Iref/8, nominal | 2.7225 to 2.7775 µA | 2.752 µA | ff_hot | schematic with the extracted array |
-| Mean unit current against Iref/8, every one of 8 mismatch samples | 2.7225 to 2.7775 µA | 2.740 to 2.772 µA | ss_cold samples 1 and 7 | schematic with the extracted array |
-| Largest hv gate-to-source or gate-to-drain voltage, avdd 3.63 V | ≤ 3.3 V | 3.18 V (2.96 V at ff_hot) | ss_hot_fastpass | schematic |
-| dvdd in pd, clk running, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.778 µA | ff_hot | schematic with the extracted array |
-| avdd in pd beyond iref, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.627 µA | ss_hot | schematic with the extracted array |
-| vsw before a full-scale capture | 2.0 to 2.6 V | 2.05 to 2.52 V | ss_cold to ff_hot | schematic with the extracted array |
-| vsw droop at a full-scale capture, and what is left at the next capture | ≤ 400 mV, ≤ 50 mV | 383 mV, 34.5 mV | ff_hot, ss_hot | schematic with the extracted array |
+| Wake, pd release until vbp is within 0.5 mV | ≤ 5 µs | 1.90 µs | ss_hot | extracted |
+| Kick of a capture that changes no bit, codes 0 and 255 | ≤ 0.5 LSB | 0.145 LSB (0.131 LSB at ss_cold_fastpass) | ff_hot | extracted |
+| Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.019 LSB | ff_hot | extracted |
+| Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.10 ns (2.15 ns at the crossings) | ss_hot (ss_hot_fastpass) | extracted cells and clock driver, schematic rail |
+| Capture pulse, shortest and longest | 3 to 5 ns | 3.22 to 4.53 ns (3.26 to 4.55 ns at the crossings) | ff_hot to ss_hot | extracted cells and clock driver, schematic rail |
+| Capture pulse over the latch's write time | ≥ 1.5 | 3.86 (3.52 at the crossings and in 40 mismatch samples of two captures) | ss_hot (ss_cold_fastpass cycles=2 sample 1) | extracted cells and clock driver, schematic rail |
+| Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | extracted cells and clock driver, schematic rail |
+| Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.067 %, 10.5 ns | ss_cold | extracted |
+| Mean unit current against Iref/8, nominal | 2.7225 to 2.7775 µA | 2.752 µA | ff_hot | extracted |
+| Mean unit current against Iref/8, every one of 8 mismatch samples | 2.7225 to 2.7775 µA | 2.740 to 2.768 µA | ss_cold samples 1 and 2 | extracted |
+| Largest hv gate-to-source or gate-to-drain voltage, avdd 3.63 V | ≤ 3.3 V | 3.24 V (3.23 V at ff_hot) | ss_hot_fastpass | extracted bias, cells and clock driver, schematic rail |
+| dvdd in pd, clk running, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.899 µA | ff_hot | extracted |
+| avdd in pd beyond iref, 1.19 to 1.29 µs after pd | ≤ 1 µA | 0.689 µA | tt | extracted |
+| vsw before a full-scale capture | 2.0 to 2.6 V | 2.07 to 2.54 V | ss_cold to ff_hot | extracted |
+| vsw droop at a full-scale capture, and what is left at the next capture | ≤ 400 mV, ≤ 50 mV | 356 mV, 33.6 mV | ff_hot, ss_hot | extracted |
 | Mean unit current over a replica at the avdd pin, minus one | ≥ -0.25 % | -0.11 % | ss_cold | array extracted with resistance |
 | Endpoint INL of the nominal unit currents in code order | ≤ 0.02 LSB | 0.00031 LSB | ss_cold | array extracted with resistance |
-| N+ area to substrate tie (LU.b) | ≤ 20 µm | no N+ outside the well | | drawn array |
-| Wide-line spacing of Metal1 to Metal5 and TopMetal2 | 0 violations | 0 | | drawn array |
+| N+ area to substrate tie (LU.b) | ≤ 20 µm | 4.67 µm (no N+ outside the well in the array) | clock driver | drawn blocks |
+| Wide-line spacing of Metal1 to Metal5 and TopMetal2 | 0 violations | 0 | | drawn blocks |
 
 The bias's own mismatch moves every unit together, so it moves full scale: over the 8 fixed-seed samples at each of the four corners the mean unit current sits -0.36 to +0.80 % from 2.75 µA (`unit_current_mismatch`), with the bias's mirrors at 32/16 µm. In hand runs at ss_cold its σ is about 0.35 %, of which the input diode and its copy give 0.15 % and the eight reference sources 0.21 %.
 
-The capture pulse ends when both its RC delay and the replica latch have finished. The replica's own write is 1.36 to 2.43 times a cell's at the crossings and 1.48 to 2.32 times at the four corners, so it ends the pulse at ss_hot_fastpass, where the write is slowest, and the RC ends it everywhere else (`replica_ended` of the `cell` bench). At ff_hot_slowpass (fast transistors, slow passives, 105 C) the capture pulse is 5.22 ns, above the 3 to 5 ns window that holds at the four corners, with a pulse margin of 9.51. No row holds that window at the crossings.
+The capture pulse ends when both its RC delay and the replica latch have finished. With the drawn clock driver and cells the replica ends it at ss_cold_fastpass and ss_hot_fastpass, where the write is slowest, and the RC everywhere else (`replica_ended` of the `cell` bench at the seven crossings in the same CI run). The pulse holds 3 to 5 ns at every crossing as well (`capture_pulse_crossing`, 3.26 to 4.55 ns).
 
 The INL, DNL and SFDR rows come from model instances that carry the measured random mismatch only. The supply and gate-line drops of the drawn array are systematic, and the two rows on the array extracted with resistance bound them apart.
 
@@ -238,9 +238,20 @@ The spectrum of the full-scale sine of 41 cycles in 2048 samples (near fs/50) th
 
 ## Layout
 
-The unit array is drawn, 232.2 µm by 209.9 µm with its dummy ring and substrate tie (`make layout`, `make picture`). The bias, switch rail, cells, clock driver and loads are schematics, and their layout is not drawn. The rail's 38 pF of MIM takes about 25,600 µm², half the array's area.
+Every analog leaf but the switch rail is drawn, each by its own Magic script from the kit's generators (`make layout`, `make picture`), and every figure of this datasheet that names an extraction simulates them with capacitance only. The blocks are not assembled yet, so the routes between them are estimates.
+
+| Block | Size | Notes |
+|---|---|---|
+| `unit_array` | 232.2 µm by 209.9 µm | the 16 by 16 units with a dummy ring, its avdd ring on TopMetal1 and a substrate tie; one avdd pin at mid-height on the left edge, at the bias's reference |
+| `bias` | 193.17 µm by 142.52 µm | the reference's eight units drawn as the array's, common-centroid with dummies; `vbp`, `vcp` and avdd on its right edge, facing the array |
+| `dac_cell` | 12.9 µm by 15.48 µm | one column of the array wide; rows of 16 abut, and rows alternate in y to share their avdd well; Metal4 and Metal5 are left free over it |
+| `clock_driver` | 52.23 µm by 247.68 µm | 16 row drivers at the cells' row pitch, `ckN` on the cells' side |
+| `load` | 56.96 µm by 29.08 µm | the two sides of 713 Ω interleaved, eight rsil segments each |
+| `switch_rail` | not drawn | its 48 pF of MIM take about 32,000 µm² |
 
 ![The drawn unit array](unit_array.png)
+
+![The drawn unit cell](dac_cell.png)
 
 ## Noise
 

@@ -183,3 +183,6 @@ Figures in this section come from the extracted layouts unless a line says other
 - **256 real cells made the clock driver's own bench cost 24 minutes of one core at tt** and over 45 at ss_cold. Rows 0 and 15, at both ends of the `pulse_b` trunk, carry 16 real cells each and the other rows the lumped ck input of 16 cells, as the cell bench does, and a corner costs about a minute.
 - **Magic merged a gate via at the middle of a multi-finger device with a source or drain strip**, which shorted `pulse_buf`, `pulse_b` and vss in the clock driver's first extraction. Every gate now rises in Metal1 to a Via1 above the device.
 - **256 latches set with `.ic` stopped the clock driver's bench.** The operating point needed gmin stepping and the transient on the extracted driver stopped within 10 ps (timestep too small at clk). With 32 real cells the `.ic` on each latch serves, as in the cell bench.
+- **The drawn cells took CI past its time.** With the extraction of every leaf on every macro bench, `.ci/run` took 43 min 22 s and 323 CPU-minutes on fe9e4e5 against 32 to 34 minutes before, beyond the 40 minutes that we hold CI to. A hand run of the `step` deck at tt with `rusage all` took 8326 Newton iterations with the drawn cells against 8505 with the schematic cells, but 524 s against 437 s (the same machine load), so each of the 255 extracted cells, with its 106 capacitors and its junction areas, raised the cost of an iteration by 22 %. The macro benches simulate the cell's schematic again, with the top level's estimates of its rows' wires, until the cycle cost is cut (`signoff/pending`), while `signoff/dac_cell.toml` and `signoff/clock_driver.toml` keep the drawn cell.
+- **A staircase segment stopped at ss_cold on the drawn cells.** The second segment of the ss_cold staircase stopped with "timestep too small" at 1.554 µs in the same CI run, so `function_corners` and `model_agreement` gave no figure there.
+- **The planted unit size broke the bias's drawing.** `unit_source_default_size` redrew every block, and with units of 0.3/0.4 µm the bias's avdd pin stack landed on a gate line and shorted `vbp` to avdd, so the fault's `dnl` runs gave no figure. The fault redraws the array alone again, and the bias keeps the committed sizes (`signoff/pending`).
