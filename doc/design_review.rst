@@ -162,7 +162,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - ``signoff/crossings.toml`` lists every leaf but holds a layout key for ``unit_array`` alone, so the rows of least margin (pulse margin 1.97, and 1.90 under mismatch, retiming 2.39 ns) would stay on schematics while the four corners, with more margin, see the drawn leaves.
      - medium
      - Every configuration that lists a leaf gets its layout key in the same change that draws it.
-     - ``signoff/surestair.toml``, ``signoff/crossings.toml`` and ``signoff/unit_array.toml`` hold the layout key of every drawn leaf that they list (the array, the load, the bias, the cell and the clock driver), so the crossing rows simulate the drawn cell and clock driver. Covered for the drawn leaves; the switch rail is not drawn yet (``signoff/pending``).
+     - ``signoff/surestair.toml``, ``signoff/crossings.toml`` and ``signoff/unit_array.toml`` hold the layout key of the array, the load, the bias and the clock driver, so the crossing rows simulate the drawn clock driver. The CI run of fe9e4e5 ran every configuration on the drawn cell as well (retiming 2.15 ns at ss_hot_fastpass, pulse margin 3.49 over 40 mismatch samples), but took 43 minutes, so the macro benches take the cell's schematic again until its cost is cut. Open for the cell and the switch rail (``signoff/pending``).
    * - R31
      - The remedies listed could not meet the CPU budget. The macro work alone is about 407 cycles and 15 operating points, 276 to 293 CPU-minutes at 37 to 40 s a cycle, and 150 CPU-minutes would need about 14 s a cycle. Each segment adds about 184 s, so a 15-minute cap would need six segments a record and 77 more CPU-minutes, and three configurations at once would give 24 runs on 8 cores with wall-clock time-outs.
      - high
@@ -202,7 +202,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Drawing the cell would leave the crossings no margin (retiming 2.39 ns and a worst-sample pulse margin of 1.90 at ss_hot_fastpass).
      - medium
      - The rail of R35 rather than longer devices. On ``vsw`` the write is shorter, and the latch pull-ups were shortened to 0.3/1.5 µm for the lower overdrive.
-     - ``retiming_*_crossing``, ``pulse_margin_crossing`` and ``pulse_margin_mismatch`` (2.04 ns at ss_hot_fastpass and a worst-sample margin of 3.01 at ss_cold_fastpass on the schematic, CI run of 867595c); the drawn cell's extraction in those rows once it is drawn
+     - ``retiming_*_crossing``, ``pulse_margin_crossing`` and ``pulse_margin_mismatch`` (2.04 ns at ss_hot_fastpass and a worst-sample margin of 3.01 at ss_cold_fastpass on the schematic, CI run of 867595c; 2.15 ns and 3.49 on the drawn cell and clock driver, CI run of fe9e4e5, whose latch nodes carry 2.8 fF of wire)
    * - R39
      - The bias's own mismatch moved every unit together by up to -2.27 % (ss_cold, sample 2), and no row saw it.
      - medium

@@ -140,19 +140,19 @@ avdd in normal operation is higher than before by the rail's quiet current (its 
 
 ### Crossings
 
-`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the same CI run of 867595c, on the `cell`, `oxide` and `switch_rail` benches at every crossing that they name and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells, rail and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route). The before columns are the CI run of 08c9b5f.
+`signoff/crossings.toml` holds the crossings of the supply, temperature and process ranges that the four corners do not reach: the supplies apart, and slow transistors against fast passives (res and cap bcs) or fast transistors against slow ones (wcs), hot and cold. Its rows ran in the CI run of fe9e4e5, with the drawn cells and clock driver (before: the CI run of 867595c, schematic blocks), on the `cell`, `oxide` and `switch_rail` benches at every crossing that they name and on the whole macro's `step` bench at ss_cold_fastpass (schematic cells, rail and clock driver; the `cell` bench's drains carry 99 fF, the heaviest array wire and the longest route). The before columns are the CI run of 08c9b5f.
 
 | Crossing | Process, avdd, dvdd, temperature, passives | Retiming before, after (ns) | Pulse (ns) | Write (ns) | Pulse margin before, after | Replica ended the pulse | vsw (V) | Oxide (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 2.10, 1.77 | 3.94 | 0.921 | 2.84, 4.28 | 0 | 2.45 | 2.97 |
-| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 2.10, 1.77 | 2.97 | 0.926 | 2.13, 3.21 | 0 | 2.49 | 3.04 |
-| ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.39, 2.04 | 3.95 | 1.2 | 1.97, 3.28 | 1 | 2.57 | 3.18 |
-| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34, 1.34 | 3.56 | 0.764 | 3.54, 4.67 | 0 | 2.13 | |
-| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.76, 0.78 | 4.14 | 0.351 | 8.79, 11.8 | 0 | 2.41 | 2.81 |
-| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.97, 0.977 | 5.22 | 0.548 | 7.21, 9.51 | 0 | 2.47 | 2.94 |
-| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 0.99, 1.04 | 3.66 | 0.568 | 4.95, 6.44 | 0 | 2.08 | |
+| ss_cold_apart | ss, 3.63 V, 1.08 V, -40 C, wcs | 1.77, 1.84 | 3.96 | 0.898 | 4.28, 4.41 | 0 | 2.46 | 3.13 |
+| ss_cold_fastpass | ss, 3.63 V, 1.08 V, -40 C, bcs | 1.77, 1.85 | 3.34 | 0.905 | 3.21, 3.69 | 1 | 2.50 | 3.20 |
+| ss_hot_fastpass | ss, 3.63 V, 1.08 V, 105 C, bcs | 2.04, 2.12 | 4.55 | 1.25 | 3.28, 3.65 | 1 | 2.59 | 3.24 |
+| ff_hot_low | ff, 2.97 V, 1.08 V, 105 C, bcs | 1.34, 1.39 | 3.26 | 0.779 | 4.67, 4.18 | 0 | 2.15 | |
+| ff_cold_slowpass | ff, 3.63 V, 1.32 V, -40 C, wcs | 0.78, 0.823 | 3.70 | 0.357 | 11.8, 10.4 | 0 | 2.42 | 2.92 |
+| ff_hot_slowpass | ff, 3.63 V, 1.32 V, 105 C, wcs | 0.977, 1.04 | 4.48 | 0.550 | 9.51, 8.14 | 0 | 2.48 | 3.22 |
+| tt_apart_low | tt, 2.97 V, 1.32 V, 27 C | 1.04, 1.12 | 3.37 | 0.592 | 6.44, 5.70 | 0 | 2.09 | |
 
-With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 3.01 (ss_cold_fastpass cycles=2 sample 11), against 1.90 before. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.0068 LSB (`kick_crossing`). At ff_hot_slowpass the RC floor alone gives a 5.22 ns pulse, above the 3 to 5 ns window that holds at the four corners. No row holds that window at the crossings, and the pulse still ends about 45 ns before the next launch edge. The replica ends the pulse only at ss_hot_fastpass, where the write is slowest, and the RC ends it elsewhere (`replica_ended`); its own write is 1.36 to 2.43 times a cell's over the crossings.
+With 20 fixed-seed mismatch samples at each of ss_cold_fastpass and ss_hot_fastpass (`pulse_margin_mismatch`, `latch_flips_mismatch`, two captures a sample, which show a write each way in every watched cell), every watched cell flipped on every pulse, and the least pulse margin was 3.49 (ss_hot_fastpass cycles=2 sample 16) on the drawn cells, against 3.01 on the schematic cells in the CI run of 867595c. The kick at ss_cold_fastpass, where the output pole is fastest, was 0.131 LSB (`kick_crossing`) against 0.0068 LSB on the schematic cells; which coupling in the drawn cell gives it was not traced. The capture pulse holds 3 to 5 ns at every crossing, 3.26 to 4.55 ns (`capture_pulse_crossing`, `capture_pulse_longest_crossing`), where the schematic clock driver had given 5.22 ns at ff_hot_slowpass. The replica ends the pulse at ss_cold_fastpass and ss_hot_fastpass, where the write is slowest.
 
 `make crossings` runs each block's shortest bench once at every crossing, outside CI, and writes `doc/crossings.md` (the record names the commit it ran on). The bias and the array keep their headroom there: the cascode keeps at least 0.92 V of source-drain voltage against a 0.16 V overdrive with the drain at 1.15 V, wake takes 1.28 to 1.71 µs, and σ(ΔI/I) stays within 0.45 to 0.66 % (extracted array).
 
@@ -461,34 +461,44 @@ The settled level holds to 1e-4 % of full scale while the edges move, so the loo
 
 ### Cost of CI
 
-CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), within the 50 minutes that we hold CI to and above the specification's aim of 30. A second `.ci/run` of the same kind on 51f7d44, which changes only how the segments find their deck's tran line, took 33 min 49 s and 244 CPU-minutes (user 14575 s, system 89 s), with the same figures to three digits in the rows compared (full scale, settling, staircase, agreement, sine, power and the pd currents). The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158, and the 10 ns step the `step` and `glitch` decks by a few per cent. The runs of a930820 also shared the machine with more runs at a time, which raised the CPU time of each. The table gives the CI run of 867595c.
+CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), and 33 min 49 s and 244 CPU-minutes on 51f7d44. The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158.
+
+With the drawn leaves and their four configurations, and the drawn cell on every macro bench, `.ci/run` on fe9e4e5 took 43 min 22 s and 323 CPU-minutes (user 19236 s, system 133 s), past the 40 minutes that we hold CI to. The 255 extracted cells made every macro deck dearer: the staircases took 6948 CPU-seconds (without the ss_cold segment that stopped), the glitch 2490, the step 2283 and the sine 1364, against 5276, 1747, 1576 and 995 at 867595c. The macro benches therefore take the cell's schematic again (`signoff/pending`). FINAL_COST_SENTENCE The table gives the CI run of fe9e4e5.
 
 | Run | Part | Bench | Runs | ngspice runs | ngspice CPU (s) | Wall, summed over runs (s) |
 |---|---|---|---|---|---|---|
-| surestair | faults/bias_seven_units/run/spec | mismatch | 4 | 0 | - | 12 |
 | surestair | faults/decoder_column_off_by_one/run/spec | decoder | 1 | 0 | - | 3 |
-| surestair | faults/unit_source_default_size/run/spec | linearity | 8 | 16 | 212 | 428 |
-| surestair | spec | cell | 5 | 0 | - | 398 |
+| surestair | spec | cell | 5 | 0 | - | 705 |
 | surestair | spec | decoder | 1 | 0 | - | 9 |
-| surestair | spec | flow | 1 | 0 | - | 430 |
-| surestair | spec | glitch | 4 | 4 | 1747 | 4924 |
-| surestair | spec | linearity | 12 | 32 | 5276 | 7118 |
-| surestair | spec | mismatch | 36 | 0 | - | 332 |
-| surestair | spec | modes | 4 | 4 | 1158 | 2293 |
-| surestair | spec | oxide | 1 | 1 | 56 | 158 |
-| surestair | spec | sine | 1 | 2 | 995 | 1361 |
-| surestair | spec | step | 5 | 5 | 1576 | 4281 |
+| surestair | spec | flow | 1 | 0 | - | 533 |
+| surestair | spec | glitch | 4 | 4 | 2490 | 7258 |
+| surestair | spec | linearity | 12 | 32 | 6948 | 10236 |
+| surestair | spec | mismatch | 36 | 0 | - | 412 |
+| surestair | spec | modes | 4 | 4 | 1647 | 3074 |
+| surestair | spec | oxide | 1 | 1 | 102 | 306 |
+| surestair | spec | sine | 1 | 2 | 1364 | 1928 |
+| surestair | spec | step | 5 | 5 | 2283 | 6494 |
 | surestair | spec | switch_rail | 8 | 0 | - | 14 |
-| surestair | spec | wake | 4 | 0 | - | 255 |
-| crossings | spec | cell | 47 | 0 | - | 2161 |
-| crossings | spec | oxide | 5 | 5 | 282 | 842 |
-| crossings | spec | step | 1 | 1 | 304 | 766 |
-| crossings | spec | switch_rail | 7 | 0 | - | 14 |
-| unit_array | spec | array_supply | 4 | 0 | - | 249 |
-| unit_array | spec | mismatch | 12 | 0 | - | 823 |
-| unit_array | spec | rules | 1 | 0 | - | 37 |
+| surestair | spec | wake | 4 | 0 | - | 375 |
+| crossings | spec | cell | 47 | 0 | - | 3699 |
+| crossings | spec | oxide | 5 | 5 | 508 | 1430 |
+| crossings | spec | step | 1 | 1 | 497 | 1123 |
+| crossings | spec | switch_rail | 7 | 0 | - | 15 |
+| unit_array | spec | array_supply | 4 | 0 | - | 210 |
+| unit_array | spec | mismatch | 12 | 0 | - | 731 |
+| unit_array | spec | rules | 1 | 0 | - | 41 |
+| load | spec | load | 1 | 0 | - | 24 |
+| load | spec | rules | 1 | 0 | - | 33 |
+| bias | faults/bias_seven_units/run/spec | mismatch | 4 | 0 | - | 74 |
+| bias | spec | mismatch | 4 | 0 | - | 504 |
+| bias | spec | rules | 1 | 0 | - | 334 |
+| bias | spec | wake | 4 | 0 | - | 775 |
+| dac_cell | spec | dac_cell | 4 | 0 | - | 248 |
+| dac_cell | spec | rules | 1 | 0 | - | 58 |
+| clock_driver | spec | pulse | 4 | 0 | - | 1375 |
+| clock_driver | spec | rules | 1 | 0 | - | 194 |
 
-The CPU of the macro decks (staircase, sine, glitch, step and modes) is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/surestair build/signoff/crossings build/signoff/unit_array` tabulates it. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `switch_rail`, `array_supply`) leave no CPU time, and the table gives their summed wall time with every run sharing the machine. The `modes` bench's pd part holds clk low until shortly before its pd window, because a pd cycle with clk running still cost about 28 s of one core at ff_hot, and that took a run from 694 to 554 CPU-seconds.
+The CPU of the macro decks (staircase, sine, glitch, step and modes) is ngspice's own user and system time, which the shell that starts each deck writes beside it (`BENCH.cpu`); `tclsh tools/cost.tcl build/signoff/CONFIG ...` with every configuration's folder tabulates it. The deck benches that signoff runs itself (`cell`, `mismatch`, `wake`, `switch_rail`, `array_supply`, `load`, `dac_cell`, `pulse`) leave no CPU time, and the table gives their summed wall time with every run sharing the machine. The `modes` bench's pd part holds clk low until shortly before its pd window, because a pd cycle with clk running still cost about 28 s of one core at ff_hot, and that took a run from 694 to 554 CPU-seconds.
 
 At 08c9b5f, the segments and the row-clock operating point added about 58 s a run (netlist and operating point) plus 2.6 lead-in cycles for each extra segment, so the staircases and the sine cost 934 CPU-seconds more than before, and the step runs that the bias fault no longer needs saved about 1200. Every other move was small. The long records start at once because `surestair` may start 14 runs, and the machine shares its cores among them: at 08c9b5f the eight staircase segments and the two sine segments ran from the fourth to the 43rd minute, and the planted faults took the last 101 s.
 

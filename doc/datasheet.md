@@ -56,25 +56,25 @@ The logic inputs drive the decoder, which the benches co-simulate from its RTL w
 
 The `modes` bench runs the whole macro through four modes in one transient: normal operation at code 255, `en` low, `pd` high (with `en` high again and code 255 at the inputs, so pd alone holds the macro down) and the first capture after pd is released. clk is held low from 340 ns after pd rises until 100 ns before the pd window, because its edges set the time points of the record and nothing is watched in between. Each current is the mean over one whole clock period at 10 MHz with 1 pF on each output, so the clocked currents are counted in full. The avdd figures leave out the 22 µA reference, which enters at `iref` and is listed on its own. The pd figures of both supplies are taken 1.19 to 1.29 µs after pd rises, with clk running.
 
-Every figure in this section comes from the `modes` bench of the CI run of commit 867595c, with every block simulated from its schematic and the unit array from its extracted layout (capacitance only). The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
+Every figure in this section comes from the `modes` bench of the CI run of commit fe9e4e5, with the unit array, the load, the bias, the cells and the clock driver simulated from their extracted layouts (capacitance only) and the switch rail from its schematic. The corners are tt (tt MOS, avdd 3.3 V, dvdd 1.2 V, 27 C, typical passives), ss_cold (ss MOS, 2.97 V, 1.08 V, -40 C, slow passives), ss_hot (ss MOS, 2.97 V, 1.08 V, 105 C, slow passives) and ff_hot (ff MOS, 3.63 V, 1.32 V, 105 C, fast passives).
 
 | Supply | Mode | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| avdd (µA) | normal, code 255 | 786.4 | 787.9 | 797.3 | 787.3 |
-| avdd (µA) | en low | 786.1 | 786.5 | 796.2 | 787.6 |
-| avdd (µA) | pd, 1.19 to 1.29 µs after it rises | 0.521 | 0.608 | 0.627 | 0.352 |
-| dvdd, cells, clock driver, rail and bias (µA) | normal, code 255 | 59.3 | 49.5 | 51.1 | 73.6 |
-| dvdd, cells, clock driver, rail and bias (µA) | en low | 59.3 | 49.2 | 51.1 | 72.5 |
-| dvdd, cells, clock driver, rail and bias (µA) | pd, 1.19 to 1.29 µs after it rises | 0.134 | -0.046 | -0.035 | 0.778 |
+| avdd (µA) | normal, code 255 | 799.4 | 797.9 | 812.2 | 803.4 |
+| avdd (µA) | en low | 798.9 | 795.1 | 810.0 | 804.0 |
+| avdd (µA) | pd, 1.19 to 1.29 µs after it rises | 0.689 | 0.581 | 0.601 | 0.573 |
+| dvdd, cells, clock driver, rail and bias (µA) | normal, code 255 | 52.0 | 42.2 | 44.3 | 67.2 |
+| dvdd, cells, clock driver, rail and bias (µA) | en low | 52.0 | 42.2 | 44.1 | 66.1 |
+| dvdd, cells, clock driver, rail and bias (µA) | pd, 1.19 to 1.29 µs after it rises | 0.011 | -0.089 | -0.079 | 0.899 |
 | iref (µA) | normal | 22.01 | 22.01 | 22.01 | 22.02 |
 | iref pin voltage (V) | every mode | 2.021 | 2.186 | 2.102 | 1.842 |
 | Capture pulses in pd and before clk has been high after release | | 0 | 0 | 0 | 0 |
 
-The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The same records read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken by hand from the records of the CI run of 867595c, schematic with the extracted array).
+The negative dvdd figures in pd at ss_cold and ss_hot mean that dvdd took charge back within that window, in which clk runs again. Where the charge comes from was not traced. The records of the CI run of 867595c read -0.017 µA at ss_cold and 0.87 µA at ff_hot 190 to 290 ns after pd rises, also with clk running, where the `modes` bench of commit f0cbc94, before the rail, read 0.0006 µA at ss_cold (means over that window taken by hand from the records of the CI run of 867595c, schematic with the extracted array).
 
 The decoder is co-simulated from its RTL, and its bridges drive the thermometer lines from ideal levels, so neither the decoder's own dvdd current nor the charge of the thermometer lines is in the dvdd figures above. Its power comes from the routed decoder instead: the `flow` bench runs one period of the sine bench's codes at 10 MHz through the routed netlist in Icarus, with zero-delay cell models, and OpenSTA reads that activity with the typical library and the routed parasitics (`power_uw`, 24.5 µW). A second testbench holds pd high with the clock running and code 255 at the inputs for 20 cycles (`pd_power_uw`, 7.29 µW, about 6.1 µA at 1.2 V), because the decoder's flops and clock tree stay clocked in pd. Both come from the `flow` bench of the same CI run. In pd the decoder therefore draws far more from dvdd than the analog blocks do, and gating its clock in pd would be the next saving. Glitches of the thermometer logic are not counted. With the sine's 2.65 mW on avdd and the cells' dvdd (`power` row of the same run), the macro draws about 2.68 mW at tt with the decoder.
 
-In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA), its cascode-gate branch (11 µA) and its clamp branch (0.1 µA), the rail's quiet current (its amplifier's tail, 9 to 30 µA over the corners, which is also the rail's least load) and the charge that the latches and drivers of the cells and the replica draw through the rail in every cycle. The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation closely.
+In normal operation avdd carries the 255 units (701 µA), the bias's PMOS reference of eight units (22 µA), its cascode-gate branch (11 µA) and its clamp branch (0.1 µA), the rail's quiet current (its amplifier's tail, 24 times the rail's bias diode and so 1.5 times the 9 to 30 µA that the 16-times tail drew over the corners before the fifth MIM, which is also the rail's least load) and the charge that the latches and drivers of the cells and the replica draw through the rail in every cycle. The current does not depend on the code, because every unit steers its current to one side or the other. With `en` low the macro sits at code 0 with bias and clock running, so its currents match normal operation closely.
 
 Three currents in pd are above leakage:
 
@@ -86,10 +86,10 @@ The output levels are the settled single-ended voltages at codes 0 and 255. The 
 
 | Corner | outp at code 255 (V) | outn at code 0 (V) | Differential full scale (Vpp) |
 |---|---|---|---|
-| tt | 0.5004 | 0.5004 | 1.0006 |
-| ss_cold | 0.4523 | 0.4523 | 0.9043 |
-| ss_hot | 0.7088 | 0.7088 | 1.4172 |
-| ff_hot | 0.5358 | 0.5358 | 1.0715 |
+| tt | 0.5004 | 0.5003 | 1.0007 |
+| ss_cold | 0.4498 | 0.4498 | 0.8996 |
+| ss_hot | 0.7049 | 0.7048 | 1.4097 |
+| ff_hot | 0.5396 | 0.5396 | 1.0793 |
 
 The range follows the rsil corner and temperature. It is widest at ss_hot, where the loads are highest.
 
@@ -99,13 +99,13 @@ When all 255 cells switch at one capture (code 0 to 255 or back), the 255 switch
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ss_cold, avdd 3.63 V | ss_cold_fastpass |
 |---|---|---|---|---|---|---|
-| Pre-shoot of the full-scale steps (LSB) | 54.6 | 52.3 | 32.7 | 59 | 62.8 | 82.5 |
-| Peak avdd current (mA) | 15.6 | 13.3 | 9.95 | 17.3 | 16.3 | 16.5 |
-| avdd charge above the quiet draw, 10 ns after the capture (pC) | 1.18 | 0.523 | 0.528 | 2.48 | 0.967 | 1.81 |
-| Peak dvdd current (mA) | 14.3 | 9.52 | 9.36 | 22.2 | 9.64 | 9.59 |
-| vsw droop at the capture (mV) | 284 | 220 | 236 | 383 | 279 | 337 |
+| Pre-shoot of the full-scale steps (LSB) | 37.4 | 36.3 | 22.9 | 39.8 | 43.7 | 56.5 |
+| Peak avdd current (mA) | 13.2 | 11.4 | 8.38 | 14.8 | 14.0 | 14.2 |
+| avdd charge above the quiet draw, 10 ns after the capture (pC) | 1.55 | 0.741 | 0.648 | 3.09 | 1.32 | 2.45 |
+| Peak dvdd current (mA) | 14.6 | 9.66 | 9.35 | 22.1 | 9.64 | 9.67 |
+| vsw droop at the capture (mV) | 267 | 208 | 222 | 356 | 262 | 317 |
 
-These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`, `vsw_droop_mv`) in the CI run of 867595c, schematic blocks with the extracted array; ss_cold_fastpass is the crossing of `signoff/crossings.toml` (ss, 3.63 V, 1.08 V, -40 C, fast passives). Before the rail, the same bench gave at tt a pre-shoot of 79.9 LSB, a peak avdd current of 58.2 mA and 28.1 pC of avdd charge (CI run of 08c9b5f). No package supply can deliver the dvdd spike, so decoupling must sit next to the macro on chip. dvdd draws about 7.8 pC at tt (taken by hand from a record of the bench before the rail; the dvdd path did not change), so at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %). The avdd charge is now 2.48 pC at most, so 0.1 nF from avdd to vss holds that droop below 1 %; the chip's own avdd decoupling serves.
+These come from the `step` bench (`preshoot_lsb`, `avdd_peak_ma`, `avdd_charge_pc`, `dvdd_peak_ma`, `vsw_droop_mv`) in the CI run of fe9e4e5, extracted array, load, bias, cells and clock driver with the rail's schematic; ss_cold_fastpass is the crossing of `signoff/crossings.toml` (ss, 3.63 V, 1.08 V, -40 C, fast passives). Before the rail, the same bench gave at tt a pre-shoot of 79.9 LSB, a peak avdd current of 58.2 mA and 28.1 pC of avdd charge (CI run of 08c9b5f). No package supply can deliver the dvdd spike, so decoupling must sit next to the macro on chip. dvdd draws about 7.8 pC at tt (taken by hand from a record of the bench before the rail; the dvdd path did not change), so at least 0.65 nF from dvdd to vss holds its droop below 12 mV (1 %). The avdd charge is now 3.09 pC at most, so 0.1 nF from avdd to vss holds that droop near 1 %; the chip's own avdd decoupling serves.
 
 ## Gate oxide
 
@@ -116,14 +116,14 @@ The kit states its hv MOS at 3.3 V gate to source at 27 C (SG13G2 Process Specif
 | tt | 3.3 | 2.67 | 0.63 V | within, by 0.33 V | 3.31 |
 | ss_cold | 2.97 | 2.57 | 0.73 V | within, by 0.43 V | 2.97 |
 | ss_hot | 2.97 | 2.54 | 0.76 V | within, by 0.46 V | 2.97 |
-| ff_hot | 3.63 | 2.96 | 0.34 V | within, by 0.04 V | 3.64 |
-| ss_cold_apart | 3.63 | 2.97 | 0.33 V | within, by 0.03 V | 3.63 |
-| ss_cold_fastpass | 3.63 | 3.04 | 0.26 V | above, by 0.04 V | 3.63 |
-| ss_hot_fastpass | 3.63 | 3.18 | 0.12 V | above, by 0.18 V | 3.63 |
-| ff_cold_slowpass | 3.63 | 2.81 | 0.49 V | within, by 0.19 V | 3.64 |
-| ff_hot_slowpass | 3.63 | 2.94 | 0.36 V | within, by 0.06 V | 3.64 |
+| ff_hot | 3.63 | 3.23 | 0.07 V | above, by 0.23 V | 3.63 |
+| ss_cold_apart | 3.63 | 3.13 | 0.17 V | above, by 0.13 V | 3.63 |
+| ss_cold_fastpass | 3.63 | 3.20 | 0.10 V | above, by 0.20 V | 3.63 |
+| ss_hot_fastpass | 3.63 | 3.24 | 0.06 V | above, by 0.24 V | 3.63 |
+| ff_cold_slowpass | 3.63 | 2.92 | 0.38 V | within, by 0.08 V | 3.63 |
+| ff_hot_slowpass | 3.63 | 3.22 | 0.08 V | above, by 0.22 V | 3.63 |
 
-ff_hot and the crossings come from the CI run of 867595c (rows `oxide_stress_v` and `oxide_stress_v_crossing`), and tt, ss_cold and ss_hot, which no row names, from `signoff sim signoff/surestair.toml oxide --corner tt,ss_cold,ss_hot` at commit a930820; all are schematics. The figures at ss_cold_fastpass, ss_hot_fastpass pass the model cards' 3.0 V, which the kit does not state as a rating.
+ff_hot and the crossings come from the CI run of fe9e4e5 (rows `oxide_stress_v` and `oxide_stress_v_crossing`, extracted bias, cell and clock driver with the rail's schematic), and tt, ss_cold and ss_hot, which no row names, from `signoff sim signoff/surestair.toml oxide --corner tt,ss_cold,ss_hot` at commit a930820 on schematics. The largest figure sits in the drawn clock driver at every corner and crossing of that run, 0.1 to 0.3 V above the 2.81 to 3.18 V of the schematic blocks in the CI run of 867595c; which device gives it was not traced. The figures above 3.0 V pass the model cards' 3.0 V, which the kit does not state as a rating.
 
 The rail's own row on the rail bench (`rail_oxide`, rail alone, pd, start-up and load, avdd 3.63 V) reads 2.44 to 3.09 V over the corners and crossings, largest at ff_hot and ff_hot_slowpass (CI run of 867595c). In the CI run of a930820 it read 3.60 V at ss_cold and at ss_cold_apart and ss_cold_fastpass, because the simulator option `rshunt=1e12` pulled the rail's `pass_drain`, which floats in pd, to 0 V. With 1e15 it reads 2.82 V there, and in silicon the node sits near dvdd plus the cascode's threshold.
 
@@ -176,7 +176,7 @@ Our own rows hold what the specification's rows rest on, at the same corners unl
 | Output excursion between a carry's launch edge and the next capture | ≤ 0.5 LSB | 0.019 LSB | ff_hot | extracted |
 | Retiming, falling clock edge to the crossing of the switch gates | ≤ 3 ns | 2.10 ns (2.15 ns at the crossings) | ss_hot (ss_hot_fastpass) | extracted cells and clock driver, schematic rail |
 | Capture pulse, shortest and longest | 3 to 5 ns | 3.22 to 4.53 ns (3.26 to 4.55 ns at the crossings) | ff_hot to ss_hot | extracted cells and clock driver, schematic rail |
-| Capture pulse over the latch's write time | ≥ 1.5 | 3.86 (3.52 at the crossings and in 40 mismatch samples of two captures) | ss_hot (ss_cold_fastpass cycles=2 sample 1) | extracted cells and clock driver, schematic rail |
+| Capture pulse over the latch's write time | ≥ 1.5 | 3.86 (3.49 in 40 mismatch samples of two captures at the crossings) | ss_hot (ss_hot_fastpass cycles=2 sample 16) | extracted cells and clock driver, schematic rail |
 | Every watched latch flips, and never on the hazard | 1 | 1 | every corner, crossing and sample | extracted cells and clock driver, schematic rail |
 | Full-scale error and settling with avdd 3.63 V, dvdd 1.08 V | ±4 %, ≤ 20 ns | 0.067 %, 10.5 ns | ss_cold | extracted |
 | Mean unit current against Iref/8, nominal | 2.7225 to 2.7775 µA | 2.752 µA | ff_hot | extracted |
