@@ -33,7 +33,7 @@ The test command is `make test`. It writes the generated netlists again, builds 
 
 | Command | What it does | CPU cost |
 |---|---|---|
-| `make test` | everything above, as CI runs it | 232 CPU-minutes and 32 min 14 s of wall time on 8 cores (`.ci/run` of 867595c under `/usr/bin/time -v`), against 479 CPU-minutes and 65 min 34 s at a930820 |
+| `make test` | everything above, as CI runs it | 285 CPU-minutes and 38 min 53 s of wall time on 8 cores (`.ci/run` of b90e05b under `/usr/bin/time -v`), against 323 CPU-minutes and 43 min 22 s with the drawn cell on every macro bench (fe9e4e5) and 232 CPU-minutes and 32 min 14 s before the drawn leaves (867595c) |
 | `make sine` | the main job: the whole macro's sine at tt (`signoff sim signoff/surestair.toml sine --corner tt`), after `make all`. It prints the simulated cycles once a minute. signoff runs in the background, and an interrupt (Ctrl-C) makes the recipe end signoff and every process below it (`tools/stop.tcl`) 995 CPU-seconds on two cores, two segments of 27.6 cycles (CI run of 867595c; 3016 at a930820) |
 | `make step` | the whole macro's step at tt, stopped on an interrupt as `make sine` is | 316 CPU-seconds at tt in the CI run of 867595c, and 336 for the point at avdd 3.63 V that its crossing rows add (470 at tt at a930820) |
 | `make decoder` | the decoder benches alone, in Icarus | |
@@ -463,7 +463,7 @@ The settled level holds to 1e-4 % of full scale while the edges move, so the loo
 
 CI ran in 74 min 43 s and 333 CPU-minutes at commit 77709d6, in 44 min 25 s and 325 CPU-minutes at 08c9b5f, and in 65 min 34 s and 479 CPU-minutes at a930820, once the switch rail and the new rows' benches were in. At commit 867595c, `.ci/run` on a clean clone with an empty HOME took 32 min 14 s and 232 CPU-minutes (user 13858 s and system 90 s, `/usr/bin/time -v`), and 33 min 49 s and 244 CPU-minutes on 51f7d44. The looser step control of the settled records cut the staircases from 14354 to 5276 CPU-seconds, the sine from 3016 to 995 and the `modes` bench from 2558 to 1158.
 
-With the drawn leaves and their four configurations, and the drawn cell on every macro bench, `.ci/run` on fe9e4e5 took 43 min 22 s and 323 CPU-minutes (user 19236 s, system 133 s), past the 40 minutes that we hold CI to. The 255 extracted cells made every macro deck dearer: the staircases took 6948 CPU-seconds (without the ss_cold segment that stopped), the glitch 2490, the step 2283 and the sine 1364, against 5276, 1747, 1576 and 995 at 867595c. The macro benches therefore take the cell's schematic again (`signoff/pending`). FINAL_COST_SENTENCE The table gives the CI run of fe9e4e5.
+With the drawn leaves and their four configurations, and the drawn cell on every macro bench, `.ci/run` on fe9e4e5 took 43 min 22 s and 323 CPU-minutes (user 19236 s, system 133 s), past the 40 minutes that we hold CI to. The 255 extracted cells made every macro deck dearer: the staircases took 6948 CPU-seconds (without the ss_cold segment that stopped), the glitch 2490, the step 2283 and the sine 1364, against 5276, 1747, 1576 and 995 at 867595c. The macro benches therefore take the cell's schematic again (`signoff/pending`). `.ci/run` on b90e05b, with the cell as a schematic and the other drawn leaves extracted, took 38 min 53 s and 285 CPU-minutes (user 17011 s, system 117 s, exit status 0). The table gives the CI run of fe9e4e5.
 
 | Run | Part | Bench | Runs | ngspice runs | ngspice CPU (s) | Wall, summed over runs (s) |
 |---|---|---|---|---|---|---|
