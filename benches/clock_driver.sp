@@ -14,7 +14,7 @@ vhigh high dvdd 0
 vvsw vsw 0 {rail}
 
 * CAPTURES
-* Two lead-in captures and two that are measured.
+* Two warm-up captures and two that are measured.
 .param cycles=4
 .csparam captures={cycles}
 .csparam lead_in=2

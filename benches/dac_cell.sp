@@ -25,7 +25,7 @@ xrow_n ck pulse_b 0 0 sg13_lv_nmos w=3u l=0.13u ng=1
 cw_ck ck 0 7.5f
 
 * BIT
-* Capture 1 is a lead-in that keeps code 0, and every later capture writes the other way.
+* Capture 1 keeps code 0 as a warm-up, and every later capture writes the other way.
 vt t_source 0 pwl(0 0 24n 0 24.2n {dvdd} 44n {dvdd} 44.2n 0 64n 0 64.2n {dvdd} 84n {dvdd} 84.2n 0)
 rt t_source t 2k
 vhigh high dvdd 0
@@ -123,7 +123,7 @@ let latch = v(xcell0.latch_p) - v(xcell0.latch_n)
 let gates = v(xcell0.gp) - v(xcell0.gn)
 
 * WRITES AND CROSSINGS
-* Every capture after the lead-in must write. A missed edge keeps the one-second start
+* Every capture after the warm-up must write. A missed edge keeps the one-second start
 * value, so the figure fails.
 let write_ns = 0
 let crossing_ns = 0
